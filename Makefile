@@ -3,7 +3,7 @@
 # =============================================================================
 
 SHELL     := /bin/bash
-CELLS     := tsense_core tsense_ramp tsense_comp tsense_shift
+CELLS     := tsense_mirror tsense_ptat tsense_start tsense_legs tsense_ramp tsense_comp tsense_shift
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG    := signoff/tsense.toml
 
@@ -24,7 +24,7 @@ all: netlists rtl
 # -----------------------------------------------------------------------------
 
 schematics: $(SCHEMATICS)
-netlists: $(NETLISTS) build/netlist/tsense_core_open.spice
+netlists: $(NETLISTS)
 
 xschem/%.sch: cells/%.tcl xschem/schematic.tcl
 	tclsh xschem/schematic.tcl $< $@
@@ -33,12 +33,6 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/netlist
 	$(NETLIST) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
-
-# The core with its mirror gate opened, for the loop bench only
-build/netlist/tsense_core_open.spice: cells/tsense_core.tcl xschem/schematic.tcl
-	@mkdir -p $(HOME)/.xschem build/xschem build/netlist
-	tclsh xschem/schematic.tcl $< build/xschem/tsense_core_open.sch pg 'mp2*'
-	$(NETLIST) build/xschem/tsense_core_open.sch
 
 clean:
 	rm -rf build

@@ -3,6 +3,8 @@
 * corecheck.sp  Skewed legs and supply sweep of the core
 * =============================================================================
 
+.include spice/tsense_core.spice
+
 * Supplies and references
 vdda    vdda   0      pwl(0 0 10u {vdd})
 vrefh   vref   0      1.30
@@ -47,8 +49,8 @@ destroy all
 * weak and strong inversion alike. A wider finger would leave the model bins.
 
 * 8x PMOS leg
-alter @m.xdut.xmp21.msky130_fd_pr__pfet_g5v0d10v5[mulu0] = 1.01
-alter @m.xdut.xmp22.msky130_fd_pr__pfet_g5v0d10v5[mulu0] = 1.01
+alter @m.xdut.xmirror.xmp21.msky130_fd_pr__pfet_g5v0d10v5[mulu0] = 1.01
+alter @m.xdut.xmirror.xmp22.msky130_fd_pr__pfet_g5v0d10v5[mulu0] = 1.01
 tran 20n 40u uic
 let across = v(xdut.r8) - v(xdut.e8)
 meas tran drop avg across from=30u to=40u
@@ -58,11 +60,11 @@ let pmos_chg_pct = 100*(chg/$base_chg - 1)
 echo "pmos_skew_pct = $&pmos_pct"
 echo "pmos_skew_charge_pct = $&pmos_chg_pct"
 destroy all
-alter @m.xdut.xmp21.msky130_fd_pr__pfet_g5v0d10v5[mulu0] = 1
-alter @m.xdut.xmp22.msky130_fd_pr__pfet_g5v0d10v5[mulu0] = 1
+alter @m.xdut.xmirror.xmp21.msky130_fd_pr__pfet_g5v0d10v5[mulu0] = 1
+alter @m.xdut.xmirror.xmp22.msky130_fd_pr__pfet_g5v0d10v5[mulu0] = 1
 
 * 8x NMOS pair device
-alter @m.xdut.xmn2.msky130_fd_pr__nfet_g5v0d10v5[mulu0] = 1.01
+alter @m.xdut.xptat.xmn2.msky130_fd_pr__nfet_g5v0d10v5[mulu0] = 1.01
 tran 20n 40u uic
 let across = v(xdut.r8) - v(xdut.e8)
 meas tran drop avg across from=30u to=40u

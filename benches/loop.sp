@@ -1,47 +1,50 @@
-* tsense loop: positive loop gain of the core, broken at the PMOS mirror gate
+* tsense loop: positive loop gain of the core, broken at the mirror diode
 * =============================================================================
-* loop.sp  Core loop gain broken at the mirror gate
+* loop.sp  Core loop gain broken in its current path at the mirror diode
 * =============================================================================
-
-.include build/netlist/tsense_core_open.spice
 
 * Supplies and references
 vdda    vdda   0      {vdd}
 vrefh   vref   0      1.30
-rrefa   vref   vrefha 2k
-rrefb   vref   vrefhb 2k
+rrefh   vref   vrefh  2k
 
-* Core under test, its mirror gates driven by vopen
-vopen   pgin   0      dc {vdd-1.5} ac 1
-xa      vdda 0 vrefha vhia ichga idisa icmpa pga pgin tsense_core_open
-
-* Replica whose mirror gates load pga exactly as the closed loop does
-xb      vdda 0 vrefhb vhib ichgb idisb icmpb pgb pga  tsense_core_open
+* Core leaves as in tsense_core, but for the net pg. The pair's 8x drain is
+* held by vhold, which also reads the current that the pair returns, and
+* iinj draws the pair's current out of the mirror diode instead. The diode
+* stays inside the loop, so its gate node keeps its real load.
+xmirror vdda 0 pg vbp na vbn vgn tsense_mirror
+xptat   0 na d8 vbn r8 e8 vrefh vhi tsense_ptat
+xstart  vdda 0 na pg vbp tsense_start
+xlegs   vdda 0 vgn vbn vbp ichg idis vhi icmp tsense_legs
+vhold   d8     0      dc {vdd-1.5}
+iinj    pg     0      dc 1.5u ac 1
 
 * Output legs held where the ramp and comparator hold them
-vchga   ichga  0      1.0
-vdisa   idisa  0      1.0
-vcmpa   icmpa  0      2.2
-vchgb   ichgb  0      1.0
-vdisb   idisb  0      1.0
-vcmpb   icmpb  0      2.2
+vchg    ichg   0      1.0
+vdis    idis   0      1.0
+vcmp    icmp   0      2.2
 
-* With the loop open the operating point has one solution. vopen is moved
-* onto the voltage that its own gate drive gives at pga, which closes the
-* loop at DC; the loop gain of 0.5 makes each step shrink the error by half.
+* With the loop open the operating point has one solution. vhold is moved
+* onto the diode voltage and iinj onto the current that the pair returns,
+* which closes the loop at DC; the loop gain of 0.5 makes each step shrink
+* the error by half.
 .control
 set num_threads=1
-save pga pgin
+save pg d8 i(vhold)
 repeat 40
   op
-  let target = v(pga)
-  alter vopen dc = $&target
+  let voltage = v(pg)
+  let current = -i(vhold)
+  alter vhold dc = $&voltage
+  alter iinj dc = $&current
 end
 op
-let closure_uv = 1e6*abs(v(pga) - v(pgin))
-print closure_uv
+let closure_uv  = 1e6*abs(v(pg) - v(d8))
+let closure_ppm = 1e6*abs(-i(vhold)/@iinj[dc] - 1)
+let current_ua  = -1e6*i(vhold)
+print closure_uv closure_ppm current_ua
 ac dec 20 1 100meg
-let gain = mag(v(pga)/v(pgin))
+let gain = mag(i(vhold))
 let dc_gain = gain[0]
 meas ac gain_peak max gain
 print dc_gain

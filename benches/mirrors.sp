@@ -12,26 +12,38 @@ vdda    vdda   0      pwl(0 0 10u {vdd})
 vrefh   vref   0      1.30
 rrefh   vref   vrefh  2k
 
-* Core, with its legs held at the middle of the ramp
-xdut    vdda 0 vrefh vhi ichg idis icmp tsense_core
+* Core leaves as in tsense_core, with ammeters on the 1x, 8x and output legs
+* of the mirror. Only gates share na and pg beside the pair, so each ammeter
+* carries exactly its leg's current.
+xmirror vdda 0 pgm vbp nam vbn vgnm tsense_mirror
+xptat   0 na pg vbn r8 e8 vrefh vhi tsense_ptat
+xstart  vdda 0 na pg vbp tsense_start
+xlegs   vdda 0 vgn vbn vbp ichg idis vhi icmp tsense_legs
+vone    nam    na     0
+veight  pgm    pg     0
+vout    vgnm   vgn    0
+
+* Legs held at the middle of the ramp
 vchg    ichg   0      1.0
 vdis    idis   0      1.0
 vcmp    icmp   0      2.2
 
 .control
 set num_threads=1
-save @m.xdut.xmp11.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmp21.msky130_fd_pr__pfet_g5v0d10v5[id] i(vchg) i(vdis)
+save i(vone) i(veight) i(vout) i(vchg) i(vdis)
 tran 20n 40u uic
 
-* channel currents of the 1x and 8x mirror legs
-meas tran one    avg @m.xdut.xmp11.msky130_fd_pr__pfet_g5v0d10v5[id] from=30u to=40u
-meas tran eight  avg @m.xdut.xmp21.msky130_fd_pr__pfet_g5v0d10v5[id] from=30u to=40u
-meas tran charge avg i(vchg) from=30u to=40u
-meas tran dis    avg i(vdis) from=30u to=40u
+meas tran one    avg i(vone)   from=30u to=40u
+meas tran eight  avg i(veight) from=30u to=40u
+meas tran output avg i(vout)   from=30u to=40u
+meas tran charge avg i(vchg)   from=30u to=40u
+meas tran dis    avg i(vdis)   from=30u to=40u
 let core_ratio      = eight/one
+let output_ratio    = output/one
 let charge_ratio    = charge/one
 let discharge_ratio = -dis/one
 echo "core_ratio = $&core_ratio"
+echo "output_ratio = $&output_ratio"
 echo "charge_ratio = $&charge_ratio"
 echo "discharge_ratio = $&discharge_ratio"
 .endc

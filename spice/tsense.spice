@@ -2,6 +2,8 @@
 * tsense.spice  Temperature sensor macro above the leaf cells
 * =============================================================================
 
+.include tsense_core.spice
+
 .subckt tsense vdda vssa vddl vrefl vrefh osc
 
 * Leaf cells

@@ -1,0 +1,39 @@
+# =============================================================================
+# tsense_mirror.tcl  Low-voltage cascoded PMOS mirror of the core
+# =============================================================================
+
+port vdda inout
+port vssa inout
+port pg   inout
+port vbp  in
+port na   out
+port vbn  out
+port vgn  out
+
+# Mirror units are stacks of identical long channels, because the longest
+# model bin is 20 um and the matching rule needs more gate area than that.
+proc pstack {name d g s w count why {l 20}} {
+    set top $s
+    for {set i 1} {$i <= $count} {incr i} {
+        set bottom [expr {$i == $count ? $d : "${name}_$i"}]
+        pfet ${name}$i $bottom $g $top vdda W $w L $l nf [expr {max(1, int($w / 10))}] why $why
+        set top $bottom
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Legs on the loop gate
+# -----------------------------------------------------------------------------
+
+# Every PMOS cascode sits in a well of its own, tied to its source. The kit's
+# impact ionisation current then returns through the leg instead of adding to
+# the drain current, which at ss and -40 C was 2.7% with the well on vdda.
+
+pstack mp1 sp1 pg vdda 20 2 "1x leg, W/L 0.5 for a low gm/I, 800 um2 for a fast loop"
+pfet   mpc1 na vbp sp1 sp1 W 40 L 2 why "cascode, wide for low overdrive"
+pstack mp2 sp2 pg vdda 20 2 "8x leg, same unit as the 1x leg"
+pfet   mpc2 pg vbp sp2 sp2 W 40 L 2 why "cascode of the loop diode"
+pstack mp3 sp3 pg vdda 5 2 "cascode bias leg, quarter current"
+pfet   mpc3 vbn vbp sp3 sp3 W 10 L 2 why "cascode, quarter width"
+pstack mp4 sp4 pg vdda 20 2 "output leg, same unit as the core legs"
+pfet   mpc4 vgn vbp sp4 sp4 W 40 L 2 why "cascode, as mpc1"

@@ -1,0 +1,13 @@
+* =============================================================================
+* tsense_core.spice  PTAT core above its leaf cells
+* =============================================================================
+
+.subckt tsense_core vdda vssa vrefh vhi ichg idis icmp
+
+* Leaf cells
+xmirror vdda vssa pg vbp na vbn vgn tsense_mirror
+xptat   vssa na pg vbn r8 e8 vrefh vhi tsense_ptat
+xstart  vdda vssa na pg vbp tsense_start
+xlegs   vdda vssa vgn vbn vbp ichg idis vhi icmp tsense_legs
+
+.ends tsense_core

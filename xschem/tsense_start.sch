@@ -1,0 +1,95 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Typed out by xschem/schematic.tcl from cells/tsense_start.tcl. Edit the device list, not this file.} -200 -400 0 0 0.3 0.3 {}
+C {iopin.sym} -200 -300 0 0 {name=p1 lab=vdda}
+C {iopin.sym} -200 -270 0 0 {name=p2 lab=vssa}
+C {ipin.sym} -200 -240 0 0 {name=p3 lab=na}
+C {iopin.sym} -200 -210 0 0 {name=p4 lab=pg}
+C {iopin.sym} -200 -180 0 0 {name=p5 lab=vbp}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=mstp1 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l1 lab=stp_1}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vssa}
+C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdda}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdda}
+T {ten long devices limit the pull-up to about 0.2 uA} 60 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 0 0 0 {name=mstp2 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 380 30 0 1 {name=l5 lab=stp_2}
+C {lab_pin.sym} 340 0 0 0 {name=l6 lab=vssa}
+C {lab_pin.sym} 380 -30 0 1 {name=l7 lab=stp_1}
+C {lab_pin.sym} 380 0 0 1 {name=l8 lab=vdda}
+T {ten long devices limit the pull-up to about 0.2 uA} 420 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 0 0 0 {name=mstp3 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 740 30 0 1 {name=l9 lab=stp_3}
+C {lab_pin.sym} 700 0 0 0 {name=l10 lab=vssa}
+C {lab_pin.sym} 740 -30 0 1 {name=l11 lab=stp_2}
+C {lab_pin.sym} 740 0 0 1 {name=l12 lab=vdda}
+T {ten long devices limit the pull-up to about 0.2 uA} 780 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 0 0 0 {name=mstp4 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1100 30 0 1 {name=l13 lab=stp_4}
+C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=vssa}
+C {lab_pin.sym} 1100 -30 0 1 {name=l15 lab=stp_3}
+C {lab_pin.sym} 1100 0 0 1 {name=l16 lab=vdda}
+T {ten long devices limit the pull-up to about 0.2 uA} 1140 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 0 0 0 {name=mstp5 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1460 30 0 1 {name=l17 lab=stp_5}
+C {lab_pin.sym} 1420 0 0 0 {name=l18 lab=vssa}
+C {lab_pin.sym} 1460 -30 0 1 {name=l19 lab=stp_4}
+C {lab_pin.sym} 1460 0 0 1 {name=l20 lab=vdda}
+T {ten long devices limit the pull-up to about 0.2 uA} 1500 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 0 0 0 {name=mstp6 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 30 0 1 {name=l21 lab=stp_6}
+C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=vssa}
+C {lab_pin.sym} 1820 -30 0 1 {name=l23 lab=stp_5}
+C {lab_pin.sym} 1820 0 0 1 {name=l24 lab=vdda}
+T {ten long devices limit the pull-up to about 0.2 uA} 1860 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 240 0 0 {name=mstp7 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l25 lab=stp_7}
+C {lab_pin.sym} -20 240 0 0 {name=l26 lab=vssa}
+C {lab_pin.sym} 20 210 0 1 {name=l27 lab=stp_6}
+C {lab_pin.sym} 20 240 0 1 {name=l28 lab=vdda}
+T {ten long devices limit the pull-up to about 0.2 uA} 60 280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 240 0 0 {name=mstp8 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 380 270 0 1 {name=l29 lab=stp_8}
+C {lab_pin.sym} 340 240 0 0 {name=l30 lab=vssa}
+C {lab_pin.sym} 380 210 0 1 {name=l31 lab=stp_7}
+C {lab_pin.sym} 380 240 0 1 {name=l32 lab=vdda}
+T {ten long devices limit the pull-up to about 0.2 uA} 420 280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 240 0 0 {name=mstp9 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 740 270 0 1 {name=l33 lab=stp_9}
+C {lab_pin.sym} 700 240 0 0 {name=l34 lab=vssa}
+C {lab_pin.sym} 740 210 0 1 {name=l35 lab=stp_8}
+C {lab_pin.sym} 740 240 0 1 {name=l36 lab=vdda}
+T {ten long devices limit the pull-up to about 0.2 uA} 780 280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 240 0 0 {name=mstp10 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1100 270 0 1 {name=l37 lab=st}
+C {lab_pin.sym} 1060 240 0 0 {name=l38 lab=vssa}
+C {lab_pin.sym} 1100 210 0 1 {name=l39 lab=stp_9}
+C {lab_pin.sym} 1100 240 0 1 {name=l40 lab=vdda}
+T {ten long devices limit the pull-up to about 0.2 uA} 1140 280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pnp_05v5.sym} 1440 240 0 0 {name=qst model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 1460 270 0 1 {name=l41 lab=vssa}
+C {lab_pin.sym} 1420 240 0 0 {name=l42 lab=vssa}
+C {lab_pin.sym} 1460 210 0 1 {name=l43 lab=est}
+T {sense unit outside the matched array} 1500 280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 240 0 0 {name=mst L=2 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 210 0 1 {name=l44 lab=st}
+C {lab_pin.sym} 1780 240 0 0 {name=l45 lab=na}
+C {lab_pin.sym} 1820 270 0 1 {name=l46 lab=est}
+C {lab_pin.sym} 1820 240 0 1 {name=l47 lab=vssa}
+T {wide, so it trips near half the core current} 1860 280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 480 0 0 {name=mij1 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 450 0 1 {name=l48 lab=pg}
+C {lab_pin.sym} -20 480 0 0 {name=l49 lab=st}
+C {lab_pin.sym} 20 510 0 1 {name=l50 lab=est}
+C {lab_pin.sym} 20 480 0 1 {name=l51 lab=vssa}
+T {strong injector on the loop gate, so the core conducts as soon as the ramp allows} 60 520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 480 0 0 {name=mij2 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 380 450 0 1 {name=l52 lab=vbp}
+C {lab_pin.sym} 340 480 0 0 {name=l53 lab=st}
+C {lab_pin.sym} 380 510 0 1 {name=l54 lab=est}
+C {lab_pin.sym} 380 480 0 1 {name=l55 lab=vssa}
+T {injector on the cascode bias, which is off at zero current} 420 520 0 0 0.15 0.15 {}
