@@ -6,6 +6,8 @@ SHELL     := /bin/bash
 CELLS     := tsense_mirror tsense_ptat tsense_start tsense_legs tsense_ramp tsense_comp tsense_shift
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG    := signoff/tsense.toml
+LAYOUTS   := tsense_mirror tsense_ptat
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # xschem needs its own folder under HOME, and memory undo when runs overlap.
 NETLIST    := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
@@ -14,7 +16,7 @@ NETLIST    := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics rtl sim check signoff trim-default clean
+.PHONY: all netlists schematics layout rtl sim check signoff trim-default clean
 .DELETE_ON_ERROR:
 
 all: netlists rtl
@@ -33,6 +35,20 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/netlist
 	$(NETLIST) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Layout of the drawn leaves
+# -----------------------------------------------------------------------------
+
+# Magic runs in a folder of its own for each leaf, because it writes the
+# generated device cells where it runs.
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/layout/$* build/gds
+	cd build/layout/$* && LAYOUT_GDS=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/$< < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -20 build/layout/$*/magic.log; exit 1; }
 
 clean:
 	rm -rf build
