@@ -29,11 +29,11 @@ proc pstack {name d g s w count why {l 20}} {
 # impact ionisation current then returns through the leg instead of adding to
 # the drain current, which at ss and -40 C was 2.7% with the well on vdda.
 
-pstack mp1 sp1 pg vdda 20 2 "1x leg, W/L 0.5 for a low gm/I, 800 um2 for a fast loop"
+pstack mp1 sp1 pg vdda 10 2 "1x leg, W/L 0.25: Vt matching set by L, narrow for a light loop gate"
 pfet   mpc1 na vbp sp1 sp1 W 40 L 2 why "cascode, wide for low overdrive"
-pstack mp2 sp2 pg vdda 20 2 "8x leg, same unit as the 1x leg"
+pstack mp2 sp2 pg vdda 10 2 "8x leg, same unit as the 1x leg"
 pfet   mpc2 pg vbp sp2 sp2 W 40 L 2 why "cascode of the loop diode"
-pstack mp3 sp3 pg vdda 5 2 "cascode bias leg, quarter current"
+pstack mp3 sp3 pg vdda 2.5 2 "cascode bias leg, quarter current"
 pfet   mpc3 vbn vbp sp3 sp3 W 10 L 2 why "cascode, quarter width"
-pstack mp4 sp4 pg vdda 20 2 "output leg, same unit as the core legs"
+pstack mp4 sp4 pg vdda 10 2 "output leg, same unit as the core legs"
 pfet   mpc4 vgn vbp sp4 sp4 W 40 L 2 why "cascode, as mpc1"

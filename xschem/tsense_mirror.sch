@@ -12,31 +12,31 @@ C {ipin.sym} -200 -210 0 0 {name=p4 lab=vbp}
 C {opin.sym} -200 -180 0 0 {name=p5 lab=na}
 C {opin.sym} -200 -150 0 0 {name=p6 lab=vbn}
 C {opin.sym} -200 -120 0 0 {name=p7 lab=vgn}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=mp11 L=20 W=20 nf=2 mult=1 ad=5.8 as=5.8 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=mp11 L=20 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=mp1_1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdda}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdda}
-T {1x leg, W/L 0.5 for a low gm/I, 800 um2 for a fast loop} 60 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 0 0 0 {name=mp12 L=20 W=20 nf=2 mult=1 ad=5.8 as=5.8 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {1x leg, W/L 0.25: Vt matching set by L, narrow for a light loop gate} 60 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 0 0 0 {name=mp12 L=20 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 380 30 0 1 {name=l5 lab=sp1}
 C {lab_pin.sym} 340 0 0 0 {name=l6 lab=pg}
 C {lab_pin.sym} 380 -30 0 1 {name=l7 lab=mp1_1}
 C {lab_pin.sym} 380 0 0 1 {name=l8 lab=vdda}
-T {1x leg, W/L 0.5 for a low gm/I, 800 um2 for a fast loop} 420 40 0 0 0.15 0.15 {}
+T {1x leg, W/L 0.25: Vt matching set by L, narrow for a light loop gate} 420 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 0 0 0 {name=mpc1 L=2 W=40 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 740 30 0 1 {name=l9 lab=na}
 C {lab_pin.sym} 700 0 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} 740 -30 0 1 {name=l11 lab=sp1}
 C {lab_pin.sym} 740 0 0 1 {name=l12 lab=sp1}
 T {cascode, wide for low overdrive} 780 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 0 0 0 {name=mp21 L=20 W=20 nf=2 mult=1 ad=5.8 as=5.8 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 0 0 0 {name=mp21 L=20 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1100 30 0 1 {name=l13 lab=mp2_1}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=pg}
 C {lab_pin.sym} 1100 -30 0 1 {name=l15 lab=vdda}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 lab=vdda}
 T {8x leg, same unit as the 1x leg} 1140 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 0 0 0 {name=mp22 L=20 W=20 nf=2 mult=1 ad=5.8 as=5.8 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 0 0 0 {name=mp22 L=20 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1460 30 0 1 {name=l17 lab=sp2}
 C {lab_pin.sym} 1420 0 0 0 {name=l18 lab=pg}
 C {lab_pin.sym} 1460 -30 0 1 {name=l19 lab=mp2_1}
@@ -48,13 +48,13 @@ C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=vbp}
 C {lab_pin.sym} 1820 -30 0 1 {name=l23 lab=sp2}
 C {lab_pin.sym} 1820 0 0 1 {name=l24 lab=sp2}
 T {cascode of the loop diode} 1860 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 240 0 0 {name=mp31 L=20 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 240 0 0 {name=mp31 L=20 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l25 lab=mp3_1}
 C {lab_pin.sym} -20 240 0 0 {name=l26 lab=pg}
 C {lab_pin.sym} 20 210 0 1 {name=l27 lab=vdda}
 C {lab_pin.sym} 20 240 0 1 {name=l28 lab=vdda}
 T {cascode bias leg, quarter current} 60 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 240 0 0 {name=mp32 L=20 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 240 0 0 {name=mp32 L=20 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 380 270 0 1 {name=l29 lab=sp3}
 C {lab_pin.sym} 340 240 0 0 {name=l30 lab=pg}
 C {lab_pin.sym} 380 210 0 1 {name=l31 lab=mp3_1}
@@ -66,13 +66,13 @@ C {lab_pin.sym} 700 240 0 0 {name=l34 lab=vbp}
 C {lab_pin.sym} 740 210 0 1 {name=l35 lab=sp3}
 C {lab_pin.sym} 740 240 0 1 {name=l36 lab=sp3}
 T {cascode, quarter width} 780 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 240 0 0 {name=mp41 L=20 W=20 nf=2 mult=1 ad=5.8 as=5.8 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 240 0 0 {name=mp41 L=20 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1100 270 0 1 {name=l37 lab=mp4_1}
 C {lab_pin.sym} 1060 240 0 0 {name=l38 lab=pg}
 C {lab_pin.sym} 1100 210 0 1 {name=l39 lab=vdda}
 C {lab_pin.sym} 1100 240 0 1 {name=l40 lab=vdda}
 T {output leg, same unit as the core legs} 1140 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 240 0 0 {name=mp42 L=20 W=20 nf=2 mult=1 ad=5.8 as=5.8 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 240 0 0 {name=mp42 L=20 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1460 270 0 1 {name=l41 lab=sp4}
 C {lab_pin.sym} 1420 240 0 0 {name=l42 lab=pg}
 C {lab_pin.sym} 1460 210 0 1 {name=l43 lab=mp4_1}
