@@ -14,8 +14,9 @@ port vbp  inout
 
 # The pull-up is weak and always on, so st is high while the core is off.
 # mst senses the pair gate against its own pnp and overcomes the pull-up
-# once the pair conducts, which releases both injectors. st then rests one
-# VEB up, so the injectors return to est as well and see no gate drive.
+# once the pair conducts, which releases the injectors. st then rests one
+# VEB up, so the pg and vbp injectors return to est as well and see no gate
+# drive, and the follower on na is held off by its negative VGS.
 set previous vdda
 for {set i 1} {$i <= 10} {incr i} {
     set next [expr {$i == 10 ? "st" : "stp_$i"}]
@@ -23,6 +24,7 @@ for {set i 1} {$i <= 10} {incr i} {
     set previous $next
 }
 pnp  qst vssa vssa est "sense unit outside the matched array"
-nfet mst  st  na   est  vssa W 20 L 2 why "wide, so it trips near half the core current"
-nfet mij1 pg  st   est  vssa W 2 L 1 why "strong injector on the loop gate, so the core conducts as soon as the ramp allows"
+nfet mst  st  na   est  vssa W 40 L 1 why "W/L 40, so it trips before the core overshoots at ss_cold"
+nfet mij1 pg  st   est  vssa W 2 L 2 why "injector on the loop gate, L 2 so that pg is not pulled far below its final level"
 nfet mij2 vbp st   est  vssa W 2 L 1 why "injector on the cascode bias, which is off at zero current"
+nfet mij3 vdda st  na   vssa W 4 L 1 why "follower lifts the pair gate, whose 5 pF the mirror alone charges slowly"

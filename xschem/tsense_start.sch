@@ -75,21 +75,27 @@ C {lab_pin.sym} 1460 270 0 1 {name=l41 lab=vssa}
 C {lab_pin.sym} 1420 240 0 0 {name=l42 lab=vssa}
 C {lab_pin.sym} 1460 210 0 1 {name=l43 lab=est}
 T {sense unit outside the matched array} 1500 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 240 0 0 {name=mst L=2 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 240 0 0 {name=mst L=1 W=40 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 210 0 1 {name=l44 lab=st}
 C {lab_pin.sym} 1780 240 0 0 {name=l45 lab=na}
 C {lab_pin.sym} 1820 270 0 1 {name=l46 lab=est}
 C {lab_pin.sym} 1820 240 0 1 {name=l47 lab=vssa}
-T {wide, so it trips near half the core current} 1860 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 480 0 0 {name=mij1 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {W/L 40, so it trips before the core overshoots at ss_cold} 1860 280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 480 0 0 {name=mij1 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l48 lab=pg}
 C {lab_pin.sym} -20 480 0 0 {name=l49 lab=st}
 C {lab_pin.sym} 20 510 0 1 {name=l50 lab=est}
 C {lab_pin.sym} 20 480 0 1 {name=l51 lab=vssa}
-T {strong injector on the loop gate, so the core conducts as soon as the ramp allows} 60 520 0 0 0.15 0.15 {}
+T {injector on the loop gate, L 2 so that pg is not pulled far below its final level} 60 520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 480 0 0 {name=mij2 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 380 450 0 1 {name=l52 lab=vbp}
 C {lab_pin.sym} 340 480 0 0 {name=l53 lab=st}
 C {lab_pin.sym} 380 510 0 1 {name=l54 lab=est}
 C {lab_pin.sym} 380 480 0 1 {name=l55 lab=vssa}
 T {injector on the cascode bias, which is off at zero current} 420 520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 480 0 0 {name=mij3 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 740 450 0 1 {name=l56 lab=vdda}
+C {lab_pin.sym} 700 480 0 0 {name=l57 lab=st}
+C {lab_pin.sym} 740 510 0 1 {name=l58 lab=na}
+C {lab_pin.sym} 740 480 0 1 {name=l59 lab=vssa}
+T {follower lifts the pair gate, whose 5 pF the mirror alone charges slowly} 780 520 0 0 0.15 0.15 {}

@@ -99,3 +99,20 @@ of 800 um² at W/L 0.5, whose lower gm/I keeps the ratio sigma near 0.3%,
 with a pair of 3600 um² gave 19.2 us. The pair was returned to 2560 um²,
 which gives 18.1 us at ss_cold in the whole macro (startup bench) and an
 untrimmed three sigma of 8.6 C against 10 C (untrimmed bench, 30 samples).
+
+2.9 Start-up overshoot from a late release
+------------------------------------------
+
+At ss_cold the sense device tripped only when na had passed its final level,
+because the injector currents lifted est. The core then overshot to 1.7
+times its current and settled with the closed-loop time constant of about
+1.4 us, which gave 18.1 us against the limit of 20 us (startup bench).
+Halving the width of the mirror units at the same length lightened the loop
+gate and gave 17.9 us, with the same ratio sigma of 0.30%, because the
+threshold part of the mirror error depends on the length alone. A wider and
+shorter sense device (W 40, L 1) now trips before the overshoot, the loop
+gate injector is two times longer, so pg is pulled less far below its
+final level, and a source follower from st lifts na directly, because the
+5 pF of the pair gates was charged by the 1x leg alone. The core alone
+(core_startup bench, schematic) now starts in 15.1 us at tt, 16.6 us at
+ss_cold and 10.5 us at ff_hot.
