@@ -32,10 +32,11 @@ for {set i 1} {$i <= 11} {incr i} {
 }
 
 # The tilt drop is I_t times R_t, which holds (I_t/I)(R_t/R) times delta-VBE.
-# 36 units against 11, less the 2 kOhm vrefh source, give 0.30 mV/K.
+# 34 units against 11, with the 2 kOhm vrefh source, give 0.28 mV/K, where
+# the bow after the two-point trim is least on the transistors.
 set previous vrefh
-for {set i 1} {$i <= 36} {incr i} {
-    set next [expr {$i == 36 ? "vhi" : "rt_$i"}]
+for {set i 1} {$i <= 34} {incr i} {
+    set next [expr {$i == 34 ? "vhi" : "rt_$i"}]
     rhigh rt$i $previous $next vssa 1.41 9.4 "tilt unit, same as the PTAT unit so that R_t/R is a count"
     set previous $next
 }

@@ -280,40 +280,30 @@ C {lab_pin.sym} 1420 1920 0 0 {name=l159 lab=vssa}
 T {tilt unit, same as the PTAT unit so that R_t/R is a count} 1500 1960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 1920 0 0 {name=rt34 W=1.41 L=9.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 1890 0 1 {name=l160 lab=rt_33}
-C {lab_pin.sym} 1800 1950 0 1 {name=l161 lab=rt_34}
+C {lab_pin.sym} 1800 1950 0 1 {name=l161 lab=vhi}
 C {lab_pin.sym} 1780 1920 0 0 {name=l162 lab=vssa}
 T {tilt unit, same as the PTAT unit so that R_t/R is a count} 1860 1960 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2160 0 0 {name=rt35 W=1.41 L=9.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 2130 0 1 {name=l163 lab=rt_34}
-C {lab_pin.sym} 0 2190 0 1 {name=l164 lab=rt_35}
-C {lab_pin.sym} -20 2160 0 0 {name=l165 lab=vssa}
-T {tilt unit, same as the PTAT unit so that R_t/R is a count} 60 2200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 360 2160 0 0 {name=rt36 W=1.41 L=9.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 360 2130 0 1 {name=l166 lab=rt_35}
-C {lab_pin.sym} 360 2190 0 1 {name=l167 lab=vhi}
-C {lab_pin.sym} 340 2160 0 0 {name=l168 lab=vssa}
-T {tilt unit, same as the PTAT unit so that R_t/R is a count} 420 2200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 2160 0 0 {name=mn1 L=16 W=160 nf=8 mult=1 ad=46.4 as=46.4 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 740 2130 0 1 {name=l169 lab=sn1}
-C {lab_pin.sym} 700 2160 0 0 {name=l170 lab=na}
-C {lab_pin.sym} 740 2190 0 1 {name=l171 lab=e1}
-C {lab_pin.sym} 740 2160 0 1 {name=l172 lab=vssa}
-T {weak inversion, W/L 10 and 2560 um2 for 0.23 mV pair offset} 780 2200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 2160 0 0 {name=mn2 L=16 W=160 nf=8 mult=1 ad=46.4 as=46.4 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1100 2130 0 1 {name=l173 lab=sn2}
-C {lab_pin.sym} 1060 2160 0 0 {name=l174 lab=na}
-C {lab_pin.sym} 1100 2190 0 1 {name=l175 lab=r8}
-C {lab_pin.sym} 1100 2160 0 1 {name=l176 lab=vssa}
-T {matches mn1} 1140 2200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 2160 0 0 {name=mnc1 L=2 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1460 2130 0 1 {name=l177 lab=na}
-C {lab_pin.sym} 1420 2160 0 0 {name=l178 lab=vbn}
-C {lab_pin.sym} 1460 2190 0 1 {name=l179 lab=sn1}
-C {lab_pin.sym} 1460 2160 0 1 {name=l180 lab=vssa}
-T {cascode holds the pair drains equal} 1500 2200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 2160 0 0 {name=mnc2 L=2 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 2130 0 1 {name=l181 lab=d8}
-C {lab_pin.sym} 1780 2160 0 0 {name=l182 lab=vbn}
-C {lab_pin.sym} 1820 2190 0 1 {name=l183 lab=sn2}
-C {lab_pin.sym} 1820 2160 0 1 {name=l184 lab=vssa}
-T {matches mnc1} 1860 2200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2160 0 0 {name=mn1 L=16 W=160 nf=8 mult=1 ad=46.4 as=46.4 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 2130 0 1 {name=l163 lab=sn1}
+C {lab_pin.sym} -20 2160 0 0 {name=l164 lab=na}
+C {lab_pin.sym} 20 2190 0 1 {name=l165 lab=e1}
+C {lab_pin.sym} 20 2160 0 1 {name=l166 lab=vssa}
+T {weak inversion, W/L 10 and 2560 um2 for 0.23 mV pair offset} 60 2200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 2160 0 0 {name=mn2 L=16 W=160 nf=8 mult=1 ad=46.4 as=46.4 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 380 2130 0 1 {name=l167 lab=sn2}
+C {lab_pin.sym} 340 2160 0 0 {name=l168 lab=na}
+C {lab_pin.sym} 380 2190 0 1 {name=l169 lab=r8}
+C {lab_pin.sym} 380 2160 0 1 {name=l170 lab=vssa}
+T {matches mn1} 420 2200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 2160 0 0 {name=mnc1 L=2 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 740 2130 0 1 {name=l171 lab=na}
+C {lab_pin.sym} 700 2160 0 0 {name=l172 lab=vbn}
+C {lab_pin.sym} 740 2190 0 1 {name=l173 lab=sn1}
+C {lab_pin.sym} 740 2160 0 1 {name=l174 lab=vssa}
+T {cascode holds the pair drains equal} 780 2200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 2160 0 0 {name=mnc2 L=2 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1100 2130 0 1 {name=l175 lab=d8}
+C {lab_pin.sym} 1060 2160 0 0 {name=l176 lab=vbn}
+C {lab_pin.sym} 1100 2190 0 1 {name=l177 lab=sn2}
+C {lab_pin.sym} 1100 2160 0 1 {name=l178 lab=vssa}
+T {matches mnc1} 1140 2200 0 0 0.15 0.15 {}
