@@ -16,7 +16,7 @@ NETLIST    := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics layout rtl sim check signoff trim-default clean
+.PHONY: all netlists schematics layout plots rtl sim check signoff trim-default clean
 .DELETE_ON_ERROR:
 
 all: netlists rtl
@@ -46,9 +46,22 @@ layout: $(LAYOUTS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/layout/$* build/gds
+	rm -f $@
 	cd build/layout/$* && LAYOUT_GDS=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    $(CURDIR)/$< < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -20 build/layout/$*/magic.log; exit 1; }
+
+# Picture of the drawn leaves for the datasheet, drawn by gnuplot from the
+# GDS that Magic writes as CIF
+plots: doc/tsense_core.png
+
+doc/tsense_core.png: $(LAYOUTS:%=build/gds/%.gds) scripts/plot_layout.tcl
+	@mkdir -p build/plot
+	rm -f $@
+	cd build/plot && PLOT_GDS="$(LAYOUTS:%=$(CURDIR)/build/gds/%.gds)" PLOT_PNG=$(CURDIR)/$@ \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/scripts/plot_layout.tcl \
+	    < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "no picture in $@"; tail -20 build/plot/magic.log; exit 1; }
 
 clean:
 	rm -rf build
