@@ -116,3 +116,85 @@ final level, and a source follower from st lifts na directly, because the
 5 pF of the pair gates was charged by the 1x leg alone. The core alone
 (core_startup bench, schematic) now starts in 15.1 us at tt, 16.6 us at
 ss_cold and 10.5 us at ff_hot.
+
+2.10 Bias units outside the dummies
+-----------------------------------
+
+The first draft of the mirror row put the quarter-width mp31 and mp32 at the
+two ends of the row and the dummies one slot inside them. It passed DRC and
+LVS, but the outermost active units then faced the tap ring instead of a
+dummy. The dummies now take both end slots, and the bias units stand just
+inside them.
+
+2.11 Charge mirror ratio at the edge of its limit
+-------------------------------------------------
+
+With the leaves as schematics, the mirrors bench gave a charge ratio sigma of
+0.520% against the limit of 0.5% in its 30 samples at tt, and 0.482% in 300
+samples. With the extracted mirror it gave 0.324% in 30 samples and 0.425% in
+300. The extraction renumbers the devices and splits the cascodes into
+fingers, so the fixed seeds fall on other devices there. The true sigma is
+therefore near 0.43 to 0.48%, and a 30-sample estimate, which scatters by
+about 13%, can exceed the limit. The mirror's units are unchanged by the
+layout, so this stays open in the sizing of the charge path (output leg,
+second PMOS diode and charge leg), not in the drawing.
+
+3 Drawn mirror
+==============
+
+The mirror leaf is drawn by layout/tsense_mirror.tcl with the kit's
+pfet_g5v0d10v5 generator. Its eight stack units and two dummies stand in one
+row at a pitch of 22 um, in one n-well on vdda inside one n-tap ring. Each
+leg has its upper unit (source on vdda) in the left half and its lower unit
+in the mirrored slot of the right half, so that every leg has its centroid at
+the centre of the row, and sources face outwards in both halves. The 1x leg
+sits next to the centre, between the 8x and output legs that are compared
+with it. The dummies take both end slots and have gate, source and drain on
+vdda. The order of the row, from left to right, is given below.
+
+====  =====  ====  ====  ====  ====  ====  ====  ====  ====  =====
+slot  1      2     3     4     5     6     7     8     9     10
+====  =====  ====  ====  ====  ====  ====  ====  ====  ====  =====
+unit  dummy  mp31  mp21  mp11  mp41  mp42  mp12  mp22  mp32  dummy
+====  =====  ====  ====  ====  ====  ====  ====  ====  ====  =====
+
+Nine metal2 tracks above the row carry vdda, the four mid-stack nodes
+(mp1_1 to mp4_1) and the four cascode sources (sp1 to sp4). Every unit
+reaches its tracks through metal1 straps of the same width, and the gates
+share one metal1 bus (pg) under the row. The four cascodes stand above the
+tracks, each in an n-well and n-tap ring of its own tied to its source.
+mpc1, mpc2 and mpc4 are drawn as four fingers of W 10 and mpc3 as one. The
+drain of mpc2 drops to the gate bus at the centre of the row, so the diode
+connection stays inside the leaf. A p-tap ring on vssa surrounds the leaf.
+The mid-stack nodes and cascode sources are labelled on their tracks and
+keep their schematic names in the extraction.
+
+Magic reports a size of 225.12 by 41.33 um (9,304 um²). The leaf passes DRC
+and LVS (12 devices and 7 ports after the fingers are merged and the dummies
+dropped) in signoff run of signoff/tsense_core.toml with --only drc,lvs,pex,
+and its extraction holds 751 fF of wiring capacitance, 98 fF of it on pg.
+
+The extracted mirror was simulated with the other leaves as schematics, in
+copies of signoff/tsense_core.toml (startup) and signoff/tsense.toml
+(mirrors) that key only the mirror's layout. The results of these signoff sim
+runs are listed below beside the same runs on the schematic.
+
+===============================  =======  =========  ================
+figure                           corner   schematic  extracted mirror
+===============================  =======  =========  ================
+startup, time to 1% (us)         tt       15.12      15.45
+startup, time to 1% (us)         ss_cold  16.59      16.80
+startup, time to 1% (us)         ff_hot   10.50      11.68
+mirror_core, 30 samples          tt       0.297%     0.255%
+mirror_charge, 30 samples        tt       0.520%     0.324%
+mirror_discharge, 30 samples     tt       0.407%     0.346%
+mirror_core, 300 samples         tt       0.272%     0.278%
+mirror_charge, 300 samples       tt       0.482%     0.425%
+mirror_discharge, 300 samples    tt       0.365%     0.362%
+===============================  =======  =========  ================
+
+The start-up time at ff_hot rises by 1.2 us because the proxy there enters
+the 1% band on a slow tail, so a small change of the closing transient moves
+the crossing by much more than it moves the final value, which is the same
+to 1e-7 V in both runs. The core and output ratios stay within 1.1% of 1.0,
+and the charge and discharge ratios within 1.4% of 0.5, in every sample.
