@@ -1,0 +1,361 @@
+# =============================================================================
+# tsense_ptat.tcl  Layout of the core's PNP array, NMOS pair and resistors
+# =============================================================================
+
+load tsense_ptat
+
+# -----------------------------------------------------------------------------
+# Drawing helpers, coordinates in um
+# -----------------------------------------------------------------------------
+
+proc at {x0 y0 x1 y1} {
+    box values {*}[lmap value [list $x0 $y0 $x1 $y1] {format %.3fum $value}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    at $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} { square via1 $x $y 0.32 }
+proc via2 {x y} { square via2 $x $y 0.40 }
+
+proc pin {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
+
+# Every device cell is placed by its lower-left corner.
+proc device {kind name x y args} {
+    at $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__$kind $name {*}$args
+}
+
+# -----------------------------------------------------------------------------
+# Floor plan
+# -----------------------------------------------------------------------------
+
+set pair_pitch   17.5
+set row_shift    0.6     ;# row 2 sits this far right, so its straps pass between those of row 1
+set row1_y       29.0
+set row2_y       0.0
+set first_x      10.5
+set spine_x      1.0
+set cascode_pitch 3.5
+
+set bus_y0       11.3
+set bus_nets     {vssa sn1 e1 na r8 sn2 d8}
+
+set res_pitch    3.0
+set res_x0       6.0
+set res_y        49.0
+set pad_y        5.7
+set track_y      7.78
+set pnp_x        156.0
+set pnp_step     6.44    ;# the kit's step, at which neighbours share their collector rings
+set pnp_y        [expr {$res_y + $track_y - 3.35 - 2 * $pnp_step}]
+set right_x      191.5
+
+proc bus_y {net} {
+    return [expr {$::bus_y0 + [lsearch -exact $::bus_nets $net]}]
+}
+
+proc reach {net x} {
+    lappend ::bus_reach($net) $x
+}
+
+# -----------------------------------------------------------------------------
+# NMOS pair, cascodes and dummies
+# -----------------------------------------------------------------------------
+
+# Row 1 has its gate contacts on top and row 2 below, so the source and drain
+# straps of both rows meet in the bus channel between them.
+proc finger {name length x row left right gate} {
+    set half_x [expr {$length / 2.0 + 0.29}]
+    if {$row == 1} {
+        set y $::row1_y
+        set sign 1
+        set contacts {topc 1 botc 0}
+    } else {
+        set y $::row2_y
+        set sign -1
+        set contacts {topc 0 botc 1}
+    }
+    device nfet_g5v0d10v5 $name [expr {$x - $half_x}] [expr {$y - 10.285}] \
+        w 20 l $length nf 1 guard 0 {*}$contacts
+
+    foreach side {-1 1} net [list $left $right] {
+        set strap_x [expr {$x + $side * ($length / 2.0 + 0.145)}]
+        set end_y   [expr {$y - $sign * 10.155}]
+        set bus     [bus_y $net]
+        rect metal1 [expr {$strap_x - 0.115}] [expr {min($end_y, $bus)}] \
+                    [expr {$strap_x + 0.115}] [expr {max($end_y, $bus)}]
+        via1 $strap_x $bus
+        reach $net $strap_x
+    }
+
+    set gate_y [expr {$y + $sign * 10.12}]
+    if {$gate eq "vssa"} {
+        # dummy gate tied to its own strap
+        set edge [expr {$length / 2.0}]
+        set inner [expr {$gate_y - $sign * 0.32}]
+        set outer [expr {$gate_y + $sign * 0.115}]
+        rect metal1 [expr {$x + $edge - 0.1}] [expr {min($inner, $outer)}] \
+                    [expr {$x + $edge + 0.26}] [expr {max($inner, $outer)}]
+    } else {
+        set offsets [expr {$length > 4 ? {-4 0 4} : {0}}]
+        foreach offset $offsets {
+            via1 [expr {$x + $offset}] $gate_y
+        }
+    }
+}
+
+# Common-centroid order in both rows, A is mn1 and B is mn2
+set row1 {D A B B A A B B A D}
+set row2 {D B A A B B A A B D}
+set count(A) 0
+set count(B) 0
+set count(D) 0
+foreach row {1 2} order [list $row1 $row2] {
+    set shift [expr {$row == 1 ? 0.0 : $row_shift}]
+    foreach kind $order index {0 1 2 3 4 5 6 7 8 9} {
+        set x [expr {$first_x + $shift + $index * $pair_pitch}]
+        set number [incr count($kind)]
+        switch $kind {
+            A { finger mn1_$number 16 $x $row sn1 e1 na }
+            B { finger mn2_$number 16 $x $row sn2 r8 na }
+            D { finger md_$number  16 $x $row vssa vssa vssa }
+        }
+    }
+}
+
+set cascode_x [expr {$first_x + 9 * $pair_pitch + 8.29 + 1.0 + 1.29}]
+foreach kind {D C1 C2 D} index {0 1 2 3} {
+    set x [expr {$cascode_x + $index * $cascode_pitch}]
+    switch $kind {
+        D  { finger md_[incr count(D)] 2 $x 1 vssa vssa vssa }
+        C1 { finger mnc1 2 $x 1 sn1 na vbn }
+        C2 { finger mnc2 2 $x 1 sn2 d8 vbn }
+    }
+}
+
+# gate bars
+set top_gate    [expr {$row1_y + 10.12}]
+set bottom_gate [expr {$row2_y - 10.12}]
+set last_pair   [expr {$first_x + $row_shift + 8 * $pair_pitch + 4.25}]
+rect metal2 [expr {$spine_x - 0.25}] [expr {$top_gate - 0.25}] $last_pair [expr {$top_gate + 0.25}]
+rect metal2 [expr {$spine_x - 0.25}] [expr {$bottom_gate - 0.25}] $last_pair [expr {$bottom_gate + 0.25}]
+set vbn_x0 [expr {$cascode_x + $cascode_pitch - 0.4}]
+set vbn_x1 [expr {$cascode_x + 2 * $cascode_pitch + 0.4}]
+pin vbn metal2 $vbn_x0 [expr {$top_gate - 0.25}] $vbn_x1 [expr {$top_gate + 0.25}]
+
+# na spine joins both gate bars to the cascode drain
+pin na metal1 [expr {$spine_x - 0.15}] [expr {$bottom_gate - 0.25}] \
+              [expr {$spine_x + 0.15}] [expr {$top_gate + 0.25}]
+via1 $spine_x $top_gate
+via1 $spine_x $bottom_gate
+via1 $spine_x [bus_y na]
+reach na $spine_x
+
+# -----------------------------------------------------------------------------
+# Resistor array: R and R_t interleaved, two dummies at each end
+# -----------------------------------------------------------------------------
+
+# Of the 45 active slots, every fourth from slot 2 is an R unit, which puts
+# the centroids of R and R_t on the centre slot.
+set r_slots {}
+set t_slots {}
+for {set slot 0} {$slot < 45} {incr slot} {
+    if {$slot % 4 == 2} { lappend r_slots $slot } else { lappend t_slots $slot }
+}
+
+proc slot_x {slot} {
+    return [expr {$::res_x0 + ($slot + 2) * $::res_pitch}]
+}
+
+proc unit {name slot} {
+    device res_high_po_1p41 $name [expr {[slot_x $slot] - 0.705}] [expr {$::res_y - 6.78}] \
+        l 9.4 guard 0
+}
+
+set number 0
+foreach slot $r_slots { unit rc[incr number] $slot }
+set number 0
+foreach slot $t_slots { unit rt[incr number] $slot }
+foreach slot {-2 -1 45 46} number {1 2 3 4} { unit rd$number $slot }
+
+# Head pads carry track 1 directly, R_t straps on metal2.
+# R straps run on track 2, reached by a metal1 stub past the head.
+proc head {slot end} {
+    return [expr {$::res_y + $end * $::pad_y}]
+}
+
+proc t_strap {from to end} {
+    set y [head $from $end]
+    via1 [slot_x $from] $y
+    via1 [slot_x $to] $y
+    rect metal2 [expr {[slot_x $from] - 0.25}] [expr {$y - 0.25}] \
+                [expr {[slot_x $to] + 0.25}] [expr {$y + 0.25}]
+}
+
+proc r_stub {slot end} {
+    set x [slot_x $slot]
+    set y [expr {$::res_y + $end * $::track_y}]
+    rect metal1 [expr {$x - 0.15}] [expr {min($y, [head $slot $end])}] \
+                [expr {$x + 0.15}] [expr {max($y, [head $slot $end])}]
+    via1 $x $y
+    return $y
+}
+
+proc r_strap {from to end} {
+    set y [r_stub $from $end]
+    r_stub $to $end
+    rect metal2 [expr {[slot_x $from] - 0.25}] [expr {$y - 0.25}] \
+                [expr {[slot_x $to] + 0.25}] [expr {$y + 0.25}]
+}
+
+# Unit k of a chain enters at the bottom when k is odd.
+for {set k 0} {$k < 33} {incr k} {
+    t_strap [lindex $t_slots $k] [lindex $t_slots $k+1] [expr {$k % 2 == 0 ? 1 : -1}]
+}
+for {set k 0} {$k < 10} {incr k} {
+    r_strap [lindex $r_slots $k] [lindex $r_slots $k+1] [expr {$k % 2 == 0 ? 1 : -1}]
+}
+
+# chain ends
+pin vrefh metal1 [expr {[slot_x 0] - 0.655}] [expr {$res_y - 6.75}] \
+                 [expr {[slot_x 0] + 0.655}] [expr {$res_y - 4.645}]
+pin vhi   metal1 [expr {[slot_x 44] - 0.655}] [expr {$res_y - 6.75}] \
+                 [expr {[slot_x 44] + 0.655}] [expr {$res_y - 4.645}]
+
+set r8_x [slot_x 2]
+set r8_top [r_stub 2 -1]
+rect metal2 [expr {$r8_x - 0.25}] [expr {$r8_top - 0.25}] [expr {$r8_x + 1.25}] [expr {$r8_top + 0.25}]
+via2 [expr {$r8_x + 1.0}] $r8_top
+rect metal3 [expr {$r8_x + 0.7}] [bus_y r8] [expr {$r8_x + 1.3}] $r8_top
+via2 [expr {$r8_x + 1.0}] [bus_y r8]
+reach r8 [expr {$r8_x + 1.0}]
+
+set e8_y [r_stub 42 1]
+pin e8 metal2 [expr {[slot_x 42] - 0.25}] [expr {$e8_y - 0.25}] \
+              [expr {$pnp_x + 3.85}] [expr {$e8_y + 0.25}]
+
+# dummies shorted to a substrate tap at each end
+foreach side {-1 1} {
+    set tap_x [expr {$side < 0 ? [slot_x -2] - 2.5 : [slot_x 46] + 2.5}]
+    set inner [expr {$side < 0 ? [slot_x -1] : [slot_x 45]}]
+    rect psubdiff [expr {$tap_x - 0.4}] [expr {$res_y - 6.78}] [expr {$tap_x + 0.4}] [expr {$res_y + 6.78}]
+    rect psc      [expr {$tap_x - 0.2}] [expr {$res_y - 6.5}]  [expr {$tap_x + 0.2}] [expr {$res_y + 6.5}]
+    rect li       [expr {$tap_x - 0.3}] [expr {$res_y - 6.7}]  [expr {$tap_x + 0.3}] [expr {$res_y + 6.7}]
+    rect viali    [expr {$tap_x - 0.15}] [expr {$res_y - 6.4}] [expr {$tap_x + 0.15}] [expr {$res_y + 6.4}]
+    rect metal1   [expr {$tap_x - 0.3}] [expr {$res_y - 6.75}] [expr {$tap_x + 0.3}] [expr {$res_y + 6.75}]
+    foreach end {-1 1} {
+        set y [head 0 $end]
+        rect metal1 [expr {min($tap_x, $inner) - 0.3}] [expr {$y - 0.9}] \
+                    [expr {max($tap_x, $inner) + 0.3}] [expr {$y + 0.9}]
+    }
+}
+
+# -----------------------------------------------------------------------------
+# PNP array: q1 at the centre, eight q8 units around it
+# -----------------------------------------------------------------------------
+
+set number 0
+for {set row 0} {$row < 3} {incr row} {
+    for {set column 0} {$column < 3} {incr column} {
+        set x [expr {$pnp_x + $column * $pnp_step}]
+        set y [expr {$pnp_y + $row * $pnp_step}]
+        if {$row == 1 && $column == 1} {
+            device pnp_05v5_W3p40L3p40 q1 $x $y
+        } else {
+            device pnp_05v5_W3p40L3p40 q8_[incr number] $x $y
+            square via1 [expr {$x + 3.35}] [expr {$y + 3.35}] 0.8
+        }
+        # base ring tied to the collector ring
+        rect li [expr {$x + 3.0}] [expr {$y + 0.5}] [expr {$x + 3.7}] [expr {$y + 1.1}]
+    }
+}
+
+# e8 loop through the ring emitters
+set near [expr {3.35 - 0.5}]
+set far  [expr {3.35 + 2 * $pnp_step + 0.5}]
+rect metal2 [expr {$pnp_x + $near}] [expr {$pnp_y + $near}] [expr {$pnp_x + $far}] [expr {$pnp_y + $near + 1.0}]
+rect metal2 [expr {$pnp_x + $near}] [expr {$pnp_y + $far - 1.0}] [expr {$pnp_x + $far}] [expr {$pnp_y + $far}]
+rect metal2 [expr {$pnp_x + $near}] [expr {$pnp_y + $near}] [expr {$pnp_x + $near + 1.0}] [expr {$pnp_y + $far}]
+rect metal2 [expr {$pnp_x + $far - 1.0}] [expr {$pnp_y + $near}] [expr {$pnp_x + $far}] [expr {$pnp_y + $far}]
+
+# e1 leaves the centre unit on metal3
+set centre [expr {3.35 + $pnp_step}]
+set e1_x [expr {$pnp_x + $centre + 0.6}]
+square via1 [expr {$pnp_x + $centre - 0.6}] [expr {$pnp_y + $centre}] 0.8
+rect metal2 [expr {$pnp_x + $centre - 1.0}] [expr {$pnp_y + $centre - 0.4}] \
+            [expr {$pnp_x + $centre + 1.0}] [expr {$pnp_y + $centre + 0.4}]
+via2 $e1_x [expr {$pnp_y + $centre}]
+rect metal3 [expr {$e1_x - 0.3}] [bus_y e1] [expr {$e1_x + 0.3}] [expr {$pnp_y + $centre}]
+via2 $e1_x [bus_y e1]
+reach e1 $e1_x
+
+# vssa: collector rings along the bottom edge, down to the bus
+set width [expr {2 * $pnp_step + 6.7}]
+rect li     [expr {$pnp_x + 0.13}] [expr {$pnp_y + 0.13}] [expr {$pnp_x + $width - 0.13}] [expr {$pnp_y + 0.625}]
+rect metal1 [expr {$pnp_x + 0.4}]  [expr {$pnp_y + 0.18}] [expr {$pnp_x + $width - 0.4}]  [expr {$pnp_y + 0.59}]
+rect viali  [expr {$pnp_x + 0.5}]  [expr {$pnp_y + 0.24}] [expr {$pnp_x + $width - 0.5}]  [expr {$pnp_y + 0.53}]
+set vssa_x [expr {$pnp_x + 1.0}]
+via1 $vssa_x [expr {$pnp_y + 0.385}]
+rect metal2 [expr {$vssa_x - 0.2}] [expr {$pnp_y - 1.2}] [expr {$vssa_x + 0.2}] [expr {$pnp_y + 0.545}]
+via2 $vssa_x [expr {$pnp_y - 1.0}]
+rect metal3 [expr {$vssa_x - 0.3}] [bus_y vssa] [expr {$vssa_x + 0.3}] [expr {$pnp_y - 1.0}]
+via2 $vssa_x [bus_y vssa]
+reach vssa $vssa_x
+
+# -----------------------------------------------------------------------------
+# Substrate taps of the NMOS rows
+# -----------------------------------------------------------------------------
+
+# Taps below row 2, in the channel and above row 1 keep every n-diffusion
+# within 15 um of a tap. Above row 1 the collector rings of the PNP array
+# serve instead.
+proc tap {x0 x1 y} {
+    rect mvpsubdiff $x0 [expr {$y - 0.3}]  $x1 [expr {$y + 0.3}]
+    rect mvpsc      [expr {$x0 + 0.1}] [expr {$y - 0.15}] [expr {$x1 - 0.1}] [expr {$y + 0.15}]
+    rect li         [expr {$x0 + 0.05}] [expr {$y - 0.2}]  [expr {$x1 - 0.05}] [expr {$y + 0.2}]
+    square viali $::right_x $y 0.3
+}
+
+set tap_x0 2.0
+set tap_x1 [expr {$right_x + 0.4}]
+set tap_ys [list [expr {$row2_y - 11.2}] [expr {[bus_y na]}] [expr {$row1_y + 11.0}]]
+tap $tap_x0 $tap_x1 [lindex $tap_ys 0]
+tap $tap_x0 $tap_x1 [lindex $tap_ys 1]
+tap $tap_x0 [expr {$pnp_x - 0.8}] [lindex $tap_ys 2]
+tap [expr {$pnp_x + $width + 0.8}] $tap_x1 [lindex $tap_ys 2]
+rect metal1 [expr {$right_x - 0.15}] [expr {[lindex $tap_ys 0] - 0.2}] \
+            [expr {$right_x + 0.15}] [expr {[lindex $tap_ys 2] + 0.2}]
+via1 $right_x [bus_y vssa]
+reach vssa $right_x
+
+# -----------------------------------------------------------------------------
+# Bus channel and ports
+# -----------------------------------------------------------------------------
+
+foreach net $bus_nets {
+    set xs [lsort -real $bus_reach($net)]
+    set y [bus_y $net]
+    set x0 [expr {[lindex $xs 0] - 0.25}]
+    set x1 [expr {[lindex $xs end] + 0.25}]
+    if {$net in {vssa r8 d8}} {
+        pin $net metal2 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+    } else {
+        rect metal2 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+    }
+}
+
+select top cell
+gds write $env(LAYOUT_GDS)
+quit -noprompt
