@@ -59,7 +59,9 @@ set pad_y        5.7
 set track_y      7.78
 set pnp_x        156.0
 set pnp_step     6.44    ;# the kit's step, at which neighbours share their collector rings
-set pnp_y        [expr {$res_y + $track_y - 3.35 - 2 * $pnp_step}]
+set emitter      3.35    ;# emitter centre from the corner of a PNP cell
+set pnp_width    [expr {2 * $pnp_step + 6.7}]
+set pnp_y        [expr {$res_y + $track_y - $emitter - 2 * $pnp_step}]
 set right_x      191.5
 
 proc bus_y {net} {
@@ -190,8 +192,8 @@ set number 0
 foreach slot $t_slots { unit rt[incr number] $slot }
 foreach slot {-2 -1 45 46} number {1 2 3 4} { unit rd$number $slot }
 
-# Head pads carry track 1 directly, R_t straps on metal2.
-# R straps run on track 2, reached by a metal1 stub past the head.
+# R_t straps run on metal2 straight over the head pads. R straps run on a
+# second track past the heads, reached by metal1 stubs that pass under them.
 proc head {slot end} {
     return [expr {$::res_y + $end * $::pad_y}]
 }
@@ -275,7 +277,7 @@ for {set row 0} {$row < 3} {incr row} {
             device pnp_05v5_W3p40L3p40 q1 $x $y
         } else {
             device pnp_05v5_W3p40L3p40 q8_[incr number] $x $y
-            square via1 [expr {$x + 3.35}] [expr {$y + 3.35}] 0.8
+            square via1 [expr {$x + $emitter}] [expr {$y + $emitter}] 0.8
         }
         # base ring tied to the collector ring
         rect li [expr {$x + 3.0}] [expr {$y + 0.5}] [expr {$x + 3.7}] [expr {$y + 1.1}]
@@ -283,15 +285,15 @@ for {set row 0} {$row < 3} {incr row} {
 }
 
 # e8 loop through the ring emitters
-set near [expr {3.35 - 0.5}]
-set far  [expr {3.35 + 2 * $pnp_step + 0.5}]
+set near [expr {$emitter - 0.5}]
+set far  [expr {$emitter + 2 * $pnp_step + 0.5}]
 rect metal2 [expr {$pnp_x + $near}] [expr {$pnp_y + $near}] [expr {$pnp_x + $far}] [expr {$pnp_y + $near + 1.0}]
 rect metal2 [expr {$pnp_x + $near}] [expr {$pnp_y + $far - 1.0}] [expr {$pnp_x + $far}] [expr {$pnp_y + $far}]
 rect metal2 [expr {$pnp_x + $near}] [expr {$pnp_y + $near}] [expr {$pnp_x + $near + 1.0}] [expr {$pnp_y + $far}]
 rect metal2 [expr {$pnp_x + $far - 1.0}] [expr {$pnp_y + $near}] [expr {$pnp_x + $far}] [expr {$pnp_y + $far}]
 
 # e1 leaves the centre unit on metal3
-set centre [expr {3.35 + $pnp_step}]
+set centre [expr {$emitter + $pnp_step}]
 set e1_x [expr {$pnp_x + $centre + 0.6}]
 square via1 [expr {$pnp_x + $centre - 0.6}] [expr {$pnp_y + $centre}] 0.8
 rect metal2 [expr {$pnp_x + $centre - 1.0}] [expr {$pnp_y + $centre - 0.4}] \
@@ -302,10 +304,10 @@ via2 $e1_x [bus_y e1]
 reach e1 $e1_x
 
 # vssa: collector rings along the bottom edge, down to the bus
-set width [expr {2 * $pnp_step + 6.7}]
-rect li     [expr {$pnp_x + 0.13}] [expr {$pnp_y + 0.13}] [expr {$pnp_x + $width - 0.13}] [expr {$pnp_y + 0.625}]
-rect metal1 [expr {$pnp_x + 0.4}]  [expr {$pnp_y + 0.18}] [expr {$pnp_x + $width - 0.4}]  [expr {$pnp_y + 0.59}]
-rect viali  [expr {$pnp_x + 0.5}]  [expr {$pnp_y + 0.24}] [expr {$pnp_x + $width - 0.5}]  [expr {$pnp_y + 0.53}]
+set x1 [expr {$pnp_x + $pnp_width}]
+rect li     [expr {$pnp_x + 0.13}] [expr {$pnp_y + 0.13}] [expr {$x1 - 0.13}] [expr {$pnp_y + 0.625}]
+rect metal1 [expr {$pnp_x + 0.4}]  [expr {$pnp_y + 0.18}] [expr {$x1 - 0.4}]  [expr {$pnp_y + 0.59}]
+rect viali  [expr {$pnp_x + 0.5}]  [expr {$pnp_y + 0.24}] [expr {$x1 - 0.5}]  [expr {$pnp_y + 0.53}]
 set vssa_x [expr {$pnp_x + 1.0}]
 via1 $vssa_x [expr {$pnp_y + 0.385}]
 rect metal2 [expr {$vssa_x - 0.2}] [expr {$pnp_y - 1.2}] [expr {$vssa_x + 0.2}] [expr {$pnp_y + 0.545}]
@@ -325,20 +327,28 @@ proc tap {x0 x1 y} {
     rect mvpsubdiff $x0 [expr {$y - 0.3}]  $x1 [expr {$y + 0.3}]
     rect mvpsc      [expr {$x0 + 0.1}] [expr {$y - 0.15}] [expr {$x1 - 0.1}] [expr {$y + 0.15}]
     rect li         [expr {$x0 + 0.05}] [expr {$y - 0.2}]  [expr {$x1 - 0.05}] [expr {$y + 0.2}]
-    square viali $::right_x $y 0.3
 }
 
-set tap_x0 2.0
-set tap_x1 [expr {$right_x + 0.4}]
-set tap_ys [list [expr {$row2_y - 11.2}] [expr {[bus_y na]}] [expr {$row1_y + 11.0}]]
-tap $tap_x0 $tap_x1 [lindex $tap_ys 0]
-tap $tap_x0 $tap_x1 [lindex $tap_ys 1]
-tap $tap_x0 [expr {$pnp_x - 0.8}] [lindex $tap_ys 2]
-tap [expr {$pnp_x + $width + 0.8}] $tap_x1 [lindex $tap_ys 2]
-rect metal1 [expr {$right_x - 0.15}] [expr {[lindex $tap_ys 0] - 0.2}] \
-            [expr {$right_x + 0.15}] [expr {[lindex $tap_ys 2] + 0.2}]
+set bottom_tap  [expr {$row2_y - 11.2}]
+set channel_tap [bus_y na]
+set top_tap     [expr {$row1_y + 11.0}]
+set tap_x0      2.0
+set tap_x1      [expr {$right_x + 0.4}]
+tap $tap_x0 $tap_x1 $bottom_tap
+tap $tap_x0 $tap_x1 $channel_tap
+tap $tap_x0 [expr {$pnp_x - 0.8}] $top_tap
+tap [expr {$pnp_x + $pnp_width + 0.8}] $tap_x1 $top_tap
+
+# vssa spine at the right end, and the left top tap to the collector strip
+rect metal1 [expr {$right_x - 0.15}] [expr {$bottom_tap - 0.2}] \
+            [expr {$right_x + 0.15}] [expr {$top_tap + 0.2}]
+foreach y [list $bottom_tap $channel_tap $top_tap] {
+    square viali $right_x $y 0.3
+}
 via1 $right_x [bus_y vssa]
 reach vssa $right_x
+square viali [expr {$pnp_x - 1.0}] $top_tap 0.3
+rect metal1 [expr {$pnp_x - 1.15}] [expr {$top_tap - 0.2}] [expr {$pnp_x + 0.6}] [expr {$pnp_y + 0.59}]
 
 # -----------------------------------------------------------------------------
 # Bus channel and ports
