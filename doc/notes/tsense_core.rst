@@ -116,3 +116,77 @@ final level, and a source follower from st lifts na directly, because the
 5 pF of the pair gates was charged by the 1x leg alone. The core alone
 (core_startup bench, schematic) now starts in 15.1 us at tt, 16.6 us at
 ss_cold and 10.5 us at ff_hot.
+
+2.10 PNP units abutted at their cell size
+------------------------------------------
+
+The first PNP array placed the kit's W3p40L3p40 cells edge to edge at their
+6.7 um size, which left the collector diffusions of neighbours 0.26 um apart
+against the 0.27 um rule (difftap.3 in both DRC decks). The units now sit at
+the kit's own step of 6.44 um, where neighbours share one collector ring.
+
+2.11 NMOS rows without substrate taps
+-------------------------------------
+
+The first NMOS rows relied on the collector rings of the PNP array as their
+only substrate contact, and Magic reported 49 LU.2 violations (n-diffusion
+more than 15 um from a p-tap). Tap strips of mvpsubdiff now run below row 2,
+through the bus channel and above row 1, and a metal1 spine at the right end
+ties them to vssa. Above the right end of row 1 the PNP collector rings serve
+as the tap.
+
+3 Drawn PTAT leaf
+=================
+
+The leaf tsense_ptat is drawn by layout/tsense_ptat.tcl from the kit's device
+generators, with straps and buses painted by hand. The NMOS pair fills two
+rows of W 20 L 16 fingers with their gate contacts facing out, so that the
+source and drain straps of both rows meet in one bus channel between them.
+The upper row reads D A B B A A B B A D and the lower row D B A A B B A A B D
+(A is mn1, B is mn2, D a dummy with gate, source and drain on vssa), which
+puts both centroids on the centre of the block. The lower row is shifted
+0.6 um to the right, so its straps run between those of the upper row across
+the channel. The cascodes mnc1 and mnc2 sit at the right end of the upper row
+between two dummies of their own. Every A and B finger is a translate of the others and is routed
+alike.
+
+The 45 resistor units form one row above the pair, with two dummy units at
+each end shorted to a substrate tap. Every fourth slot from slot 2 holds an
+R unit (11 in all) and the other 34 hold R_t units, so both centroids fall on
+the centre slot. R_t units are chained on metal2 straight over their heads,
+and R units on a second metal2 track beyond the heads. The 3x3 PNP array
+stands at the right end of the resistor row, with q1 at the centre. A square
+metal2 loop through the eight ring emitters forms e8, with the same via on
+each, and e1 leaves q1 on metal3. vssa is the only net that taps the
+substrate. The leaf covers 13,741 um² (tsense_ptat.area_um2).
+
+Magic extracts each resistor unit as sky130_fd_pr__res_high_po_1p41 with l
+only. The kit's models define that cell as res_high_po with W 1.41, so LVS
+matches it with the schematic's unit and the extracted leaf simulates the
+same resistor.
+
+The leaf passes DRC, LVS and extraction with 409 fF of wiring capacitance
+(`signoff run signoff/tsense_core.toml --only drc,lvs,pex`). The next table
+compares the schematic with the extracted leaf, with the other leaves of the
+core as schematics. Each figure comes from `signoff sim` with the startup
+bench of tsense_core.toml or the loop bench of tsense.toml, the extracted
+ones on a copy of the configuration that sets only the layout of
+tsense_ptat. The core current in the loop bench is 2.026 uA at tt in both.
+
+==========  ======================  ===============  ===============
+Corner      Figure                  Schematic        Extracted leaf
+==========  ======================  ===============  ===============
+tt          startup                 15.1 us          15.2 us
+ss_cold     startup                 16.6 us          16.7 us
+ff_hot      startup                 10.5 us          12.0 us
+tt          core_loop               0.554            0.554
+ss_cold     core_loop               0.550            0.550
+ff_hot      core_loop               0.558            0.558
+==========  ======================  ===============  ===============
+
+At ff_hot the extracted leaf overshoots further, with a peak of v(r8) -
+v(e8) 7.5% above its final value against 4.9% on the schematic, and the slow
+tail then takes 1.5 us longer to come within 1%. The schematic netlist of the
+leaf with the extracted wiring capacitors added, given to the startup bench
+through the cell's extracted key on a copy of the configuration, gave 11.9 us
+at ff_hot, so the wiring capacitance accounts for the change.
