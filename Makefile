@@ -19,7 +19,7 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 .PHONY: all netlists schematics layout plots rtl sim check signoff trim-default clean
 .DELETE_ON_ERROR:
 
-all: netlists rtl
+all: netlists layout rtl
 
 # -----------------------------------------------------------------------------
 # Schematics and netlists
