@@ -6,7 +6,7 @@ SHELL     := /bin/bash
 CELLS     := tsense_mirror tsense_ptat tsense_start tsense_legs tsense_ramp tsense_comp tsense_shift
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG    := signoff/tsense.toml
-LAYOUTS   := tsense_mirror tsense_ptat
+LAYOUTS   := tsense_mirror tsense_ptat tsense_start
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # xschem needs its own folder under HOME, and memory undo when runs overlap.
