@@ -157,6 +157,25 @@ through the bus channel and above row 1, and a metal1 spine at the right end
 ties them to vssa. Above the right end of row 1 the PNP collector rings serve
 as the tap.
 
+2.14 Vias too small at the strap ends
+-------------------------------------
+
+The first start-up layout drew its vias as 0.26 um squares, which leave
+0.055 um of metal around the 0.15 um cut. Where a strap ended on a via, and
+along the 0.23 um source-drain strips, KLayout reported via.5a and m2.5
+(0.085 um of metal1 and metal2 on two adjacent edges) and Magic reported the
+matching via1 overlap rules. The vias are now 0.32 um squares, as in the
+PTAT leaf, and the metal2 links of the pull-up column are as wide.
+
+2.15 Layout script failing on a second run
+------------------------------------------
+
+With writeall force before the GDS was written, the start-up script left
+tsense_start.mag in its run folder under build/layout. The next make loaded
+that cell with its device instances, and the generator then stopped with an
+error (no variable delx). The script now writes the GDS from memory without
+writeall, so that every run starts from an empty cell.
+
 3 Drawn mirror
 ==============
 
@@ -272,3 +291,56 @@ tail then takes 1.5 us longer to come within 1%. The schematic netlist of the
 leaf with the extracted wiring capacitors added, given to the startup bench
 through the cell's extracted key on a copy of the configuration, gave 11.9 us
 at ff_hot, so the wiring capacitance accounts for the change.
+
+5 Drawn start-up leaf
+=====================
+
+The leaf tsense_start is drawn by layout/tsense_start.tcl with the kit's
+device generators and straps painted by hand. The ten pull-up devices
+(mstp1 to mstp10) form one column at a pitch of 1.6 um, with mstp1 on top.
+They run as a serpentine, so each drain meets the next source at the same
+end of the column and is joined to it by a short metal2 link. One metal1
+strap down the middle of the column ties all gates to the substrate ring.
+The column stands in one n-well inside an n-tap ring on vdda, and the strap
+from the source of mstp1 to the vdda track is tied to that ring where it
+crosses it.
+
+Below the column, six metal2 tracks carry est, st, na, pg, vbp and vdda
+across the leaf. Under the tracks stands the NMOS row with its gate contacts
+facing down: mst as eight fingers of W 5, then mij1, mij2 and mij3. A metal1
+bar joins the gates of mst (na) and a second one those of the three
+injectors (st), and each bar rises to its track beside the row. The sense
+pnp qst sits at the right end of the row, with its base tied to its
+collector ring and its emitter strapped up to est. A p-tap ring on vssa with
+metal1 on top surrounds the leaf, and the collector ring of qst is strapped
+to it, so vssa is the only net that taps the substrate. Every NMOS diffusion
+lies within 7 um of the substrate ring and every pull-up within 9 um of the
+n-tap ring, inside the 15 um of the latch-up rules. The ports are labelled
+at the left end of their tracks (vssa on the ring), and st and est are
+labelled as well, so they keep their names in the extraction.
+
+The leaf covers 1,365 um² (tsense_start.area_um2). It passes DRC, LVS (15
+devices and 5 ports after the fingers of mst are merged) and extraction with
+141 fF of wiring capacitance in `signoff run signoff/tsense_core.toml --only
+drc,lvs,pex`.
+
+The start-up row was run with `signoff sim signoff/tsense_core.toml startup
+--corner CORNER` in three states of the core. The first column has every leaf
+as a schematic (with --schematic), the second has the mirror and PTAT leaves
+extracted and the start-up leaf as a schematic (a copy of the configuration
+that keeps its layout empty), and the third has all three drawn leaves
+extracted (the configuration as it stands). The output legs are a schematic
+in all of them. The table gives the time to 1% in us.
+
+=======  =========  ===============  ================
+Corner   Schematic  Mirror and PTAT  All drawn leaves
+=======  =========  ===============  ================
+tt       15.12      15.47            15.54
+ss_cold  16.59      16.91            16.93
+ff_hot   10.50      12.40            12.13
+=======  =========  ===============  ================
+
+The extracted start-up leaf adds less than 0.1 us at tt and ss_cold. At
+ff_hot it takes 0.27 us off, because the core there enters the 1% band on a
+slow tail (section 4), where a small change of the closing transient moves
+the crossing by far more than the final value.
