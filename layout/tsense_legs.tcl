@@ -181,11 +181,37 @@ foreach order $nmos_rows unit {1 2 3} {
     lappend rows $row
 }
 
+# Strips that fall from row 4 into channel 3 must miss those that rise from
+# row 3, so each device, or the cascodes as one group, moves right until its
+# strips are 0.6 from every riser.
+set risers {}
+foreach unit [lindex $rows 2] {
+    lassign $unit name kind w l x
+    if {$name ne "dummy"} {
+        lappend risers [expr {$x + $l + 0.68}] [expr {$x + $l / 2.0 + 0.29}]
+    }
+}
+
+proc clear {x l {count 1} {pitch 0}} {
+    for {set k 0} {$k < $count} {incr k} {
+        set x0 [expr {$x + $k * $pitch}]
+        foreach strip [list [expr {$x0 + 0.145}] [expr {$x0 + $l + 0.435}]] {
+            foreach riser $::risers {
+                if {abs($strip - $riser) < 0.6} {
+                    return [clear [expr {$x + 0.2}] $l $count $pitch]
+                }
+            }
+        }
+    }
+    return $x
+}
+
 # bias nfets, then the sink cascodes between two dummies
 set row {}
 set x $slot_x0
 foreach {name kind w l drain gate source} $bias {
     if {$kind eq "nfet"} {
+        set x [clear $x $l]
         lappend row [list $name nfet $w $l $x $source $drain $gate]
         set x [expr {$x + $l + 0.58 + $bias_gap}]
     }
@@ -197,6 +223,7 @@ foreach {name width source drain} $nmos_cascodes {
     }
 }
 lappend cascodes dummy {} {}
+set x [clear $x 2 [expr {[llength $cascodes] / 3}] $casc_pitch]
 foreach {name source drain} $cascodes {
     set gate [expr {$name eq "dummy" ? {} : $cascode_gate}]
     lappend row [list $name nfet 12 2 $x $source $drain $gate]
@@ -224,9 +251,13 @@ set margin [expr {$clear + $tap + 0.35}]
 set x [expr {$x - $casc_pitch + 2.58 + $well_gap + $margin}]
 set wells {}
 foreach {net units} $groups {
-    set x1 $x
+    set x1 {}
     set height 0
     foreach unit $units {
+        set x [clear $x [lindex $unit 3]]
+        if {$x1 eq ""} {
+            set x1 $x
+        }
         lappend row [lreplace $unit 4 4 $x]
         set x [expr {$x + [lindex $unit 3] + 0.58 + $bias_gap}]
         set height [expr {max($height, [lindex $unit 2])}]
@@ -329,8 +360,6 @@ set sub_y2 [expr {$pmos_top + 1.1 + $tap + 0.35 + $well_gap}]
 # Top cell
 # -----------------------------------------------------------------------------
 
-# An earlier run's cell in the run folder would be loaded and drawn over.
-file delete tsense_legs.mag
 units microns
 snap internal
 load tsense_legs
@@ -544,6 +573,5 @@ foreach net [concat $ports [lsort [array names label]]] {
 
 select top cell
 puts "tsense_legs size [box size] um"
-writeall force
 gds write $env(LAYOUT_GDS)
 quit -noprompt
