@@ -176,6 +176,46 @@ that cell with its device instances, and the generator then stopped with an
 error (no variable delx). The script now writes the GDS from memory without
 writeall, so that every run starts from an empty cell.
 
+2.19 Legs layout drawn over its previous run
+--------------------------------------------
+
+The first legs script wrote its cell with writeall force, as the mirror
+script does. After a change to the PMOS rows, the next make loaded that cell
+from its run folder and drew the new rows over the old ones. The upper row
+kept its devices where they had stood before the change, beside its new
+straps, and LVS failed. As in section 2.15, the script now writes the GDS
+from memory and leaves no cell behind.
+
+2.20 Shared strips in the PMOS channel
+--------------------------------------
+
+Both PMOS rows of the legs leaf first had their strips at the same x. A
+strap of the lower row rising to a high track then overlapped a strap of the
+upper row falling to a low one, and LVS found the six inner nets of the
+channel merged into one. The upper row now stands 0.6 um to the right, as in
+the PTAT leaf. The same run showed straps that ended 0.25 um short of their
+vias, and a dummy at the right end of the upper row that lay beyond the end
+of the vdda track. Both were corrected.
+
+2.21 Tap strip ends and high-voltage wells
+------------------------------------------
+
+The first DRC of the legs leaf reported li.3 in KLayout and Magic where the
+tap strips of the channels stopped 0.05 um short of the li of the rings, and
+nwell.8 in Magic where the wells of the bias pfet and of the PMOS cascodes
+stood 1.5 um apart. High-voltage n-wells need 2.0 um. The strips now run
+0.2 um into the rings, and the wells stand 2.0 um apart.
+
+2.22 Falling strips on rising strips
+------------------------------------
+
+In the legs leaf, the drains of row 3 rise into channel 3 and the sources of
+the cascode and bias row fall into it. A trial with a longer bias branch
+moved the right-hand cascode dummy onto the drain riser of mns_p23, and the
+dummy's tie to the tap strip shorted sn_p2 to vssa. Every device of that
+row, and the cascodes as one group, now moves right until its strips clear
+every riser of row 3 by 0.6 um.
+
 3 Drawn mirror
 ==============
 
