@@ -16,7 +16,7 @@ NETLIST    := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics layout rtl sim check signoff trim-default clean
+.PHONY: all netlists schematics layout rtl sim check signoff trim-default crossings untrimmed-300 clean
 .DELETE_ON_ERROR:
 
 all: netlists rtl
@@ -66,6 +66,14 @@ check:
 
 signoff: all
 	signoff run $(CONFIG)
+
+# Block benches at the crossings of the ranges, outside CI
+crossings: netlists
+	signoff run signoff/crossings.toml
+
+# Untrimmed error over 300 samples at tt, outside CI
+untrimmed-300: all
+	signoff sim $(CONFIG) untrimmed --corner tt --samples 300
 
 # Default conversion of the untrimmed reading: the two-point coefficients of
 # the transistors at the typical corner.

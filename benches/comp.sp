@@ -125,7 +125,8 @@ let ddelay_fall_ns   = abs(delay[5] - delay[3])
 let ddelay_sum_ns    = abs(delay[4] + delay[5] - delay[2] - delay[3])
 let period_us        = ($high - $low)/slope[0] + ($high - $low)/slope[1]
 let delay_max_pct    = (delay[0] + delay[1] + abs(delay[0] - delay[1]))/2*1e-3/period_us*100
-print delay_rise_ns delay_fall_ns slope_rise_v_us slope_fall_v_us period_us delay_max_pct
+let delay_supply_pct = vecmax(delay)*1e-3/period_us*100
+print delay_rise_ns delay_fall_ns slope_rise_v_us slope_fall_v_us period_us delay_max_pct delay_supply_pct
 print ilow_ua ihigh_ua ivdd_ua icmp_ua
 print ddelay_rise_ns ddelay_fall_ns ddelay_sum_ns
 .endc

@@ -34,22 +34,31 @@ proc nstack {name d g s w count why} {
 # Cascode bias branches
 # -----------------------------------------------------------------------------
 
-nfet mbn2 vbn vbn vbn2 vssa W 5 L 2 why "same current density as mnc1, so vbn minus its VGS is vbn2"
-nfet mbn1 vbn2 vbn2 vssa vssa W 1 L 12 why "narrow diode sets vbn2 near VEB plus 0.65 V"
-pfet mbp  vbp vbp vdda vdda W 0.42 L 20 why "narrow diode puts vbp 0.35 V below the mirror gate"
-nfet mbsc vbp vbn2 mbs_d vssa W 5 L 2 why "cascode of the vbp sink"
-nfet mbs  mbs_d vbn2 vssa vssa W 1 L 12 why "copies mbn1, 0.5 uA"
+# vbn must fall with temperature about as fast as e1 plus the VGS of mnc1, so
+# that the pair keeps its headroom when cold and mpc3 keeps its own when hot.
+# A pnp under the diode gives that slope. The NMOS sinks take vbc, about
+# 0.2 V above what one vbn branch could give them.
+nfet mbn  vbn vbn vbe vssa W 1 L 9 why "on qbn, vbn is 2.20 V at ss_cold and 1.94 V at ss, 85 C, passives low"
+pnp  qbn  vssa vssa vbe "sets the slope of vbn, outside the matched array"
+pfet mbp  vbp vbp vdda vdda W 0.88 L 20 why "vbp splits the headroom between mp*2 and mpc3"
+nfet mbs  vbp vbn vbs vssa W 1 L 9 why "copies mbn, 0.5 uA"
+pnp  qbs  vssa vssa vbs "as qbn"
+
+# vbc is fed from vbp, not from a leg whose own sink hangs on vbc, which
+# would have a second stable state with every branch off.
+pfet mbcp vbc vbp vdda vdda W 0.88 L 20 why "copies mbp, 0.5 uA"
+nfet mbc  vbc vbc vssa vssa W 0.42 L 13 why "narrow diode sets vbc 0.2 V above the sinks' saturation"
 
 # -----------------------------------------------------------------------------
 # NMOS diode and sinks
 # -----------------------------------------------------------------------------
 
-nfet mndc vgn vbn2 snd vssa W 24 L 2 why "low-voltage cascode of the diode"
+nfet mndc vgn vbc snd vssa W 24 L 2 why "low-voltage cascode of the diode"
 nstack mnda snd vgn vssa 12 3 "two units in parallel take the 2 uA output leg"
 nstack mndb snd vgn vssa 12 3 "second diode unit"
 
 foreach sink {p2 dis tilt cmp} drain {vgp2 idis vhi icmp} {
-    nfet mnsc_$sink $drain vbn2 sn_$sink vssa W 12 L 2 why "cascode, same density as mndc"
+    nfet mnsc_$sink $drain vbc sn_$sink vssa W 12 L 2 why "cascode, same density as mndc"
     nstack mns_$sink sn_$sink vgn vssa 12 3 "one unit, 1 uA, 720 um2 for 0.25% against the diode"
 }
 
@@ -58,6 +67,6 @@ foreach sink {p2 dis tilt cmp} drain {vgp2 idis vhi icmp} {
 # -----------------------------------------------------------------------------
 
 pstack mpd sd vgp2 vdda 28 3 "second diode, 1680 um2 so that the charge leg matches to 0.25%"
-pfet   mpdc vgp2 vbp sd sd W 20 L 2 why "cascode of the second diode"
+pfet   mpdc vgp2 vbp sd sd W 10 L 2 why "cascode of the second diode, narrow so its source clears vgp2 at ff_hot"
 pstack mpch sch vgp2 vdda 28 3 "charge leg, same unit as the second diode"
-pfet   mpchc ichg vbp sch sch W 20 L 2 why "cascode keeps the charge current flat against vcap"
+pfet   mpchc ichg vbp sch sch W 10 L 2 why "cascode keeps the charge current flat against vcap"

@@ -93,6 +93,29 @@ schematic, unless it says otherwise; the figures of each run are in section 2.
        asserted again whenever vdda is cycled (datasheet, section 3).
      - not built: the counter bench must cover this sequence, and it stands
        in signoff/pending
+   * - 12
+     - In a 40 us run of the whole circuit the drain-end unit of every NMOS
+       sink stack of tsense_legs kept +9 mV beyond saturation at ss_cold,
+       -9 mV at tt and -32 mV at ff_hot, mpc3 sat in triode at every corner,
+       and mpdc kept 4 mV at sf, 85 C, 3.3 V. The specification asks for
+       100 mV at ss, -40 C and 3.135 V.
+     - high
+     - The NMOS sink cascodes take a gate of their own (vbc), vbn comes from
+       an NMOS diode on a pnp so that it falls with temperature, the vbp
+       diode is wider, and mpdc and mpchc are narrower (section 2.11).
+     - margins at every corner (row margins, at least 0.1 V); margins and
+       margins_core at every case of signoff/crossings.toml
+   * - 13
+     - The comparator's rising and falling delays were 28.1 and 26.8 ns at
+       sf, -40 C, 3.3 V, 0.54 % of the 5.20 us period, and the falling delay
+       was 18.7 ns at fs, 85 C, 0.55 %, against 0.5 %.
+     - high
+     - Load devices of equal width with the ratio set by length, eleven tail
+       units, longer m5 and m6, a wider mi1p (section 2.12). The slow,
+       passives low, 85 C, 3.135 V crossing stays at 0.56 % and is listed as
+       unmet.
+     - comp at the locked corners and at sf and fs, -40 and 85 C, in
+       signoff/crossings.toml
 
 2 Runs
 ======
@@ -207,6 +230,27 @@ is 0.31 C at tt, 0.34 C at ss_cold and 0.31 C at ff_hot.
 Not run. The counter has no bench of its own yet; the rule is in section 3
 of the datasheet, and the case stands in signoff/pending under the counter
 bench.
+
+2.11 Saturation margins
+----------------------
+
+The margins bench holds ichg at 1.30 V and idis at 0.75 V, beyond the ends of
+the oscillator's swing, and prints the least |VDS| - VDSAT over the last
+10 us of each mirror and cascode device of tsense_legs (the drain-end unit
+stands for each series stack). The margins_core bench does the same for the
+drawn leaves on their schematic. After the repair the legs keep 0.161 V at
+tt, 0.155 V at ss_cold and 0.133 V at ff_hot, and the drawn leaves 0.128,
+0.100 and 0.153 V. At the crossings of signoff/crossings.toml the least
+figures are 0.105 V in the legs (ff, passives high, -40 C, 3.465 V) and
+0.032 V in the drawn leaves (mpc3 at ss, passives low, 85 C, 3.135 V).
+
+2.12 Comparator at the skewed corners
+-------------------------------------
+
+The comp bench gives a worst edge of 0.28 % of the period at tt, 0.26 % at
+ss_cold and 0.36 % at ff_hot. At sf it gives 0.28 % at -40 C and 0.35 % at
+85 C, and at fs 0.29 % and 0.44 % (crossings configuration, 3.3 V). The
+larger delay at either supply end stays under 0.46 % in all seven cases.
 
 3 What the models configuration does not check
 ==============================================

@@ -14,219 +14,229 @@ C {opin.sym} -200 -150 0 0 {name=p6 lab=ichg}
 C {ipin.sym} -200 -120 0 0 {name=p7 lab=idis}
 C {iopin.sym} -200 -90 0 0 {name=p8 lab=vhi}
 C {ipin.sym} -200 -60 0 0 {name=p9 lab=icmp}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=mbn2 L=2 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=mbn L=9 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vbn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vbn2}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vbe}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vssa}
-T {same current density as mnc1, so vbn minus its VGS is vbn2} 60 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 0 0 0 {name=mbn1 L=12 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 380 -30 0 1 {name=l5 lab=vbn2}
-C {lab_pin.sym} 340 0 0 0 {name=l6 lab=vbn2}
-C {lab_pin.sym} 380 30 0 1 {name=l7 lab=vssa}
-C {lab_pin.sym} 380 0 0 1 {name=l8 lab=vssa}
-T {narrow diode sets vbn2 near VEB plus 0.65 V} 420 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 0 0 0 {name=mbp L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 740 30 0 1 {name=l9 lab=vbp}
-C {lab_pin.sym} 700 0 0 0 {name=l10 lab=vbp}
-C {lab_pin.sym} 740 -30 0 1 {name=l11 lab=vdda}
-C {lab_pin.sym} 740 0 0 1 {name=l12 lab=vdda}
-T {narrow diode puts vbp 0.35 V below the mirror gate} 780 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 0 0 0 {name=mbsc L=2 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 1 {name=l13 lab=vbp}
-C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=vbn2}
-C {lab_pin.sym} 1100 30 0 1 {name=l15 lab=mbs_d}
-C {lab_pin.sym} 1100 0 0 1 {name=l16 lab=vssa}
-T {cascode of the vbp sink} 1140 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 0 0 0 {name=mbs L=12 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1460 -30 0 1 {name=l17 lab=mbs_d}
-C {lab_pin.sym} 1420 0 0 0 {name=l18 lab=vbn2}
-C {lab_pin.sym} 1460 30 0 1 {name=l19 lab=vssa}
-C {lab_pin.sym} 1460 0 0 1 {name=l20 lab=vssa}
-T {copies mbn1, 0.5 uA} 1500 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 0 0 0 {name=mndc L=2 W=24 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 1 {name=l21 lab=vgn}
-C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=vbn2}
-C {lab_pin.sym} 1820 30 0 1 {name=l23 lab=snd}
-C {lab_pin.sym} 1820 0 0 1 {name=l24 lab=vssa}
-T {low-voltage cascode of the diode} 1860 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 240 0 0 {name=mnda1 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 210 0 1 {name=l25 lab=mnda_1}
-C {lab_pin.sym} -20 240 0 0 {name=l26 lab=vgn}
-C {lab_pin.sym} 20 270 0 1 {name=l27 lab=vssa}
-C {lab_pin.sym} 20 240 0 1 {name=l28 lab=vssa}
-T {two units in parallel take the 2 uA output leg} 60 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 240 0 0 {name=mnda2 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 380 210 0 1 {name=l29 lab=mnda_2}
-C {lab_pin.sym} 340 240 0 0 {name=l30 lab=vgn}
-C {lab_pin.sym} 380 270 0 1 {name=l31 lab=mnda_1}
-C {lab_pin.sym} 380 240 0 1 {name=l32 lab=vssa}
-T {two units in parallel take the 2 uA output leg} 420 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 240 0 0 {name=mnda3 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 740 210 0 1 {name=l33 lab=snd}
-C {lab_pin.sym} 700 240 0 0 {name=l34 lab=vgn}
-C {lab_pin.sym} 740 270 0 1 {name=l35 lab=mnda_2}
-C {lab_pin.sym} 740 240 0 1 {name=l36 lab=vssa}
+T {on qbn, vbn is 2.20 V at ss_cold and 1.94 V at ss, 85 C, passives low} 60 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pnp_05v5.sym} 360 0 0 0 {name=qbn model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 380 30 0 1 {name=l5 lab=vssa}
+C {lab_pin.sym} 340 0 0 0 {name=l6 lab=vssa}
+C {lab_pin.sym} 380 -30 0 1 {name=l7 lab=vbe}
+T {sets the slope of vbn, outside the matched array} 420 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 0 0 0 {name=mbp L=20 W=0.88 nf=1 mult=1 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 740 30 0 1 {name=l8 lab=vbp}
+C {lab_pin.sym} 700 0 0 0 {name=l9 lab=vbp}
+C {lab_pin.sym} 740 -30 0 1 {name=l10 lab=vdda}
+C {lab_pin.sym} 740 0 0 1 {name=l11 lab=vdda}
+T {vbp splits the headroom between mp*2 and mpc3} 780 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 0 0 0 {name=mbs L=9 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1100 -30 0 1 {name=l12 lab=vbp}
+C {lab_pin.sym} 1060 0 0 0 {name=l13 lab=vbn}
+C {lab_pin.sym} 1100 30 0 1 {name=l14 lab=vbs}
+C {lab_pin.sym} 1100 0 0 1 {name=l15 lab=vssa}
+T {copies mbn, 0.5 uA} 1140 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pnp_05v5.sym} 1440 0 0 0 {name=qbs model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 1460 30 0 1 {name=l16 lab=vssa}
+C {lab_pin.sym} 1420 0 0 0 {name=l17 lab=vssa}
+C {lab_pin.sym} 1460 -30 0 1 {name=l18 lab=vbs}
+T {as qbn} 1500 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 0 0 0 {name=mbcp L=20 W=0.88 nf=1 mult=1 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 30 0 1 {name=l19 lab=vbc}
+C {lab_pin.sym} 1780 0 0 0 {name=l20 lab=vbp}
+C {lab_pin.sym} 1820 -30 0 1 {name=l21 lab=vdda}
+C {lab_pin.sym} 1820 0 0 1 {name=l22 lab=vdda}
+T {copies mbp, 0.5 uA} 1860 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 240 0 0 {name=mbc L=13 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 210 0 1 {name=l23 lab=vbc}
+C {lab_pin.sym} -20 240 0 0 {name=l24 lab=vbc}
+C {lab_pin.sym} 20 270 0 1 {name=l25 lab=vssa}
+C {lab_pin.sym} 20 240 0 1 {name=l26 lab=vssa}
+T {narrow diode sets vbc 0.2 V above the sinks' saturation} 60 280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 240 0 0 {name=mndc L=2 W=24 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 380 210 0 1 {name=l27 lab=vgn}
+C {lab_pin.sym} 340 240 0 0 {name=l28 lab=vbc}
+C {lab_pin.sym} 380 270 0 1 {name=l29 lab=snd}
+C {lab_pin.sym} 380 240 0 1 {name=l30 lab=vssa}
+T {low-voltage cascode of the diode} 420 280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 240 0 0 {name=mnda1 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 740 210 0 1 {name=l31 lab=mnda_1}
+C {lab_pin.sym} 700 240 0 0 {name=l32 lab=vgn}
+C {lab_pin.sym} 740 270 0 1 {name=l33 lab=vssa}
+C {lab_pin.sym} 740 240 0 1 {name=l34 lab=vssa}
 T {two units in parallel take the 2 uA output leg} 780 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 240 0 0 {name=mndb1 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1100 210 0 1 {name=l37 lab=mndb_1}
-C {lab_pin.sym} 1060 240 0 0 {name=l38 lab=vgn}
-C {lab_pin.sym} 1100 270 0 1 {name=l39 lab=vssa}
-C {lab_pin.sym} 1100 240 0 1 {name=l40 lab=vssa}
-T {second diode unit} 1140 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 240 0 0 {name=mndb2 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1460 210 0 1 {name=l41 lab=mndb_2}
-C {lab_pin.sym} 1420 240 0 0 {name=l42 lab=vgn}
-C {lab_pin.sym} 1460 270 0 1 {name=l43 lab=mndb_1}
-C {lab_pin.sym} 1460 240 0 1 {name=l44 lab=vssa}
-T {second diode unit} 1500 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 240 0 0 {name=mndb3 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 210 0 1 {name=l45 lab=snd}
-C {lab_pin.sym} 1780 240 0 0 {name=l46 lab=vgn}
-C {lab_pin.sym} 1820 270 0 1 {name=l47 lab=mndb_2}
-C {lab_pin.sym} 1820 240 0 1 {name=l48 lab=vssa}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 240 0 0 {name=mnda2 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1100 210 0 1 {name=l35 lab=mnda_2}
+C {lab_pin.sym} 1060 240 0 0 {name=l36 lab=vgn}
+C {lab_pin.sym} 1100 270 0 1 {name=l37 lab=mnda_1}
+C {lab_pin.sym} 1100 240 0 1 {name=l38 lab=vssa}
+T {two units in parallel take the 2 uA output leg} 1140 280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 240 0 0 {name=mnda3 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1460 210 0 1 {name=l39 lab=snd}
+C {lab_pin.sym} 1420 240 0 0 {name=l40 lab=vgn}
+C {lab_pin.sym} 1460 270 0 1 {name=l41 lab=mnda_2}
+C {lab_pin.sym} 1460 240 0 1 {name=l42 lab=vssa}
+T {two units in parallel take the 2 uA output leg} 1500 280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 240 0 0 {name=mndb1 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 210 0 1 {name=l43 lab=mndb_1}
+C {lab_pin.sym} 1780 240 0 0 {name=l44 lab=vgn}
+C {lab_pin.sym} 1820 270 0 1 {name=l45 lab=vssa}
+C {lab_pin.sym} 1820 240 0 1 {name=l46 lab=vssa}
 T {second diode unit} 1860 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 480 0 0 {name=mnsc_p2 L=2 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 450 0 1 {name=l49 lab=vgp2}
-C {lab_pin.sym} -20 480 0 0 {name=l50 lab=vbn2}
-C {lab_pin.sym} 20 510 0 1 {name=l51 lab=sn_p2}
-C {lab_pin.sym} 20 480 0 1 {name=l52 lab=vssa}
-T {cascode, same density as mndc} 60 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 480 0 0 {name=mns_p21 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 380 450 0 1 {name=l53 lab=mns_p2_1}
-C {lab_pin.sym} 340 480 0 0 {name=l54 lab=vgn}
-C {lab_pin.sym} 380 510 0 1 {name=l55 lab=vssa}
-C {lab_pin.sym} 380 480 0 1 {name=l56 lab=vssa}
-T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 420 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 480 0 0 {name=mns_p22 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 740 450 0 1 {name=l57 lab=mns_p2_2}
-C {lab_pin.sym} 700 480 0 0 {name=l58 lab=vgn}
-C {lab_pin.sym} 740 510 0 1 {name=l59 lab=mns_p2_1}
-C {lab_pin.sym} 740 480 0 1 {name=l60 lab=vssa}
-T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 780 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 480 0 0 {name=mns_p23 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1100 450 0 1 {name=l61 lab=sn_p2}
-C {lab_pin.sym} 1060 480 0 0 {name=l62 lab=vgn}
-C {lab_pin.sym} 1100 510 0 1 {name=l63 lab=mns_p2_2}
-C {lab_pin.sym} 1100 480 0 1 {name=l64 lab=vssa}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 480 0 0 {name=mndb2 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 450 0 1 {name=l47 lab=mndb_2}
+C {lab_pin.sym} -20 480 0 0 {name=l48 lab=vgn}
+C {lab_pin.sym} 20 510 0 1 {name=l49 lab=mndb_1}
+C {lab_pin.sym} 20 480 0 1 {name=l50 lab=vssa}
+T {second diode unit} 60 520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 480 0 0 {name=mndb3 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 380 450 0 1 {name=l51 lab=snd}
+C {lab_pin.sym} 340 480 0 0 {name=l52 lab=vgn}
+C {lab_pin.sym} 380 510 0 1 {name=l53 lab=mndb_2}
+C {lab_pin.sym} 380 480 0 1 {name=l54 lab=vssa}
+T {second diode unit} 420 520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 480 0 0 {name=mnsc_p2 L=2 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 740 450 0 1 {name=l55 lab=vgp2}
+C {lab_pin.sym} 700 480 0 0 {name=l56 lab=vbc}
+C {lab_pin.sym} 740 510 0 1 {name=l57 lab=sn_p2}
+C {lab_pin.sym} 740 480 0 1 {name=l58 lab=vssa}
+T {cascode, same density as mndc} 780 520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 480 0 0 {name=mns_p21 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1100 450 0 1 {name=l59 lab=mns_p2_1}
+C {lab_pin.sym} 1060 480 0 0 {name=l60 lab=vgn}
+C {lab_pin.sym} 1100 510 0 1 {name=l61 lab=vssa}
+C {lab_pin.sym} 1100 480 0 1 {name=l62 lab=vssa}
 T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 1140 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 480 0 0 {name=mnsc_dis L=2 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1460 450 0 1 {name=l65 lab=idis}
-C {lab_pin.sym} 1420 480 0 0 {name=l66 lab=vbn2}
-C {lab_pin.sym} 1460 510 0 1 {name=l67 lab=sn_dis}
-C {lab_pin.sym} 1460 480 0 1 {name=l68 lab=vssa}
-T {cascode, same density as mndc} 1500 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 480 0 0 {name=mns_dis1 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 450 0 1 {name=l69 lab=mns_dis_1}
-C {lab_pin.sym} 1780 480 0 0 {name=l70 lab=vgn}
-C {lab_pin.sym} 1820 510 0 1 {name=l71 lab=vssa}
-C {lab_pin.sym} 1820 480 0 1 {name=l72 lab=vssa}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 480 0 0 {name=mns_p22 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1460 450 0 1 {name=l63 lab=mns_p2_2}
+C {lab_pin.sym} 1420 480 0 0 {name=l64 lab=vgn}
+C {lab_pin.sym} 1460 510 0 1 {name=l65 lab=mns_p2_1}
+C {lab_pin.sym} 1460 480 0 1 {name=l66 lab=vssa}
+T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 1500 520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 480 0 0 {name=mns_p23 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 450 0 1 {name=l67 lab=sn_p2}
+C {lab_pin.sym} 1780 480 0 0 {name=l68 lab=vgn}
+C {lab_pin.sym} 1820 510 0 1 {name=l69 lab=mns_p2_2}
+C {lab_pin.sym} 1820 480 0 1 {name=l70 lab=vssa}
 T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 1860 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 720 0 0 {name=mns_dis2 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 690 0 1 {name=l73 lab=mns_dis_2}
-C {lab_pin.sym} -20 720 0 0 {name=l74 lab=vgn}
-C {lab_pin.sym} 20 750 0 1 {name=l75 lab=mns_dis_1}
-C {lab_pin.sym} 20 720 0 1 {name=l76 lab=vssa}
-T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 60 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 720 0 0 {name=mns_dis3 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 380 690 0 1 {name=l77 lab=sn_dis}
-C {lab_pin.sym} 340 720 0 0 {name=l78 lab=vgn}
-C {lab_pin.sym} 380 750 0 1 {name=l79 lab=mns_dis_2}
-C {lab_pin.sym} 380 720 0 1 {name=l80 lab=vssa}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 720 0 0 {name=mnsc_dis L=2 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 690 0 1 {name=l71 lab=idis}
+C {lab_pin.sym} -20 720 0 0 {name=l72 lab=vbc}
+C {lab_pin.sym} 20 750 0 1 {name=l73 lab=sn_dis}
+C {lab_pin.sym} 20 720 0 1 {name=l74 lab=vssa}
+T {cascode, same density as mndc} 60 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 720 0 0 {name=mns_dis1 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 380 690 0 1 {name=l75 lab=mns_dis_1}
+C {lab_pin.sym} 340 720 0 0 {name=l76 lab=vgn}
+C {lab_pin.sym} 380 750 0 1 {name=l77 lab=vssa}
+C {lab_pin.sym} 380 720 0 1 {name=l78 lab=vssa}
 T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 420 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 720 0 0 {name=mnsc_tilt L=2 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 740 690 0 1 {name=l81 lab=vhi}
-C {lab_pin.sym} 700 720 0 0 {name=l82 lab=vbn2}
-C {lab_pin.sym} 740 750 0 1 {name=l83 lab=sn_tilt}
-C {lab_pin.sym} 740 720 0 1 {name=l84 lab=vssa}
-T {cascode, same density as mndc} 780 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 720 0 0 {name=mns_tilt1 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1100 690 0 1 {name=l85 lab=mns_tilt_1}
-C {lab_pin.sym} 1060 720 0 0 {name=l86 lab=vgn}
-C {lab_pin.sym} 1100 750 0 1 {name=l87 lab=vssa}
-C {lab_pin.sym} 1100 720 0 1 {name=l88 lab=vssa}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 720 0 0 {name=mns_dis2 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 740 690 0 1 {name=l79 lab=mns_dis_2}
+C {lab_pin.sym} 700 720 0 0 {name=l80 lab=vgn}
+C {lab_pin.sym} 740 750 0 1 {name=l81 lab=mns_dis_1}
+C {lab_pin.sym} 740 720 0 1 {name=l82 lab=vssa}
+T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 780 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 720 0 0 {name=mns_dis3 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1100 690 0 1 {name=l83 lab=sn_dis}
+C {lab_pin.sym} 1060 720 0 0 {name=l84 lab=vgn}
+C {lab_pin.sym} 1100 750 0 1 {name=l85 lab=mns_dis_2}
+C {lab_pin.sym} 1100 720 0 1 {name=l86 lab=vssa}
 T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 1140 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 720 0 0 {name=mns_tilt2 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1460 690 0 1 {name=l89 lab=mns_tilt_2}
-C {lab_pin.sym} 1420 720 0 0 {name=l90 lab=vgn}
-C {lab_pin.sym} 1460 750 0 1 {name=l91 lab=mns_tilt_1}
-C {lab_pin.sym} 1460 720 0 1 {name=l92 lab=vssa}
-T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 1500 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 720 0 0 {name=mns_tilt3 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 690 0 1 {name=l93 lab=sn_tilt}
-C {lab_pin.sym} 1780 720 0 0 {name=l94 lab=vgn}
-C {lab_pin.sym} 1820 750 0 1 {name=l95 lab=mns_tilt_2}
-C {lab_pin.sym} 1820 720 0 1 {name=l96 lab=vssa}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 720 0 0 {name=mnsc_tilt L=2 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1460 690 0 1 {name=l87 lab=vhi}
+C {lab_pin.sym} 1420 720 0 0 {name=l88 lab=vbc}
+C {lab_pin.sym} 1460 750 0 1 {name=l89 lab=sn_tilt}
+C {lab_pin.sym} 1460 720 0 1 {name=l90 lab=vssa}
+T {cascode, same density as mndc} 1500 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 720 0 0 {name=mns_tilt1 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 690 0 1 {name=l91 lab=mns_tilt_1}
+C {lab_pin.sym} 1780 720 0 0 {name=l92 lab=vgn}
+C {lab_pin.sym} 1820 750 0 1 {name=l93 lab=vssa}
+C {lab_pin.sym} 1820 720 0 1 {name=l94 lab=vssa}
 T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 1860 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 960 0 0 {name=mnsc_cmp L=2 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 930 0 1 {name=l97 lab=icmp}
-C {lab_pin.sym} -20 960 0 0 {name=l98 lab=vbn2}
-C {lab_pin.sym} 20 990 0 1 {name=l99 lab=sn_cmp}
-C {lab_pin.sym} 20 960 0 1 {name=l100 lab=vssa}
-T {cascode, same density as mndc} 60 1000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 960 0 0 {name=mns_cmp1 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 380 930 0 1 {name=l101 lab=mns_cmp_1}
-C {lab_pin.sym} 340 960 0 0 {name=l102 lab=vgn}
-C {lab_pin.sym} 380 990 0 1 {name=l103 lab=vssa}
-C {lab_pin.sym} 380 960 0 1 {name=l104 lab=vssa}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 960 0 0 {name=mns_tilt2 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l95 lab=mns_tilt_2}
+C {lab_pin.sym} -20 960 0 0 {name=l96 lab=vgn}
+C {lab_pin.sym} 20 990 0 1 {name=l97 lab=mns_tilt_1}
+C {lab_pin.sym} 20 960 0 1 {name=l98 lab=vssa}
+T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 60 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 960 0 0 {name=mns_tilt3 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 380 930 0 1 {name=l99 lab=sn_tilt}
+C {lab_pin.sym} 340 960 0 0 {name=l100 lab=vgn}
+C {lab_pin.sym} 380 990 0 1 {name=l101 lab=mns_tilt_2}
+C {lab_pin.sym} 380 960 0 1 {name=l102 lab=vssa}
 T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 420 1000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 960 0 0 {name=mns_cmp2 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 740 930 0 1 {name=l105 lab=mns_cmp_2}
-C {lab_pin.sym} 700 960 0 0 {name=l106 lab=vgn}
-C {lab_pin.sym} 740 990 0 1 {name=l107 lab=mns_cmp_1}
-C {lab_pin.sym} 740 960 0 1 {name=l108 lab=vssa}
-T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 780 1000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 960 0 0 {name=mns_cmp3 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1100 930 0 1 {name=l109 lab=sn_cmp}
-C {lab_pin.sym} 1060 960 0 0 {name=l110 lab=vgn}
-C {lab_pin.sym} 1100 990 0 1 {name=l111 lab=mns_cmp_2}
-C {lab_pin.sym} 1100 960 0 1 {name=l112 lab=vssa}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 960 0 0 {name=mnsc_cmp L=2 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 740 930 0 1 {name=l103 lab=icmp}
+C {lab_pin.sym} 700 960 0 0 {name=l104 lab=vbc}
+C {lab_pin.sym} 740 990 0 1 {name=l105 lab=sn_cmp}
+C {lab_pin.sym} 740 960 0 1 {name=l106 lab=vssa}
+T {cascode, same density as mndc} 780 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 960 0 0 {name=mns_cmp1 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1100 930 0 1 {name=l107 lab=mns_cmp_1}
+C {lab_pin.sym} 1060 960 0 0 {name=l108 lab=vgn}
+C {lab_pin.sym} 1100 990 0 1 {name=l109 lab=vssa}
+C {lab_pin.sym} 1100 960 0 1 {name=l110 lab=vssa}
 T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 1140 1000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 960 0 0 {name=mpd1 L=20 W=28 nf=2 mult=1 ad=8.12 as=8.12 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1460 990 0 1 {name=l113 lab=mpd_1}
-C {lab_pin.sym} 1420 960 0 0 {name=l114 lab=vgp2}
-C {lab_pin.sym} 1460 930 0 1 {name=l115 lab=vdda}
-C {lab_pin.sym} 1460 960 0 1 {name=l116 lab=vdda}
-T {second diode, 1680 um2 so that the charge leg matches to 0.25%} 1500 1000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 960 0 0 {name=mpd2 L=20 W=28 nf=2 mult=1 ad=8.12 as=8.12 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 990 0 1 {name=l117 lab=mpd_2}
-C {lab_pin.sym} 1780 960 0 0 {name=l118 lab=vgp2}
-C {lab_pin.sym} 1820 930 0 1 {name=l119 lab=mpd_1}
-C {lab_pin.sym} 1820 960 0 1 {name=l120 lab=vdda}
-T {second diode, 1680 um2 so that the charge leg matches to 0.25%} 1860 1000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1200 0 0 {name=mpd3 L=20 W=28 nf=2 mult=1 ad=8.12 as=8.12 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 1 {name=l121 lab=sd}
-C {lab_pin.sym} -20 1200 0 0 {name=l122 lab=vgp2}
-C {lab_pin.sym} 20 1170 0 1 {name=l123 lab=mpd_2}
-C {lab_pin.sym} 20 1200 0 1 {name=l124 lab=vdda}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 960 0 0 {name=mns_cmp2 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1460 930 0 1 {name=l111 lab=mns_cmp_2}
+C {lab_pin.sym} 1420 960 0 0 {name=l112 lab=vgn}
+C {lab_pin.sym} 1460 990 0 1 {name=l113 lab=mns_cmp_1}
+C {lab_pin.sym} 1460 960 0 1 {name=l114 lab=vssa}
+T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 1500 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 960 0 0 {name=mns_cmp3 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 930 0 1 {name=l115 lab=sn_cmp}
+C {lab_pin.sym} 1780 960 0 0 {name=l116 lab=vgn}
+C {lab_pin.sym} 1820 990 0 1 {name=l117 lab=mns_cmp_2}
+C {lab_pin.sym} 1820 960 0 1 {name=l118 lab=vssa}
+T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 1860 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1200 0 0 {name=mpd1 L=20 W=28 nf=2 mult=1 ad=8.12 as=8.12 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 1 {name=l119 lab=mpd_1}
+C {lab_pin.sym} -20 1200 0 0 {name=l120 lab=vgp2}
+C {lab_pin.sym} 20 1170 0 1 {name=l121 lab=vdda}
+C {lab_pin.sym} 20 1200 0 1 {name=l122 lab=vdda}
 T {second diode, 1680 um2 so that the charge leg matches to 0.25%} 60 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 1200 0 0 {name=mpdc L=2 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 380 1230 0 1 {name=l125 lab=vgp2}
-C {lab_pin.sym} 340 1200 0 0 {name=l126 lab=vbp}
-C {lab_pin.sym} 380 1170 0 1 {name=l127 lab=sd}
-C {lab_pin.sym} 380 1200 0 1 {name=l128 lab=sd}
-T {cascode of the second diode} 420 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 1200 0 0 {name=mpch1 L=20 W=28 nf=2 mult=1 ad=8.12 as=8.12 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 740 1230 0 1 {name=l129 lab=mpch_1}
-C {lab_pin.sym} 700 1200 0 0 {name=l130 lab=vgp2}
-C {lab_pin.sym} 740 1170 0 1 {name=l131 lab=vdda}
-C {lab_pin.sym} 740 1200 0 1 {name=l132 lab=vdda}
-T {charge leg, same unit as the second diode} 780 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 1200 0 0 {name=mpch2 L=20 W=28 nf=2 mult=1 ad=8.12 as=8.12 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1100 1230 0 1 {name=l133 lab=mpch_2}
-C {lab_pin.sym} 1060 1200 0 0 {name=l134 lab=vgp2}
-C {lab_pin.sym} 1100 1170 0 1 {name=l135 lab=mpch_1}
-C {lab_pin.sym} 1100 1200 0 1 {name=l136 lab=vdda}
-T {charge leg, same unit as the second diode} 1140 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 1200 0 0 {name=mpch3 L=20 W=28 nf=2 mult=1 ad=8.12 as=8.12 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1460 1230 0 1 {name=l137 lab=sch}
-C {lab_pin.sym} 1420 1200 0 0 {name=l138 lab=vgp2}
-C {lab_pin.sym} 1460 1170 0 1 {name=l139 lab=mpch_2}
-C {lab_pin.sym} 1460 1200 0 1 {name=l140 lab=vdda}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 1200 0 0 {name=mpd2 L=20 W=28 nf=2 mult=1 ad=8.12 as=8.12 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 380 1230 0 1 {name=l123 lab=mpd_2}
+C {lab_pin.sym} 340 1200 0 0 {name=l124 lab=vgp2}
+C {lab_pin.sym} 380 1170 0 1 {name=l125 lab=mpd_1}
+C {lab_pin.sym} 380 1200 0 1 {name=l126 lab=vdda}
+T {second diode, 1680 um2 so that the charge leg matches to 0.25%} 420 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 1200 0 0 {name=mpd3 L=20 W=28 nf=2 mult=1 ad=8.12 as=8.12 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 740 1230 0 1 {name=l127 lab=sd}
+C {lab_pin.sym} 700 1200 0 0 {name=l128 lab=vgp2}
+C {lab_pin.sym} 740 1170 0 1 {name=l129 lab=mpd_2}
+C {lab_pin.sym} 740 1200 0 1 {name=l130 lab=vdda}
+T {second diode, 1680 um2 so that the charge leg matches to 0.25%} 780 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 1200 0 0 {name=mpdc L=2 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1100 1230 0 1 {name=l131 lab=vgp2}
+C {lab_pin.sym} 1060 1200 0 0 {name=l132 lab=vbp}
+C {lab_pin.sym} 1100 1170 0 1 {name=l133 lab=sd}
+C {lab_pin.sym} 1100 1200 0 1 {name=l134 lab=sd}
+T {cascode of the second diode, narrow so its source clears vgp2 at ff_hot} 1140 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 1200 0 0 {name=mpch1 L=20 W=28 nf=2 mult=1 ad=8.12 as=8.12 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1460 1230 0 1 {name=l135 lab=mpch_1}
+C {lab_pin.sym} 1420 1200 0 0 {name=l136 lab=vgp2}
+C {lab_pin.sym} 1460 1170 0 1 {name=l137 lab=vdda}
+C {lab_pin.sym} 1460 1200 0 1 {name=l138 lab=vdda}
 T {charge leg, same unit as the second diode} 1500 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1200 0 0 {name=mpchc L=2 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 1230 0 1 {name=l141 lab=ichg}
-C {lab_pin.sym} 1780 1200 0 0 {name=l142 lab=vbp}
-C {lab_pin.sym} 1820 1170 0 1 {name=l143 lab=sch}
-C {lab_pin.sym} 1820 1200 0 1 {name=l144 lab=sch}
-T {cascode keeps the charge current flat against vcap} 1860 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1200 0 0 {name=mpch2 L=20 W=28 nf=2 mult=1 ad=8.12 as=8.12 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 1230 0 1 {name=l139 lab=mpch_2}
+C {lab_pin.sym} 1780 1200 0 0 {name=l140 lab=vgp2}
+C {lab_pin.sym} 1820 1170 0 1 {name=l141 lab=mpch_1}
+C {lab_pin.sym} 1820 1200 0 1 {name=l142 lab=vdda}
+T {charge leg, same unit as the second diode} 1860 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1440 0 0 {name=mpch3 L=20 W=28 nf=2 mult=1 ad=8.12 as=8.12 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 1 {name=l143 lab=sch}
+C {lab_pin.sym} -20 1440 0 0 {name=l144 lab=vgp2}
+C {lab_pin.sym} 20 1410 0 1 {name=l145 lab=mpch_2}
+C {lab_pin.sym} 20 1440 0 1 {name=l146 lab=vdda}
+T {charge leg, same unit as the second diode} 60 1480 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 1440 0 0 {name=mpchc L=2 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 380 1470 0 1 {name=l147 lab=ichg}
+C {lab_pin.sym} 340 1440 0 0 {name=l148 lab=vbp}
+C {lab_pin.sym} 380 1410 0 1 {name=l149 lab=sch}
+C {lab_pin.sym} 380 1440 0 1 {name=l150 lab=sch}
+T {cascode keeps the charge current flat against vcap} 420 1480 0 0 0.15 0.15 {}

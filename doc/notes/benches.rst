@@ -56,3 +56,18 @@ its log from the pipe, and the runner works in SIGNOFF_DIR.
 signoff supplies the leaf cells only, so the first whole bench failed on an
 unknown subcircuit tsense. Every deck of the macro now includes
 spice/tsense.spice before benches/drive.spi.
+
+2.6 Comparison read as a redirection
+------------------------------------
+
+The first margins deck took the least of each group with `let worst = worst
++ (least - worst)*(least < worst)`. ngspice read the `<` as an input
+redirection, so every group figure stayed at its starting value of 10 V
+while the device figures were right. The decks use the `lt` operator.
+
+2.7 Device names built in a control loop
+----------------------------------------
+
+In `@m.xcore.xlegs.x$dev.msky130...` ngspice takes the dot as part of the
+variable name, so the probe named no device. The margins decks write the
+loop variable as `{$dev}`.

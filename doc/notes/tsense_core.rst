@@ -116,3 +116,41 @@ final level, and a source follower from st lifts na directly, because the
 5 pF of the pair gates was charged by the 1x leg alone. The core alone
 (core_startup bench, schematic) now starts in 15.1 us at tt, 16.6 us at
 ss_cold and 10.5 us at ff_hot.
+
+2.10 Cascoded stacks at the edge of saturation
+-----------------------------------------------
+
+One diode (mbn1, W 1 um, L 12 um) set vbn2 for the NMOS sink cascodes, for
+the vbp sink and, through mbn2, for vbn. That left the drain-end unit of
+every NMOS sink stack with |VDS| - VDSAT of +12 mV at ss_cold, -9 mV at tt
+and -34 mV at ff_hot (margins bench), where 100 mV is required at ss_cold.
+vbn (2.48 V at ss_cold) also stood above the source of mpc3, which was in
+triode at every corner (-0.14 to -0.27 V, margins_core bench), and the second
+diode's cascode mpdc had -0.11 V at ff_hot. Raising vbn2 for the sinks would
+have raised vbn further, so the sinks now take a gate of their own, vbc, from
+a narrow diode (mbc) fed by a copy of the vbp diode. vbn comes from an NMOS
+diode on a pnp (mbn on qbn) and no longer from a stack of two NMOS diodes.
+The vbp diode is wider (W 0.88 um), and mpdc and mpchc are narrower (W 10 um),
+so their sources clear vgp2.
+
+2.11 One vbn for hot and cold
+-----------------------------
+
+The first repair kept vbn on two NMOS diodes (W 2, L 8 under W 5, L 2). It
+met 100 mV at ss_cold, but at ss, 85 C, 3.135 V with the passives low it left
+mpc3 at -0.26 V (margins_core bench at that crossing). vbn fell only 1.3 mV/K
+from ss_cold, while the source of mpc3 falls with the mirror's overdrive,
+which grows with the current and the temperature. vbn must stay one pair
+saturation voltage above e1 when cold and below the source of mpc3 when hot.
+The pnp under mbn makes vbn fall 2.1 mV/K, close to e1 plus the VGS of mnc1.
+
+2.12 Bias loop through vbc
+--------------------------
+
+A sink on vgn for the vbp branch made a loop of vbp, vbc and vgn, because
+vbc is fed from vbp and the vgn diode is cascoded by vbc. After the
+injectors released, vbp rose to 2 V, vbc fell to 0.6 V and the core current
+rang for 6 us, so start-up took 20.2 us at ss_cold (startup bench). The vbp
+sink now copies mbn on a pnp of its own (mbs on qbs) and depends on the mp3
+leg alone. The start-up time at ss_cold is 19.0 us, up from 16.6 us before
+the repair, because vbp still settles after the release of mij2.
