@@ -7,21 +7,25 @@
 # -----------------------------------------------------------------------------
 
 # Name, kind, W, L, drain, gate and source. These devices share one row with
-# the sink cascodes, nfets at its left end and pfets in an n-well on vdda at
-# its right end.
+# the sink cascodes, the pnps and nfets at its left end and the pfets in an
+# n-well on vdda at its right end.
 set bias {
-    mbn2   nfet  5     2    vbn    vbn   vbn2
-    mbsc   nfet  5     2    vbp    vbn2  mbs_d
-    mbn1   nfet  1     12   vbn2   vbn2  vssa
-    mbs    nfet  1     12   mbs_d  vbn2  vssa
-    mbp    pfet  0.42  20   vbp    vbp   vdda
+    mbn    nfet  1     9    vbn    vbn   vbe
+    mbs    nfet  1     9    vbp    vbn   vbs
+    mbc    nfet  0.42  13   vbc    vbc   vssa
+    mbp    pfet  0.88  20   vbp    vbp   vdda
+    mbcp   pfet  0.88  20   vbc    vbp   vdda
 }
-set cascode_gate vbn2
+set cascode_gate vbc
 
-# PMOS cascodes in units of W 10 L 2, each in a well on its own source
+# pnps of the vbn and vbs branches: name and emitter
+set pnps {qbn vbe  qbs vbs}
+
+# PMOS cascodes of W 10 L 2, each in a well on its own source: name, drain
+# and source
 set pmos_cascodes {
-    mpdc   20  vgp2  sd
-    mpchc  20  ichg  sch
+    mpdc   vgp2  sd
+    mpchc  ichg  sch
 }
 
 # -----------------------------------------------------------------------------
@@ -139,6 +143,25 @@ proc device {kind name w l x y {gate above}} {
     magic::gencell sky130::sky130_fd_pr__${kind}_g5v0d10v5 $name w $w l $l nf 1 guard 0 {*}$contacts
 }
 
+# Kit pnp with its cell's lower left corner at x y. The emitter drops to
+# the track at emitter_y. The base is tied to the collector ring, whose
+# upper side rises to the tap strip at tap_y.
+proc pnp {name x y emitter_y tap_y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 $name
+    rect locali [expr {$x + 3.0}] [expr {$y + 0.5}] [expr {$x + 3.7}] [expr {$y + 1.1}]
+
+    set xc [expr {$x + 3.35}]
+    strap $xc [expr {$y + 3.35}] [expr {$emitter_y - 0.25}]
+    via1 $xc $emitter_y
+
+    rect locali [expr {$x + 0.13}] [expr {$y + 6.075}] [expr {$x + 6.57}] [expr {$y + 6.57}]
+    rect viali  [expr {$x + 0.5}]  [expr {$y + 6.17}]  [expr {$x + 6.2}]  [expr {$y + 6.46}]
+    rect metal1 [expr {$x + 0.4}]  [expr {$y + 6.11}]  [expr {$x + 6.3}]  [expr {$y + 6.52}]
+    strap $xc [expr {$y + 6.3}] [expr {$tap_y + 0.2}]
+    square viali $xc $tap_y 0.17
+}
+
 # Metal2 reach of a net in a channel, and its track
 proc reach {channel net x} {
     lappend ::reach($channel,$net) $x
@@ -150,7 +173,7 @@ proc track_y {channel net} {
 }
 
 proc add_net {channel net} {
-    if {$net ni $::nets($channel)} {
+    if {$net ne "" && $net ni $::nets($channel)} {
         lappend ::nets($channel) $net
     }
 }
@@ -192,26 +215,38 @@ foreach unit [lindex $rows 2] {
     }
 }
 
-proc clear {x l {count 1} {pitch 0}} {
-    for {set k 0} {$k < $count} {incr k} {
-        set x0 [expr {$x + $k * $pitch}]
-        foreach strip [list [expr {$x0 + 0.145}] [expr {$x0 + $l + 0.435}]] {
-            foreach riser $::risers {
-                if {abs($strip - $riser) < 0.6} {
-                    return [clear [expr {$x + 0.2}] $l $count $pitch]
-                }
+proc clear {x offsets} {
+    foreach offset $offsets {
+        foreach riser $::risers {
+            if {abs($x + $offset - $riser) < 0.6} {
+                return [clear [expr {$x + 0.2}] $offsets]
             }
         }
     }
     return $x
 }
 
-# bias nfets, then the sink cascodes between two dummies
+# Strips of a device of length l, or of count such devices at a pitch
+proc strips {l {count 1} {pitch 0}} {
+    set offsets {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend offsets [expr {$k * $pitch + 0.145}] [expr {$k * $pitch + $l + 0.435}]
+    }
+    return $offsets
+}
+
+# pnps and bias nfets, then the sink cascodes between two dummies. A pnp
+# drops its emitter from the centre of its cell, 3.35 from the left edge.
 set row {}
 set x $slot_x0
+foreach {name emitter} $pnps {
+    set x [clear $x 3.35]
+    lappend row [list $name pnp 6.7 6.7 $x $emitter {} {}]
+    set x [expr {$x + 6.7 + $bias_gap}]
+}
 foreach {name kind w l drain gate source} $bias {
     if {$kind eq "nfet"} {
-        set x [clear $x $l]
+        set x [clear $x [strips $l]]
         lappend row [list $name nfet $w $l $x $source $drain $gate]
         set x [expr {$x + $l + 0.58 + $bias_gap}]
     }
@@ -223,7 +258,7 @@ foreach {name width source drain} $nmos_cascodes {
     }
 }
 lappend cascodes dummy {} {}
-set x [clear $x 2 [expr {[llength $cascodes] / 3}] $casc_pitch]
+set x [clear $x [strips 2 [expr {[llength $cascodes] / 3}] $casc_pitch]]
 foreach {name source drain} $cascodes {
     set gate [expr {$name eq "dummy" ? {} : $cascode_gate}]
     lappend row [list $name nfet 12 2 $x $source $drain $gate]
@@ -231,20 +266,15 @@ foreach {name source drain} $cascodes {
 }
 
 # pfet groups, each in an n-well and tap ring on the net given first
-set groups {}
 set units {}
 foreach {name kind w l drain gate source} $bias {
     if {$kind eq "pfet"} {
         lappend units [list $name pfet $w $l 0 $source $drain $gate]
     }
 }
-lappend groups vdda $units
-foreach {name width drain source} $pmos_cascodes {
-    set units {}
-    for {set k 1} {$k <= $width / 10} {incr k} {
-        lappend units [list $name$k pfet 10 2 0 $source $drain vbp]
-    }
-    lappend groups $source $units
+set groups [list vdda $units]
+foreach {name drain source} $pmos_cascodes {
+    lappend groups $source [list [list $name pfet 10 2 0 $source $drain vbp]]
 }
 
 set margin [expr {$clear + $tap + 0.35}]
@@ -254,7 +284,7 @@ foreach {net units} $groups {
     set x1 {}
     set height 0
     foreach unit $units {
-        set x [clear $x [lindex $unit 3]]
+        set x [clear $x [strips [lindex $unit 3]]]
         if {$x1 eq ""} {
             set x1 $x
         }
@@ -377,6 +407,11 @@ foreach row $rows index {1 2 3 4} {
         set top   [expr {$y0 + $w}]
         set left  [expr {$x + 0.145}]
         set right [expr {$x + $l + 0.435}]
+        if {$kind eq "pnp"} {
+            pnp $name $x [expr {$y0 - 0.13}] [track_y $under $below] $tap_y($index)
+            reach $under $below [expr {$x + 3.35}]
+            continue
+        }
         if {$name eq "dummy"} {
             device $kind dummy_${index}_[incr dummies] $w $l $x $y0
             foreach strip [list $left $right] {

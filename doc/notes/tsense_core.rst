@@ -422,3 +422,91 @@ The extracted start-up leaf adds less than 0.1 us at tt and ss_cold. At
 ff_hot it takes 0.27 us off, because the core there enters the 1% band on a
 slow tail (section 4), where a small change of the closing transient moves
 the crossing by far more than the final value.
+
+6 Drawn legs
+============
+
+The leaf tsense_legs is drawn by layout/tsense_legs.tcl with the kit's device
+generators and straps and buses painted by hand. The NMOS diode and sinks
+fill three rows of W 12 L 20 units at a pitch of 22 um. Row k holds unit k
+of every three-unit stack (unit 1 on vssa), with dummies in both end slots
+and in the centre slot. The order below puts the centroid of every sink,
+and of the two diode units together, on the centre slot.
+
+=====  =====  =======  ========  ========  =====  ========  ========  ========  =====
+slot   1      2        3         4         5      6         7         8         9
+=====  =====  =======  ========  ========  =====  ========  ========  ========  =====
+row 1  dummy  mnda     mns_p2    mns_tilt  dummy  mns_cmp   mns_dis   mndb      dummy
+row 2  dummy  mns_dis  mns_tilt  mnda      dummy  mndb      mns_cmp   mns_p2    dummy
+row 3  dummy  mns_cmp  mnda      mns_p2    dummy  mns_dis   mndb      mns_tilt  dummy
+=====  =====  =======  ========  ========  =====  ========  ========  ========  =====
+
+A channel of metal2 tracks runs under row 1 and above every row. Each unit
+drops its source strip to the channel below and lifts its drain strip and
+gate to the channel above, so every unit of a stack is routed alike. Nets
+that reach more than one channel are joined by metal3 jumpers left of the
+block, and every channel holds a substrate tap strip on vssa.
+
+The fourth row holds the bias devices and the cascodes. From the left it
+contains qbn and qbs, then mbn, mbs and mbc, then the sink cascodes as W 12
+L 2 units between two dummies (mnsc_p2, mnsc_dis, mndc as two units,
+mnsc_tilt and mnsc_cmp), all with their gates on vbc. mbp and mbcp share an
+n-well on vdda at the right end of the row, and mpdc and mpchc (one W 10 L 2
+device each) stand in n-wells of their own tied to their sources. The two
+pnps are bias devices and stand outside the matched rows. Each has its base
+tied to its collector ring, the upper side of that ring strapped to the tap
+strip above the row, and its emitter dropped to the channel below, where it
+meets the source of mbn (vbe) or mbs (vbs). Every strip that drops from this
+row into the channel below clears the risers of row 3 by at least 0.6 um.
+
+The second PMOS diode and the charge leg stand above the NMOS rows in two
+rows of W 14 L 20 fingers, two fingers for each W 28 unit, inside one n-well
+and n-tap ring on vdda. The upper row is the lower one turned by 180
+degrees and shifted 0.6 um to the right, so every unit has its centroid at
+the centre and the strips of the two rows pass each other in the channel
+between them. The order of both rows is given below, with dummies on vdda at
+both ends.
+
+=====  =====  =====  =====  =====  =====  =====  =====  =====
+slot   1      2      3      4      5      6      7      8
+=====  =====  =====  =====  =====  =====  =====  =====  =====
+lower  dummy  mpd1   mpch1  mpch2  mpd2   mpd3   mpch3  dummy
+upper  dummy  mpch3  mpd3   mpd2   mpch2  mpch1  mpd1   dummy
+=====  =====  =====  =====  =====  =====  =====  =====  =====
+
+A p-tap ring on vssa with metal1 on top surrounds the leaf. The inner nets
+are labelled on their tracks and keep their schematic names in the
+extraction. Magic reports a size of 208.38 by 143.77 um (29,958 um²,
+tsense_legs.area_um2). The leaf passes DRC, LVS (38 devices and 9 ports
+after the fingers are merged and the dummies dropped) and extraction with
+1,658 fF of wiring capacitance, 222 fF of it on vgn, 171 fF on vgp2 and
+43 fF on vbp, in `signoff run signoff/tsense_core.toml --only drc,lvs,pex`.
+
+The start-up row was run with `signoff sim signoff/tsense_core.toml startup
+--corner CORNER -j 2` in three states of the core. The first column has
+every leaf as a schematic (with --schematic), the second has the mirror,
+PTAT and start-up leaves extracted and the legs as a schematic (a copy of the
+configuration that keeps the legs' layout empty), and the third has all four
+leaves extracted (the configuration as it stands). The table gives the time
+to 1% in us.
+
+=======  =========  ==================  ================
+Corner   Schematic  Legs as schematic   All drawn leaves
+=======  =========  ==================  ================
+tt       14.22      16.15               14.60
+ss_cold  18.99      19.23               15.86
+ff_hot   11.58      10.08               10.13
+=======  =========  ==================  ================
+
+The spread at tt and ss_cold comes from one late disturbance of vbp. At
+18.1 us at ss_cold vbp falls by 0.10 V and then overshoots by 0.18 V, with
+vbc moving the other way, and v(r8) - v(e8) dips 2.0% below its final value
+on the schematic. This happens while the second diode's gate vgp2, which
+only the 1 uA p2 sink pulls down from vdda, is still 0.15 V above its final
+1.69 V (ngspice on the deck of the schematic run at ss_cold, with vbp, vbc
+and vgp2 saved as well). The dip reaches 2.6% with only the legs as a schematic and
+0.67% with the legs extracted, where it stays inside the 1% band, so the
+time to 1% falls to the first entry into the band at 15.9 us. At tt the
+same disturbance comes near 16 us. The ss_cold figure thus keeps about 1 us
+of margin on the schematic, and the extracted figure holds only while the
+dip stays within 0.33% of the band's lower edge.
