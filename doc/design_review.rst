@@ -232,10 +232,10 @@ of the datasheet, and the case stands in signoff/pending under the counter
 bench.
 
 2.11 Saturation margins
-----------------------
+-----------------------
 
 The margins bench holds ichg at 1.30 V and idis at 0.75 V, beyond the ends of
-the oscillator's swing, and prints the least |VDS| - VDSAT over the last
+the oscillator's swing, and prints the least \|VDS\| - VDSAT over the last
 10 us of each mirror and cascode device of tsense_legs (the drain-end unit
 stands for each series stack). The margins_core bench does the same for the
 drawn leaves on their schematic. After the repair the legs keep 0.161 V at

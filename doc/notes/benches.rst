@@ -1,6 +1,6 @@
-=====================
+======================
 Testbench design notes
-=====================
+======================
 
 1 Design
 ========

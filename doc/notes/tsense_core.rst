@@ -181,7 +181,7 @@ writeall, so that every run starts from an empty cell.
 
 One diode (mbn1, W 1 um, L 12 um) set vbn2 for the NMOS sink cascodes, for
 the vbp sink and, through mbn2, for vbn. That left the drain-end unit of
-every NMOS sink stack with |VDS| - VDSAT of +12 mV at ss_cold, -9 mV at tt
+every NMOS sink stack with \|VDS\| - VDSAT of +12 mV at ss_cold, -9 mV at tt
 and -34 mV at ff_hot (margins bench), where 100 mV is required at ss_cold.
 vbn (2.48 V at ss_cold) also stood above the source of mpc3, which was in
 triode at every corner (-0.14 to -0.27 V, margins_core bench), and the second
