@@ -108,20 +108,14 @@ if {$symbols != 1 || [array size shapes] == 0} {
 # Draw with gnuplot
 # -----------------------------------------------------------------------------
 
-set plot [open $work.gp w]
-puts $plot "set terminal pngcairo size 1200,700 background rgb 'white'"
-puts $plot "set output '$output'"
-puts $plot "set size ratio -1"
-puts $plot "set xlabel 'x (um)'"
-puts $plot "set ylabel 'y (um)'"
-puts $plot "unset key"
 set xmin 1e9; set xmax -1e9; set ymin 1e9; set ymax -1e9
+set objects {}
 set number 0
 foreach {name colour opacity} $layers {
     if {![info exists shapes($name)]} continue
     foreach shape $shapes($name) {
         incr number
-        puts $plot "set object $number $shape fc rgb '$colour' fs transparent solid $opacity noborder"
+        lappend objects "set object $number $shape fc rgb '$colour' fs transparent solid $opacity noborder"
         foreach point [regexp -all -inline {\-?[0-9.e+-]+,-?[0-9.e+-]+} $shape] {
             lassign [split $point ,] px py
             set xmin [expr {min($xmin, $px)}]; set xmax [expr {max($xmax, $px)}]
@@ -129,10 +123,22 @@ foreach {name colour opacity} $layers {
         }
     }
 }
-foreach {leaf middle height} $names {
-    puts $plot "set label '$leaf' at $middle,[expr {$height + 3}] center"
-}
 set ymax [expr {$ymax + 6}]
+
+# picture height follows the aspect of the row, plus room for the axes
+set height [expr {int(1100 * ($ymax - $ymin) / ($xmax - $xmin)) + 120}]
+
+set plot [open $work.gp w]
+puts $plot "set terminal pngcairo size 1200,$height background rgb 'white'"
+puts $plot "set output '$output'"
+puts $plot "set size ratio -1"
+puts $plot "set xlabel 'x (um)'"
+puts $plot "set ylabel 'y (um)'"
+puts $plot "unset key"
+puts $plot [join $objects \n]
+foreach {leaf middle top} $names {
+    puts $plot "set label '$leaf' at $middle,[expr {$top + 3}] center noenhanced"
+}
 puts $plot "set xrange \[$xmin:$xmax\]"
 puts $plot "set yrange \[$ymin:$ymax\]"
 puts $plot "plot NaN"
