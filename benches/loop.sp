@@ -14,7 +14,7 @@ rrefh   vref   vrefh  2k
 * stays inside the loop, so its gate node keeps its real load.
 xmirror vdda 0 pg vbp na vbn vgn tsense_mirror
 xptat   0 na d8 vbn r8 e8 vrefh vhi tsense_ptat
-xstart  vdda 0 na pg vbp tsense_start
+xstart  vdda 0 na pg vbp vgn tsense_start
 xlegs   vdda 0 vgn vbn vbp ichg idis vhi icmp tsense_legs
 vhold   d8     0      dc {vdd-1.5}
 iinj    pg     0      dc 1.5u ac 1

@@ -7,6 +7,7 @@ port vssa inout
 port na   in
 port pg   inout
 port vbp  inout
+port vgn  inout
 
 # -----------------------------------------------------------------------------
 # Start-up
@@ -16,7 +17,13 @@ port vbp  inout
 # mst senses the pair gate against its own pnp and overcomes the pull-up
 # once the pair conducts, which releases the injectors. st then rests one
 # VEB up, so the pg and vbp injectors return to est as well and see no gate
-# drive, and the follower on na is held off by its negative VGS.
+# drive, and the followers on na and vgn are held off by their negative VGS.
+#
+# mij4 lifts vgn while st is high, so the sinks start early and at several
+# times their current. The second PMOS diode of tsense_legs and the charge
+# leg put 3360 um2 of gate on vgp2, and its own sink alone brings it down
+# from vdda so late that their cascodes switch on after the core has settled
+# and kick vbp.
 set previous vdda
 for {set i 1} {$i <= 10} {incr i} {
     set next [expr {$i == 10 ? "st" : "stp_$i"}]
@@ -28,3 +35,4 @@ nfet mst  st  na   est  vssa W 40 L 1 why "W/L 40, so it trips before the core o
 nfet mij1 pg  st   est  vssa W 2 L 2 why "injector on the loop gate, L 2 so that pg is not pulled far below its final level"
 nfet mij2 vbp st   est  vssa W 2 L 1 why "injector on the cascode bias, which is off at zero current"
 nfet mij3 vdda st  na   vssa W 4 L 1 why "follower lifts the pair gate, whose 5 pF the mirror alone charges slowly"
+nfet mij4 vdda st  vgn  vssa W 2 L 1 why "follower lifts the sinks' gate 0.3 V above its working level at ss_cold, and a wider one starts no faster"

@@ -18,7 +18,7 @@ set clear     1.0    ;# diffusion to its own tap ring
 set well_gap  1.0    ;# n-well to the substrate ring
 set gap       1.4    ;# between the NMOS devices
 set track_y0  7.0    ;# lowest metal2 track
-set tracks    {est st na pg vbp vdda}
+set tracks    {est st na pg vbp vdda vgn}
 set pnp_y     -0.7
 set sub_y     -1.7   ;# inner edge of the substrate ring below the row
 
@@ -28,6 +28,7 @@ set row {
     mij1  2  2  1  {est pg}
     mij2  2  1  1  {est vbp}
     mij3  4  1  1  {na vdda}
+    mij4  2  1  1  {vgn vdda}
 }
 
 # -----------------------------------------------------------------------------
@@ -144,7 +145,7 @@ foreach {name w l nf nets} $row {
 set na_x [expr {[lindex $pads(mst) 0] - 1.06}]
 set st_x [expr {[lindex $pads(mst) 1] + 1.04}]
 rect metal1 [expr {$na_x - 0.15}] -0.39 [lindex $pads(mst) 1] -0.16
-rect metal1 [expr {$st_x - 0.15}] -0.39 [lindex $pads(mij3) 1] -0.16
+rect metal1 [expr {$st_x - 0.15}] -0.39 [lindex $pads(mij4) 1] -0.16
 drop na $na_x -0.39
 drop st $st_x -0.39
 

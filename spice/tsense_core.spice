@@ -7,7 +7,7 @@
 * Leaf cells
 xmirror vdda vssa pg vbp na vbn vgn tsense_mirror
 xptat   vssa na pg vbn r8 e8 vrefh vhi tsense_ptat
-xstart  vdda vssa na pg vbp tsense_start
+xstart  vdda vssa na pg vbp vgn tsense_start
 xlegs   vdda vssa vgn vbn vbp ichg idis vhi icmp tsense_legs
 
 .ends tsense_core

@@ -10,6 +10,7 @@ C {iopin.sym} -200 -270 0 0 {name=p2 lab=vssa}
 C {ipin.sym} -200 -240 0 0 {name=p3 lab=na}
 C {iopin.sym} -200 -210 0 0 {name=p4 lab=pg}
 C {iopin.sym} -200 -180 0 0 {name=p5 lab=vbp}
+C {iopin.sym} -200 -150 0 0 {name=p6 lab=vgn}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=mstp1 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=stp_1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vssa}
@@ -99,3 +100,9 @@ C {lab_pin.sym} 700 480 0 0 {name=l57 lab=st}
 C {lab_pin.sym} 740 510 0 1 {name=l58 lab=na}
 C {lab_pin.sym} 740 480 0 1 {name=l59 lab=vssa}
 T {follower lifts the pair gate, whose 5 pF the mirror alone charges slowly} 780 520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 480 0 0 {name=mij4 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1100 450 0 1 {name=l60 lab=vdda}
+C {lab_pin.sym} 1060 480 0 0 {name=l61 lab=st}
+C {lab_pin.sym} 1100 510 0 1 {name=l62 lab=vgn}
+C {lab_pin.sym} 1100 480 0 1 {name=l63 lab=vssa}
+T {follower lifts the sinks' gate 0.3 V above its working level at ss_cold, and a wider one starts no faster} 1140 520 0 0 0.15 0.15 {}

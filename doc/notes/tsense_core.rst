@@ -214,6 +214,110 @@ sink now copies mbn on a pnp of its own (mbs on qbs) and depends on the mp3
 leg alone. The start-up time at ss_cold is 19.0 us, up from 16.6 us before
 the repair, because vbp still settles after the release of mij2.
 
+2.23 Late turn-on of the second PMOS diode
+------------------------------------------
+
+After the bias repair (2.16 to 2.18) the core reached 1% at 19.0 us at
+ss_cold (`signoff sim signoff/tsense_core.toml startup --corner ss_cold
+--schematic`). In the waveforms of that run the core current was within 1%
+by 15.7 us, and at 18.0 us it left the band again for about 1 us, with a dip
+of 2%. The event started in tsense_legs. The gate of the second PMOS diode
+in tsense_legs (vgp2) was still falling, because its own sink pulls it from
+vdda at about 1 uA against the 3,360 um² of gate of the diode and the charge
+leg. When the diode and the charge leg switched on, their cascodes mpdc and
+mpchc drew their gate charge from vbp, which swung 0.10 V down and 0.18 V
+up, and the core legs followed through their own cascodes. A dip of 1.4 to
+2.3% from the same event set the time at every cold crossing of the
+core_startup bench in signoff/crossings.toml.
+
+The slow rise of vbp after the release of mij2 (2.18) is not the cause. In a
+scratch copy of the ss_cold deck with the follower described below, vbp held
+at its final level by a source started the core later (16.5 us against
+15.7 us), because the tail after the release is the core loop settling with
+its own time constant of about 1.2 us. A scratch copy of the old deck that
+drew 10 uA from vgp2 between 10 and 13 us gave 15.6 us with no dip.
+
+A follower (mij4) from st onto vgn now lifts the gate of every NMOS sink
+while the injectors are on. vgn reaches 1.42 V at ss_cold against 1.13 V
+when settled, so the sinks draw several times their current and the second
+diode comes on between 10.6 and 14.0 us. At the cold crossings the core is
+still settling then, and at ff_hot_phigh and ss_hot_plow, where the diode
+comes on after the core, the core current moves less than 1%. At rest mij4
+has st (0.77 V at ss_cold) on its gate and vgn on its source, so it is off
+like mij3. vgn is the sixth port of the leaf, and spice/tsense_core.spice,
+benches/loop.sp and benches/mirrors.sp connect it. The table below gives the
+time to 1% in us from the core_startup bench of signoff/crossings.toml on
+the schematic, before the change from `signoff sim signoff/crossings.toml
+core_startup` and after it from `signoff run signoff/crossings.toml`.
+
+=============  ======  =====
+Corner         Before  After
+=============  ======  =====
+tt             14.22   14.36
+ss_cold        18.99   15.67
+ff_hot         11.58   10.79
+ss_cold_plow   17.35   14.76
+ss_hot_plow    12.69   13.00
+ss_hot_phigh   15.03   15.19
+ff_hot_lowv    13.59   13.44
+ff_hot_phigh   10.51   12.11
+ff_cold_phigh  17.36   14.15
+sf_cold        18.52   14.07
+sf_hot         13.91   13.99
+fs_cold        15.93   14.57
+fs_hot         14.59   14.64
+=============  ======  =====
+
+The loop gain (0.551 to 0.559), the mirror ratios without mismatch and the
+margins (0.133 V at worst, at ff_hot) are the same as before at tt, ss_cold
+and ff_hot on the schematic (`signoff sim signoff/tsense.toml` with the loop,
+mirrors and margins benches and --schematic). In the 30 samples of the
+mirrors bench at tt the charge ratio sigma moved from 0.324% to 0.373%. The
+old leaf with one unconnected device added gives the same 0.373%, so the
+change comes from the fixed-seed draws, which fall on other devices when one
+is added.
+
+2.24 Start-up sizes that did not help
+-------------------------------------
+
+Other sizes of the start-up leaf were tried with mij4 in place, in scratch
+copies of the core_startup decks on the schematic with the leaf's netlist
+edited. The table gives the time to 1% in us. None shortened ss_cold by more
+than 0.12 us, because the core leaves the injectors at about 1.6 times its
+final current at ss_cold and then settles with its loop's time constant, and
+a weaker injector only releases later. A wider mst gained 0.12 us at ss_cold
+and lost 2.5 us at ff_hot. mij4 was kept at W 2.
+
+=======================  =======  =====  ======  ============
+Change                   ss_cold  tt     ff_hot  ss_hot_phigh
+=======================  =======  =====  ======  ============
+mij4 W 2 (kept)          15.67    14.36  10.79   15.19
+mij4 W 4                 15.69    14.43  9.86    15.29
+mij4 W 8                 15.76    14.57  10.84   15.48
+mij4 W 4, L 2            15.81    14.61  10.99   15.52
+mij1 L 3 (mij4 W 4)      15.71    14.41  12.40   14.95
+mij1 L 4 (mij4 W 4)      15.72    14.39  14.81   14.06
+mij2 L 2 (mij4 W 4)      15.75    14.53  9.73    15.41
+mij2 L 4 (mij4 W 4)      15.86    14.70  11.85   15.62
+mij3 W 8 (mij4 W 4)      15.75    14.52  9.74    15.39
+mst W 20                 15.78    14.62  12.00   15.72
+mst W 80                 15.55    13.99  13.24   13.90
+=======================  =======  =====  ======  ============
+
+2.25 Whole-macro start-up aborted at fs_hot
+-------------------------------------------
+
+With mij4, the startup bench of signoff/crossings.toml stopped at fs_hot in
+its first 6 ns, before vdda had reached 3 mV, with a time step too small at
+an inner node of the mirror or of the pull-up chain, so the row has no value
+there. The abort came with mij4 at any width from 1 to 6 um and with its gate
+on vssa, and also in the leaf without mij4 when mij1, mij3 or mst was made 1
+to 5% wider. The bench starts from zero with uic and trapezoidal
+integration, and the same deck with method=gear ran to 14.64 us. The fault
+lies in the bench at that crossing and not in the leaf, so it stays open
+here. The core_startup bench, which starts from an operating point, gives
+14.64 us at fs_hot.
+
 3 Drawn mirror
 ==============
 
@@ -343,11 +447,11 @@ The column stands in one n-well inside an n-tap ring on vdda, and the strap
 from the source of mstp1 to the vdda track is tied to that ring where it
 crosses it.
 
-Below the column, six metal2 tracks carry est, st, na, pg, vbp and vdda
-across the leaf. Under the tracks stands the NMOS row with its gate contacts
-facing down: mst as eight fingers of W 5, then mij1, mij2 and mij3. A metal1
-bar joins the gates of mst (na) and a second one those of the three
-injectors (st), and each bar rises to its track beside the row. The sense
+Below the column, seven metal2 tracks carry est, st, na, pg, vbp, vdda and
+vgn across the leaf. Under the tracks stands the NMOS row with its gate
+contacts facing down: mst as eight fingers of W 5, then mij1, mij2, mij3 and
+mij4. A metal1 bar joins the gates of mst (na) and a second one those of the
+four injectors (st), and each bar rises to its track beside the row. The sense
 pnp qst sits at the right end of the row, with its base tied to its
 collector ring and its emitter strapped up to est. A p-tap ring on vssa with
 metal1 on top surrounds the leaf, and the collector ring of qst is strapped
@@ -357,9 +461,9 @@ n-tap ring, inside the 15 um of the latch-up rules. The ports are labelled
 at the left end of their tracks (vssa on the ring), and st and est are
 labelled as well, so they keep their names in the extraction.
 
-The leaf covers 1,365 um² (tsense_start.area_um2). It passes DRC, LVS (15
-devices and 5 ports after the fingers of mst are merged) and extraction with
-141 fF of wiring capacitance in `signoff run signoff/tsense_core.toml --only
+The leaf covers 1,477 um² (tsense_start.area_um2). It passes DRC, LVS (16
+devices and 6 ports after the fingers of mst are merged) and extraction with
+149 fF of wiring capacitance in `signoff run signoff/tsense_core.toml --only
 drc,lvs,pex`.
 
 The start-up row was run with `signoff sim signoff/tsense_core.toml startup
@@ -373,12 +477,12 @@ in all of them. The table gives the time to 1% in us.
 =======  =========  ===============  ================
 Corner   Schematic  Mirror and PTAT  All drawn leaves
 =======  =========  ===============  ================
-tt       15.12      15.47            15.54
-ss_cold  16.59      16.91            16.93
-ff_hot   10.50      12.40            12.13
+tt       14.36      14.72            14.77
+ss_cold  15.67      15.96            16.00
+ff_hot   10.79      10.61            9.85
 =======  =========  ===============  ================
 
 The extracted start-up leaf adds less than 0.1 us at tt and ss_cold. At
-ff_hot it takes 0.27 us off, because the core there enters the 1% band on a
+ff_hot it takes 0.76 us off, because the core there enters the 1% band on a
 slow tail (section 4), where a small change of the closing transient moves
 the crossing by far more than the final value.
