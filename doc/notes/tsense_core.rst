@@ -253,6 +253,7 @@ moved the right-hand cascode dummy onto the drain riser of mns_p23, and the
 dummy's tie to the tap strip shorted sn_p2 to vssa. Every device of that
 row, and the cascodes as one group, now moves right until its strips clear
 every riser of row 3 by 0.6 um.
+
 2.23 Late turn-on of the second PMOS diode
 ------------------------------------------
 
