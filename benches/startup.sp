@@ -7,6 +7,10 @@
 .include spice/tsense.spice
 .include benches/drive.spi
 
+* Gear integration, because the trapezoidal rule lost its time step in the
+* first nanoseconds of the ramp from zero at fs, 85 C.
+.option method=gear
+
 .control
 set num_threads=1
 set wr_singlescale

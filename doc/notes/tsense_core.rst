@@ -353,10 +353,10 @@ an inner node of the mirror or of the pull-up chain, so the row has no value
 there. The abort came with mij4 at any width from 1 to 6 um and with its gate
 on vssa, and also in the leaf without mij4 when mij1, mij3 or mst was made 1
 to 5% wider. The bench starts from zero with uic and trapezoidal
-integration, and the same deck with method=gear ran to 14.64 us. The fault
-lies in the bench at that crossing and not in the leaf, so it stays open
-here. The core_startup bench, which starts from an operating point, gives
-14.64 us at fs_hot.
+integration, and the same deck with method=gear ran to 14.64 us. The
+startup bench now integrates with Gear's method. It gives 14.64 us at fs_hot,
+and the same 14.35 us at tt and 15.66 us at ss_cold as before (`signoff sim
+signoff/crossings.toml startup --corner CORNER`, schematic).
 
 3 Drawn mirror
 ==============
