@@ -7,16 +7,15 @@
 .include spice/tsense.spice
 .include benches/drive.spi
 
-* Gear integration, because the trapezoidal rule lost its time step in the
-* first nanoseconds of the ramp from zero at fs, 85 C.
-.option method=gear
-
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xdut.xcore.r8 xdut.xcore.e8
-tran 10n 40u uic
+* Steps of 1 ns at most, because the inner nodes of the stacked mirror units
+* float in the first nanoseconds of the ramp from zero, and longer steps lost
+* the time step there at fs, 85 C.
+tran 1n 40u uic
 let proxy = v(xdut.xcore.r8) - v(xdut.xcore.e8)
 wrdata startup.txt proxy
 .endc
