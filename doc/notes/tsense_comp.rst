@@ -129,7 +129,7 @@ ddelay_sum_ns    change of the sum of both delays, which is what the period sees
 =========
 
 The figures at the three locked corners, from `signoff sim
-signoff/tsense.toml comp --corner CORNER` on the schematic netlist, are
+signoff/tsense.toml comp --corner tt,ss_cold,ff_hot --schematic`, are
 listed below with the block's goals. The delay goal is 0.5 % of the period
 at each corner, and the supply goal comes from the 0.25 C share of the
 supply sensitivity that the comparator is allowed.
@@ -141,7 +141,7 @@ delay_rise_ns    11.45   17.34   7.86    20, 33 and 12.8 ns
 delay_fall_ns    8.10    6.15    9.27    20, 33 and 12.8 ns
 delay_max_pct    0.28    0.26    0.36    0.5 %
 slope_rise_v_us  0.204   0.124   0.321
-ilow_ua          10.99   7.16    16.03
+ilow_ua          10.98   7.16    16.03
 ihigh_ua         19.24   12.28   28.32
 ivdd_ua          15.11   9.72    22.17
 ddelay_rise_ns   0.89    0.95    0.77    0.9 ns at 27 C
@@ -153,12 +153,13 @@ The supply shifts of the two edges have opposite signs, so their sum moves
 by only 0.08 ns at tt. The rising-edge shift at tt (0.89 ns) is close to
 its 0.9 ns share.
 
-The same deck was run at the crossings of signoff/crossings.toml, by
-`signoff sim signoff/crossings.toml comp --corner CORNER`, on the
-schematic. The last column is the larger delay at 3.135, 3.3 and 3.465 V
-(delay_supply_pct). Every case stays under 0.5 % of its period but the
-slow, passives low, 85 C, 3.135 V crossing, which is listed as unmet in
-section 8.
+The same deck was run at every crossing of signoff/crossings.toml by
+`signoff sim signoff/crossings.toml comp --corner CORNER --schematic`, with
+the thirteen corners named in one run. That run gives the locked corners
+exactly the figures of the table above. The last column is the larger delay
+at 3.135, 3.3 and 3.465 V (delay_supply_pct). Every case stays under 0.5 %
+of its period but the slow, passives low, 85 C, 3.135 V crossing, whose
+cause is given in section 7.3 and which is listed as unmet in section 8.
 
 ================================== ====== ====== ======== ==========
 Crossing                           Rise   Fall   Delay    Any supply
@@ -225,16 +226,135 @@ sped up the falling edges but slowed the rising edge at ss, passives low,
 85 C to 14.8 ns (0.58 %). Equal load units in a 4:3 ratio lowered the gain
 and gave 0.53 to 0.88 % in seven of eleven cases.
 
+7.3 Offset of the second stage at the hot crossings
+---------------------------------------------------
+
+At ss, passives low, 85 C and 3.135 V the rising edge takes 14.4 ns and the
+falling edge 5.4 ns. The difference comes from a static offset, not from a
+slow node. A DC sweep of inp around inn (in ngspice, with the models and
+the cell copy of the deck that `signoff sim` wrote for each crossing, on the
+schematic) puts the trip of outb 1.16 mV above inn at this crossing. On its 0.32 V/us ramp that delays the rising
+edge by about 3.6 ns and advances the falling edge by as much. The offset
+is the same within 0.07 mV at vhi and vlo, so it leaves the period alone,
+but the limit applies to each edge.
+
+With inp equal to inn, int rests where the clamp mcl carries the excess of
+the m8 pull-up current over the m6 pull-down current. That excess comes from
+two errors that no device sets on purpose. The drains of m5 and m6 sit at
+0.08 to 0.16 V (tt, ss_cold and ff_hot), so both legs work in triode and
+their currents follow the cascode drains, and m5, whose cascode drain is
+mir, carries 3 to 8 % more than m6. The drain of m8 is set by m8c from vcp,
+which comes from two PMOS diodes of 0.97 um², while m7 is a diode itself.
+The kit scales the corner threshold shift of pfet_g5v0d10v5 with width and
+area, and that of m7 and m8c is about 1.5 times that of the diodes. The
+drain of m8 therefore moves by about 0.2 V against that of m7 between the
+slow and fast PMOS corners, and the m8 current over the m5 current goes
+from 1.00 at ss and sf to 1.03 to 1.05 at fs and ff. At the crossing the
+excess is 0.32 uA, int rests at 0.98 V and the buffer trips at 1.07 V. A
+current injected into int moves the offset by 2.7 to 5.3 mV per uA, because
+legs in triode give the second stage a low transconductance.
+
+The static offset at vhi and the corner supply is listed below for every
+crossing, with the excess current, the rest level of int and the buffer trip.
+
+================================== ====== ====== ====== ======
+Crossing                           Offset Excess int    Trip
+                                   mV     uA     V      V
+================================== ====== ====== ====== ======
+tt, 27 C, 3.3 V                    +0.08  0.28   0.966  0.974
+ss, passives high, -40 C, 3.135 V  +0.44  0.11   0.996  1.050
+ff, passives low, 85 C, 3.465 V    -0.52  0.54   0.956  0.916
+ss, passives low, -40 C, 3.135 V   +0.51  0.13   1.010  1.077
+ss, passives low, 85 C, 3.135 V    +1.16  0.32   0.983  1.065
+ss, passives high, 85 C, 3.135 V   +0.77  0.28   0.965  1.018
+ff, passives low, 85 C, 3.135 V    -0.28  0.46   0.934  0.912
+ff, passives high, 85 C, 3.135 V   -0.45  0.37   0.903  0.868
+ff, passives high, -40 C, 3.465 V  -0.24  0.19   0.948  0.919
+sf, -40 C, 3.3 V                   +0.36  0.07   0.840  0.899
+sf, 85 C, 3.3 V                    +0.53  0.25   0.813  0.865
+fs, -40 C, 3.3 V                   -0.28  0.29   1.114  1.090
+fs, 85 C, 3.3 V                    -0.68  0.52   1.094  1.059
+================================== ====== ====== ====== ======
+
+The same mechanism makes the supply shift at tt. Because mir follows vdda,
+the excess rises by 0.05 uA from 3.135 to 3.465 V and the offset falls by
+0.18 mV, which is 0.9 ns on the 0.20 V/us ramp of tt.
+
+7.4 Trials on the offset
+------------------------
+
+Each trial edited the cell, rebuilt the netlists and ran the comp bench by
+`signoff sim signoff/crossings.toml comp --corner CORNER --schematic`. The
+offsets and currents were taken by the DC sweep of section 7.3. None of the
+three was taken, and the cell is as described in sections 1 and 5.
+
+In the first trial vcp came from two diodes of L 0.5 um, the second in the
+vdda well, so that their thresholds would shift like those of m7 and m8c.
+They run at a third or less of the current density of m7 and m8c, so the
+drain of m8 fell 0.14 to 0.39 V below that of m7, the m8 current over the
+m5 current became 0.91 to 0.95 and the offset at the slow, passives low,
+85 C crossing grew to 3.2 mV. At tt the edges took 17.6 and 2.1 ns (0.44 %).
+
+In the second trial a cascode m7c (W 0.75 um, L 0.5 um, gate at vcp) was
+put under m7, matched to m8c, vcp came from one diode of W 0.42 um and
+L 6 um (1.6 V below vdda) and m8 was made 4 % wider than m7. m7 and m8
+then had the same drain voltage, their current ratio stayed within 1.02
+and 1.05 at every crossing, and the offsets within -0.72 and +0.30 mV
+(+0.11 mV at the slow, passives low, 85 C crossing). At tt the edges took
+10.3 and 9.1 ns (0.25 %), but the rising edge moved 0.935 ns over the
+supply range against its 0.9 ns goal. With its drain only 0.37 V below
+vdda, m8 followed the supply twice as much as before (0.017 against
+0.009 uA of excess from 3.135 to 3.465 V).
+
+The third trial kept the mirror of the second and raised vcn to about
+1.33 V (mb2 and mb3 at L 10 um), so that the legs leave triode. m5 and m6
+were narrowed to W 1.2 um to hold their current at balance, vcp came from a
+W 0.42 um, L 10 um diode (1.8 V below vdda) and m8 was made 16 % wider than
+m7. The offsets fell to between -0.54 and +0.28 mV and their sensitivity to
+1.7 to 2.9 mV per uA. Every crossing met its delay limit, and the supply
+shifts at tt fell to 0.31 ns rising and 0.22 ns falling. Saturated legs
+carry their full current once the first stage is fully steered, though
+(10.2 uA in m5 at 0.3 V of overdrive at tt, against 6.5 uA in triode), and
+m9 saturates as well. The cell drew 20.6 uA at tt against 15.1 uA, and the
+whole-macro current bench (`signoff sim signoff/tsense.toml current
+--corner tt --schematic`) gave 31.2 uA against its 30 uA limit, where the
+present cell gives 26.1 uA.
+
+The comp bench figures of the third trial are listed below.
+
+================================== ====== ====== ========== =======
+Crossing                           Rise   Fall   Any supply ivdd
+                                   ns     ns     % period   uA
+================================== ====== ====== ========== =======
+tt, 27 C, 3.3 V                    10.03  8.10   0.25       20.58
+ss, passives high, -40 C, 3.135 V  15.61  6.50   0.24       13.43
+ff, passives low, 85 C, 3.465 V    7.11   8.68   0.34       29.39
+ss, passives low, -40 C, 3.135 V   11.06  6.42   0.28       18.13
+ss, passives low, 85 C, 3.135 V    8.29   9.72   0.39       26.73
+ss, passives high, 85 C, 3.135 V   10.29  11.17  0.27       20.85
+ff, passives low, 85 C, 3.135 V    7.38   8.47   0.34       28.27
+ff, passives high, 85 C, 3.135 V   9.32   9.75   0.23       21.93
+ff, passives high, -40 C, 3.465 V  15.34  6.15   0.24       14.52
+sf, -40 C, 3.3 V                   12.31  5.42   0.24       16.86
+sf, 85 C, 3.3 V                    6.85   8.06   0.24       25.51
+fs, -40 C, 3.3 V                   16.84  10.69  0.33       14.38
+fs, 85 C, 3.3 V                    10.40  12.14  0.36       23.05
+================================== ====== ====== ========== =======
+
 8 Open points
 =============
 
 The slow, passives low, 85 C, 3.135 V crossing gives 14.4 ns on the rising
-edge, 0.56 % of its 2.56 us period (0.46 % before the repair of section 7.1).
-It is not one of the locked corners, and the trade between it and the fs,
-85 C falling edge runs through the trip point of the buffer. The offset and
-mismatch figures of section 6 and the operating point of section 3 were
-taken with the earlier sizing and have not been repeated. The total offset
-sigma was above the 5 mV aimed at for the input pair, although the pair's
-own share met it. No extracted layout, no estimated wire load inside the cell
-and no noise run has been made. The mismatch runs were made outside the
-sign-off flow and are not part of CI.
+edge, 0.56 % of its 2.56 us period, and is unmet. The fs, 85 C crossing
+gives 0.46 % on its falling edge. Both come from the static offset of
+section 7.3, and the third trial of section 7.4 shows that saturated legs
+and a cascoded mirror bring every crossing to 0.39 % or less. That circuit still
+needs its full-steering current held near the present one, for example by
+narrower legs with the width of m8 set again, and it has not been tried.
+It is not one of the locked corners. The offset and mismatch figures of
+section 6 and the operating point of section 3 were taken with the earlier
+sizing and have not been repeated. The total offset sigma was above the
+5 mV aimed at for the input pair, although the pair's own share met it. No
+extracted layout, no estimated wire load inside the cell and no noise run
+has been made. The mismatch runs and the DC sweeps of section 7 were made
+outside the sign-off flow and are not part of CI.
