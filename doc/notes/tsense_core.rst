@@ -353,10 +353,13 @@ an inner node of the mirror or of the pull-up chain, so the row has no value
 there. The abort came with mij4 at any width from 1 to 6 um and with its gate
 on vssa, and also in the leaf without mij4 when mij1, mij3 or mst was made 1
 to 5% wider. The bench starts from zero with uic and trapezoidal
-integration, and the same deck with method=gear ran to 14.64 us. The
-startup bench now integrates with Gear's method. It gives 14.64 us at fs_hot,
-and the same 14.35 us at tt and 15.66 us at ss_cold as before (`signoff sim
-signoff/crossings.toml startup --corner CORNER`, schematic).
+integration, and the same deck with method=gear ran to 14.64 us. Gear's
+method alone then lost its step at ff, 85 C, 3.135 V, and a shunt of 1 TOhm
+on every node did not help at fs, 85 C. The startup bench now takes steps of
+1 ns at most, which ran at all thirteen cases of signoff/crossings.toml
+(14.64 us at fs_hot, 14.36 us at tt and 15.67 us at ss_cold, `signoff sim
+signoff/crossings.toml startup`, schematic). A run takes about four times
+longer.
 
 3 Drawn mirror
 ==============
