@@ -3,6 +3,8 @@
 * corecheck.sp  Skewed legs and supply sweep of the core
 * =============================================================================
 
+* The skews are device parameters of the mirror and the pair, which an
+* extraction renumbers, so this deck runs with --schematic.
 .include spice/tsense_core.spice
 
 * Supplies and references

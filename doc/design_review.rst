@@ -5,13 +5,18 @@ tsense design review
 1 Findings
 ==========
 
-The plan of tsense was reviewed by hand calculation before any circuit
-work, and a second reading of the plan and the specification added one case
-on the counter. The table below gives each failing case, its severity, the
-fix and the run that covers it. Severity is high where a binding row fails,
-medium where a budget is used up and low where only margin is lost. Every run
-named here is a bench of signoff/tsense.toml run by `signoff sim` on the
-schematic, unless it says otherwise; the figures of each run are in section 2.
+The plan of tsense was reviewed by hand calculation before any circuit work,
+and a second reading of the plan and the specification added one case on the
+counter (cases 1 to 11). A reading of the whole circuit's netlists and
+waveforms gave cases 12 to 16, and the review of the partition of the core
+into drawn leaves gave cases 17 to 21. The table below gives each failing
+case, its severity, the fix and the run that covers it. Severity is high where
+a binding row fails, medium where a budget is used up and low where only
+margin is lost. Every run named here is a bench of signoff/tsense.toml run by
+`signoff sim`, unless it says otherwise. Cases 1 to 11 were run on the
+schematic, and cases 12 to 21 with the drawn mirror, PTAT and legs leaves
+extracted where the configuration keys their layouts. The figures of each run
+are in section 2.
 
 .. list-table::
    :header-rows: 1
@@ -102,20 +107,92 @@ schematic, unless it says otherwise; the figures of each run are in section 2.
      - high
      - The NMOS sink cascodes take a gate of their own (vbc), vbn comes from
        an NMOS diode on a pnp so that it falls with temperature, the vbp
-       diode is wider, and mpdc and mpchc are narrower (section 2.11).
-     - margins at every corner (row margins, at least 0.1 V); margins and
-       margins_core at every case of signoff/crossings.toml
+       diode is wider, and mpdc and mpchc are narrower (core notes, sections
+       2.16 to 2.18).
+     - margins and margins_core at every case of signoff/crossings.toml,
+       at least 0.1 V at tt, ss_cold, ff_hot and ss, -40 C, passives low
+       (section 2.11)
    * - 13
      - The comparator's rising and falling delays were 28.1 and 26.8 ns at
        sf, -40 C, 3.3 V, 0.54 % of the 5.20 us period, and the falling delay
        was 18.7 ns at fs, 85 C, 0.55 %, against 0.5 %.
      - high
      - Load devices of equal width with the ratio set by length, eleven tail
-       units, longer m5 and m6, a wider mi1p (section 2.12). The slow,
-       passives low, 85 C, 3.135 V crossing stays at 0.56 % and is listed as
-       unmet.
-     - comp at the locked corners and at sf and fs, -40 and 85 C, in
-       signoff/crossings.toml
+       units, longer m5 and m6, a wider mi1p (comparator notes, section
+       7.1). The ss, passives low, 85 C, 3.135 V crossing stays at 0.56 %
+       after three further trials, and is listed as unmet.
+     - comp at every case of signoff/crossings.toml (section 2.12)
+   * - 14
+     - The whole macro started in 18.1 us at ss_cold and 18.5 us at ss,
+       85 C, 3.135 V with the passives high, against 20 us, before the drawn
+       mirror added its wiring to the loop gate. After the repair of case 12
+       the core took 19.0 us at ss_cold, because the second PMOS diode came
+       on only at 18 us and disturbed vbp.
+     - high
+     - An earlier release of the injectors, a follower on the pair gate and
+       a lighter loop-gate injector, then a follower (mij4) that lifts vgn
+       while the injectors run, so the second diode comes on before the
+       core settles (core notes, sections 2.9 and 2.23).
+     - startup and core_startup at every case of signoff/crossings.toml;
+       startup of signoff/tsense_core.toml, extracted (section 2.13)
+   * - 15
+     - A three-sigma estimate of the untrimmed error from 30 samples
+       scatters about 13 %, which spans the 10 C limit (-8.66/+7.47 C).
+     - medium
+     - `make untrimmed-300` runs the untrimmed bench with 300 samples
+       outside CI. No device was enlarged for it, because a larger pair or
+       core mirror loads the loop gate and slows the start-up of case 14.
+     - untrimmed, 300 samples at tt (section 2.14)
+   * - 16
+     - The residual after a two-point trim was -0.24 to -0.34 C at every
+       corner, always of the same sign and peaking near 22 to 26 C, so the
+       tilt was short of its optimum on the transistors.
+     - low
+     - R_t re-centred on the trim bench, 34 units against 11 in R (was 36).
+     - trim at tt, ss_cold and ff_hot (section 2.15)
+   * - 17
+     - Opening the loop at the mirror's gate port would also open the 8x
+       diode, and the loop bench would read a gain of hundreds while its DC
+       closure ran to a rail.
+     - high
+     - The loop is broken in its current path. The bench holds the 8x pair
+       drain at the diode's voltage through the source that is also the
+       ammeter, and injects the same DC current plus an AC current into the
+       mirror's diode node, so the diode stays in the loop.
+     - loop at every corner, extracted, with its closure printed (section
+       2.16)
+   * - 18
+     - The charge and discharge ratios of the legs alone leave out the
+       output leg of the mirror, so a true 0.55 % would read as 0.45 %.
+     - high
+     - One mirrors deck holds tsense_mirror and tsense_legs, with ammeters on
+       the 1x leg and between the output leg and the legs.
+     - mirrors, 30 samples at tt (row) and at ss_cold, extracted (section
+       2.17)
+   * - 19
+     - A patch of a drawn leaf's device list does not reach its extraction,
+       so the start-up fault would not be caught.
+     - high
+     - signoff/tsense.toml keeps tsense_start a schematic leaf, so the
+       fault patch reaches every simulation of the macro. The drawn
+       start-up leaf is signed off in signoff/tsense_core.toml.
+     - fault startup_disconnected under `signoff run signoff/tsense.toml`
+       (section 2.18)
+   * - 20
+     - Two mirror fingers swapped between identical legs change neither the
+       connectivity nor the merged widths, so no check sees that fault.
+     - medium
+     - The planted layout fault leaves one ring pnp's emitter off the e8
+       strap, which LVS sees.
+     - fault layout_emitter_open under `signoff run
+       signoff/tsense_core.toml` (section 2.18)
+   * - 21
+     - The probes xdut.xcore.r8 and xdut.xcore.e8, read by five benches and
+       the trim script, move into a drawn leaf.
+     - medium
+     - r8 and e8 are ports of tsense_ptat and nets of the hand-written
+       parent, so the probe paths stay.
+     - every bench of the macro with tsense_ptat extracted (section 2.19)
 
 2 Runs
 ======

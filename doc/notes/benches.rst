@@ -71,3 +71,13 @@ while the device figures were right. The decks use the `lt` operator.
 In `@m.xcore.xlegs.x$dev.msky130...` ngspice takes the dot as part of the
 variable name, so the probe named no device. The margins decks write the
 loop variable as `{$dev}`.
+
+2.8 Device probes in the drawn leaves
+-------------------------------------
+
+After the mirror, PTAT and legs leaves were keyed with their layouts, the
+corecheck bench stopped on "no such device or model name
+m.xdut.xmirror.xmp21..." (`signoff sim signoff/tsense.toml corecheck --corner
+tt`), because the extraction renumbers the devices. The bench feeds no row
+and is run with --schematic. The saturation margins, which need device
+probes too, are read on the schematic in signoff/crossings.toml.
