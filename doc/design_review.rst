@@ -214,16 +214,17 @@ is 3.55 C. The unbiased res_high_po makes exactly its 4kTR of noise in a
 ----------------
 
 The mirrors bench reads each mirror leg, averaged over the last 10 us of a
-40 us transient, in 30 fixed-seed samples at tt. The core ratio sigma is
-0.30%, the charge ratio 0.40% and the discharge ratio 0.33%, all against
-0.5%. The loop-gate units are two 20 um channels of 20 um (W/L 0.5), the
-output legs three 20 um channels of 12 um (NMOS) and of 28 um (PMOS charge
-leg).
+40 us transient, in 30 fixed-seed samples at tt. On the schematic the core
+ratio sigma was 0.30%, the charge ratio 0.40% and the discharge ratio 0.33%,
+all against 0.5%. With the drawn mirror and legs leaves extracted
+(`signoff sim signoff/tsense.toml mirrors --corner tt --samples 30`) they are
+0.255%, 0.464% and 0.322%. The unit sizes are given in cells/tsense_mirror.tcl
+and cells/tsense_legs.tcl.
 
 2.3 Skewed legs
 ---------------
 
-The corecheck bench raises the mobility of one device by 1% (instance
+The corecheck bench, run on the schematic, raises the mobility of one device by 1% (instance
 parameter mulu0), which scales its current by 1% in every region. A 1%
 stronger 8x PMOS leg moves the core current by -1.23% at tt (-1.21% at
 ss_cold, -1.25% at ff_hot) and the charge current by -2.21%. A 1% stronger
@@ -235,71 +236,77 @@ sees the error too. With the count gain of 1.22, the core mirror sigma of
 2.4 Core over the supply
 ------------------------
 
-The corecheck bench runs the core alone at 3.135 and at 3.465 V. The core
+The corecheck bench, run on the schematic, runs the core alone at 3.135 and at 3.465 V. The core
 current moves by 31 ppm at tt, 41 ppm at ss_cold and 31 ppm at ff_hot,
 against the 450 ppm (0.045%) that the supply budget gives the core. The
-supply bench then gives 0.045 C at tt, 0.008 C at ss_cold and 0.041 C at
-ff_hot against 0.5 C.
+supply bench gave 0.045 C at tt, 0.008 C at ss_cold and 0.041 C at ff_hot
+against 0.5 C on the schematic (section 2.5 gives the figures with the core
+drawn).
 
 2.5 Comparator edges
 --------------------
 
 The comp bench drives the comparator from the real 4.9 pF MIM ramp, with
 the threshold through 2 kOhm and tsense_shift as its load, at the corner
-supply and at 3.135 and 3.465 V. The figures are given in the following table.
+supply and at 3.135 and 3.465 V. The figures of the repaired cell (`signoff
+sim signoff/tsense.toml comp --corner CORNER`, schematic) are given in the
+following table.
 
 =====================  ========  ========  ========  ==================
 Figure                 tt        ss_cold   ff_hot    Goal
 =====================  ========  ========  ========  ==================
-Rising edge delay      11.8 ns   20.2 ns   7.6 ns
-Falling edge delay     11.2 ns   9.0 ns    11.4 ns
-Worst edge, of period  0.29%     0.31%     0.45%     0.5%
-Rising edge shift      0.65 ns   0.89 ns   0.50 ns   0.9 ns at 27 C
-Falling edge shift     0.53 ns   0.62 ns   0.38 ns   0.9 ns at 27 C
-Supply current         11.6 uA   7.3 uA    17.3 uA   about 12 uA at tt
+Rising edge delay      11.45 ns  17.34 ns  7.86 ns
+Falling edge delay     8.10 ns   6.15 ns   9.27 ns
+Worst edge, of period  0.28%     0.26%     0.36%     0.5%
+Rising edge shift      0.89 ns   0.95 ns   0.77 ns   0.9 ns at 27 C
+Falling edge shift     0.81 ns   0.72 ns   0.66 ns   0.9 ns at 27 C
+Supply current         15.1 uA   9.7 uA    22.2 uA
 =====================  ========  ========  ========  ==================
 
 The shifts are the change of each edge's delay from 3.135 to 3.465 V. They
-have opposite signs, so their sum in the period moves 0.12 ns at tt. The
+have opposite signs, so their sum in the period moves 0.08 ns at tt. The
 supply current is the mean of the two output states, without the 1 uA bias
-leg.
+leg. The supply bench of the whole macro gives 0.029 C at tt,
+0.031 C at ss_cold and 0.007 C at ff_hot against 0.5 C, and the
+current bench 26.1 uA at tt against 30 uA.
 
 2.6 Whole-macro periods at ss_cold
 ----------------------------------
 
 The whole bench at ss_cold settles, by the rule of 0.03% on the core
-current averaged over each period, 17.4 us after the start of the supply
-ramp, and it then measures 7 whole periods (149.8 kHz). A run that stops
-before four whole periods fails: the test settled-too-short of
-tests/measure.test gives settled_frequency a 24 us record with only two
-settled periods and requires the error.
+current averaged over each period, 18.1 us after the start of the supply
+ramp, and it then measures 7 whole periods (148.7 kHz), with the mirror,
+PTAT and legs leaves extracted (`signoff sim signoff/tsense.toml whole
+--corner ss_cold`). A run that stops before four whole periods fails: the
+test settled-too-short of tests/measure.test gives settled_frequency a
+24 us record with only two settled periods and requires the error.
 
 2.7 Start-up
 ------------
 
-The startup bench ramps vdda of the whole macro from 0 V in 10 us. The core
-current is within 1% of its final value after 17.1 us at tt, 18.1 us at
-ss_cold and 15.8 us at ff_hot, against 20 us. The whole bench, with a 1 us
-ramp, reaches 0.03% after 18.6 us at tt and 17.4 us at ss_cold. The loop
-bench gives a positive loop gain of 0.551 at tt, 0.547 at ss_cold and
-0.556 at ff_hot, against 0.8.
+The startup bench ramps vdda of the whole macro from 0 V in 10 us. With the
+mirror, PTAT and legs leaves extracted (`signoff sim signoff/tsense.toml
+startup --corner CORNER`), the core current is within 1% of its final value
+after 14.70 us at tt, 15.92 us at ss_cold and 10.63 us at ff_hot, against
+20 us. The loop bench gives a positive loop gain of 0.555 at tt, 0.551 at
+ss_cold and 0.559 at ff_hot, against 0.8 (section 2.16).
 
 2.8 Resolution
 --------------
 
-The trim bench's frequencies at ss_cold rise from 149.82 kHz at -40 C to
-160.74 kHz at -24.4 C, which is 10.5 counts per kelvin in a 15 ms window,
-or 0.095 C a count. At tt and 27 C the step is 0.075 C a count. This is a
-calculation on transistor runs; the model will give it at every
-temperature once it exists.
+The trim bench's frequencies at ss_cold rise from 148.69 kHz at -40 C to
+159.42 kHz at -24.4 C, which is 10.3 counts per kelvin in a 15 ms window,
+or 0.097 C a count. At tt and 27 C the step is 0.077 C a count. This is a
+calculation on transistor runs (`signoff sim signoff/tsense.toml trim
+--corner CORNER`, extracted); the model will give it at every temperature
+once it exists.
 
 2.9 vrefh source impedance
 --------------------------
 
 Every bench of the macro drives vrefl and vrefh through 2 kOhm
 (benches/drive.spi, and the trim runner includes the same file). R_t was
-sized with that source in series, and the two-point error of the trim bench
-is 0.31 C at tt, 0.34 C at ss_cold and 0.31 C at ff_hot.
+sized with that source in series (section 2.15).
 
 2.10 Counter start with vdda off
 --------------------------------
@@ -315,19 +322,123 @@ The margins bench holds ichg at 1.30 V and idis at 0.75 V, beyond the ends of
 the oscillator's swing, and prints the least \|VDS\| - VDSAT over the last
 10 us of each mirror and cascode device of tsense_legs (the drain-end unit
 stands for each series stack). The margins_core bench does the same for the
-drawn leaves on their schematic. After the repair the legs keep 0.161 V at
-tt, 0.155 V at ss_cold and 0.133 V at ff_hot, and the drawn leaves 0.128,
-0.100 and 0.153 V. At the crossings of signoff/crossings.toml the least
-figures are 0.105 V in the legs (ff, passives high, -40 C, 3.465 V) and
-0.032 V in the drawn leaves (mpc3 at ss, passives low, 85 C, 3.135 V).
+mirror, pair and cascode devices of tsense_mirror and tsense_ptat. Device
+probes do not survive an extraction, so both run on the schematic in
+signoff/crossings.toml (`make crossings`), which holds them to 0.1 V at tt,
+ss_cold, ff_hot and ss, -40 C, passives low, and to a positive margin at the
+other crossings. The legs keep 0.161 V at tt, 0.156 V at ss_cold and
+0.133 V at ff_hot, and the drawn leaves 0.128, 0.105 and 0.153 V. The least
+figures over every crossing are 0.051 V in the legs and 0.032 V in the
+drawn leaves (mpc3), both at ss, passives low, 85 C, 3.135 V. The figures of
+every crossing are in section 6 of the datasheet.
 
 2.12 Comparator at the skewed corners
 -------------------------------------
 
-The comp bench gives a worst edge of 0.28 % of the period at tt, 0.26 % at
-ss_cold and 0.36 % at ff_hot. At sf it gives 0.28 % at -40 C and 0.35 % at
-85 C, and at fs 0.29 % and 0.44 % (crossings configuration, 3.3 V). The
-larger delay at either supply end stays under 0.46 % in all seven cases.
+The comp bench at every case of signoff/crossings.toml (`signoff sim
+signoff/crossings.toml comp --corner CORNER`, schematic) stays under 0.5% of
+the period at the locked corners and at sf and fs, -40 and 85 C, where the
+worst is 0.44% at fs, 85 C (0.46% at either supply end). It misses at ss,
+passives low, 85 C, 3.135 V with 0.56%, the rising edge taking 14.4 ns of
+a 2.56 us period. The rising edge there is late because of a static offset
+of 1.16 mV in the second stage, which the period does not see but each edge
+does. Three trials on that offset either moved the rising edge by 0.94 ns
+over the supply range against its 0.9 ns goal, or raised the macro's supply
+current to 31.2 uA against 30 uA (comparator notes, sections 7.3 and 7.4).
+The crossing stays in signoff/pending with its figure.
+
+2.13 Start-up after the repairs
+-------------------------------
+
+The start-up time of the core alone (core_startup bench, schematic) is
+given in the following table for the cases of signoff/crossings.toml,
+before and after the follower mij4 (core notes, section 2.23).
+
+==================================  ========  ========
+Case                                Before    After
+==================================  ========  ========
+tt                                  14.22 us  14.36 us
+ss_cold                             18.99 us  15.67 us
+ff_hot                              11.58 us  10.79 us
+ss, -40 C, passives low             17.35 us  14.76 us
+ss, 85 C, passives low              12.69 us  13.00 us
+ss, 85 C, passives high             15.03 us  15.19 us
+ff, 85 C, 3.135 V, passives low     13.59 us  13.44 us
+ff, 85 C, 3.135 V, passives high    10.51 us  12.11 us
+ff, -40 C, passives high            17.36 us  14.15 us
+sf, -40 C                           18.52 us  14.07 us
+sf, 85 C                            13.91 us  13.99 us
+fs, -40 C                           15.93 us  14.57 us
+fs, 85 C                            14.59 us  14.64 us
+==================================  ========  ========
+
+With all four leaves extracted, the locked row of signoff/tsense_core.toml
+gives 14.75 us at tt, 15.96 us at ss_cold and 9.85 us at ff_hot (`signoff
+sim signoff/tsense_core.toml startup --corner CORNER`).
+
+2.14 Untrimmed error over 300 samples
+-------------------------------------
+
+@@UNTRIMMED300@@
+
+2.15 Tilt resistor
+------------------
+
+With R_t of 36 units against 11 in R, the two-point error of the trim bench
+was 0.31 C at tt, 0.34 C at ss_cold and 0.31 C at ff_hot on the schematic,
+every residual of the same sign. With 34 units it fell to 0.075, 0.111 and
+0.106 C on the schematic before the repairs of cases 12 to 14. After those
+repairs, with the mirror, PTAT and legs leaves extracted (`signoff sim
+signoff/tsense.toml trim --corner CORNER`), it is 0.083 C at tt, 0.074 C at
+ss_cold and 0.057 C at ff_hot. One unit of R_t moves the tilt by about 3%.
+
+2.16 Loop broken in its current path
+------------------------------------
+
+The loop bench holds the 8x pair drain of tsense_ptat at the mirror diode's
+voltage through the source that is also the ammeter, and injects the same
+DC current plus an AC current into the diode node. With the mirror, PTAT and
+legs leaves extracted (`signoff sim signoff/tsense.toml loop --corner
+CORNER`) the DC closure is 3.6 uV (0.9 ppm of the current) at tt, 4.2 uV
+(2.6 ppm) at ss_cold and 4.4 uV (0.9 ppm) at ff_hot, and the peak loop gain
+is 0.555, 0.551 and 0.559, the same as on the schematic.
+
+2.17 Mirror ratios with the output leg
+--------------------------------------
+
+The mirrors deck holds tsense_mirror and tsense_legs, with ammeters on the
+1x leg and between the output leg and the legs, so the charge and
+discharge ratios carry the output leg's own error. With both leaves
+extracted, 30 samples at tt give 0.255%, 0.464% and 0.322% (section 2.2).
+The same run at ss_cold (`signoff sim signoff/tsense.toml mirrors --corner
+ss_cold --samples 30`) gives a core ratio sigma of 0.349%, a charge ratio
+sigma of 0.636% and a discharge ratio sigma of 0.450%, with the output leg
+against the 1x leg at 0.364%. The charge ratio misses 0.5% there. Taken as
+independent parts, the output leg gives 0.36%, the NMOS sink against the
+diode about 0.28% and the second PMOS diode against the charge leg about
+0.45%. Doubling the area of both legs' units would still leave about 0.55%,
+and larger units on vgp2 delay the second diode, which set the start-up
+time of case 14. The case is not mended and stays in signoff/pending with
+its figure.
+
+2.18 Planted faults in drawn and schematic leaves
+-------------------------------------------------
+
+The start-up fault ties the injectors' gates to vssa in a copy of
+cells/tsense_start.tcl. signoff/tsense.toml simulates tsense_start from its
+schematic, so the patched copy reaches the startup row, and the whole-macro
+startup bench on a patched copy at tt never starts (40 us, the length of
+the run). The layout fault leaves one ring pnp's emitter off the e8 strap in
+a copy of layout/tsense_ptat.tcl, and LVS of signoff/tsense_core.toml
+reports the mismatch. CI runs both faults under `signoff run`.
+
+2.19 Probes of r8 and e8
+------------------------
+
+r8 and e8 are ports of tsense_ptat and nets of spice/tsense_core.spice, so
+the probes xdut.xcore.r8 and xdut.xcore.e8 of the startup, whole, supply,
+untrimmed and trim benches read the same nets with tsense_ptat extracted.
+Each of those benches gave its figure in the runs of this section.
 
 3 What the models configuration does not check
 ==============================================
@@ -337,9 +448,12 @@ things that the project must make true itself. The corners exist: the header
 of every run (run.sp, or header.spice for the trim command) was read for tt,
 ss_cold and ff_hot, and it includes the kit's fet, resistor and capacitor
 corner files of the corner's name, its temperature and its supplies. The
-cells are transistors: signoff/tsense.toml lists the four leaf netlists that
-xschem makes from xschem/, which hold only kit devices, and the macro level
-adds estimated wire capacitors only. The trim figures come from simulations:
+cells are transistors: signoff/tsense.toml lists the seven leaf netlists
+that xschem makes from xschem/, which hold only kit devices. Three of them
+are simulated from the extraction of their layout, and the macro level adds
+estimated wire capacitors between the leaves only. The run.sp of the whole
+bench at ss_cold in the last runs was read again, and it includes the ss,
+res_high and cap_high corner files. The trim figures come from simulations:
 scripts/trim.tcl writes one deck for each temperature into the run folder,
 runs ngspice on it, fails on any error line of its log, and computes the
 figures from the waveform files that those runs wrote.
