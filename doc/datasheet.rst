@@ -21,18 +21,22 @@ made of the same units as R, from vrefh to the high threshold. The gap ΔV
 then falls by 0.30 mV/K, which cancels the bow of R(T) in the count to
 within 0.07 C on the kit's coefficients.
 
-Every figure in this datasheet comes from the schematic netlists of the
-leaf cells, simulated in ngspice with junction areas and estimated wire
-loads. No layout is drawn yet, and nothing here is from an extracted
-netlist or from the real-number model, which is not built yet.
+The core of the PTAT current is drawn in Magic, and the other blocks are
+schematics. The figures of this datasheet come from ngspice runs in which
+the drawn mirror, PTAT and legs leaves are simulated from their extracted
+netlists (device and wiring capacitance, no wire resistance), and the
+start-up leaf, the ramp, the comparator and the level shifter from their
+schematic netlists with junction areas and estimated wire loads. Each table
+names the runs that made it and says which of the two it was. Nothing here
+comes from the real-number model, which is not built yet.
 
 2 Blocks
 ========
 
-The macro holds four leaf cells, listed in the following table.
+The macro holds four blocks, listed in the following table.
 
 ==============  ==============================================================
-Cell            Contents
+Block           Contents
 ==============  ==============================================================
 tsense_core     3x3 pnp array (1:8), cascoded NMOS pair in weak inversion,
                 low-voltage cascoded PMOS mirror, R and R_t, cascode bias
@@ -48,6 +52,47 @@ tsense_shift    thick-oxide inverter on the 1.8 V rail
 The counter (tsense_counter) is synthesisable SystemVerilog. It synchronises
 osc with two flops, counts its rising edges and loads the count at the end
 of every window of WINDOW clock cycles (150,000 by default, 15 ms at 10 MHz).
+
+2.1 Drawn core
+--------------
+
+tsense_core is a hand-written SPICE parent of four leaves, each drawn by one
+Magic Tcl script under layout/ from the kit's device generators. The leaves
+are cut so that every row is read at ports or labelled nets, because an
+extraction renumbers the devices. The loop is broken in its current path at
+the mirror's diode, and r8 and e8 are nets of the parent. The leaves are
+listed in the following table, with the figures of `signoff run
+signoff/tsense_core.toml --only drc,lvs,pex` (DRC in KLayout and Magic, LVS
+in netgen, wiring capacitance from Magic's extraction).
+
+==============  ============================================  =========  =======
+Leaf            Contents and matching                         Area um²   Wiring
+==============  ============================================  =========  =======
+tsense_mirror   1x, 8x (the loop diode), bias and output      9,304      751 fF
+                legs with their cascodes, one interdigitated
+                row with dummies at the ends
+tsense_ptat     3x3 pnp with the unit at the centre,          13,741     409 fF
+                common-centroid NMOS pair with cascodes, R
+                and R_t as interleaved unit segments with
+                dummies
+tsense_start    injectors, sense device and followers         1,477      149 fF
+tsense_legs     common-centroid NMOS diode and sinks,         29,958     1,658 fF
+                interdigitated second PMOS diode and charge
+                leg, cascode bias row
+==============  ============================================  =========  =======
+
+The four leaves take 54,480 um² and pass DRC and LVS. The picture below
+shows them side by side (doc/tsense_core.png, made by `make plots` from the
+built GDS).
+
+.. image:: tsense_core.png
+   :width: 100%
+
+signoff/tsense.toml simulates the extracted mirror, PTAT and legs leaves in
+every row of the macro. It keeps tsense_start a schematic, so that the
+planted start-up fault, which patches its device list, reaches the
+simulation. signoff/tsense_core.toml holds the locked start-up row of the
+core alone with all four leaves extracted.
 
 3 Ports
 =======
@@ -66,7 +111,7 @@ vrefl       input      0.80 V   low threshold from the chip's reference;
 vrefh       input      1.30 V   high threshold, 0.5 V above vrefl; sources
                                 the 1 uA tilt current; source impedance
                                 2 kOhm at most
-osc         output     1.8 V    oscillator, 150 to 400 kHz over the corners
+osc         output     1.8 V    oscillator, about 149 to 388 kHz over the corners
 ==========  =========  =======  ==============================================
 
 The counter's ports are listed in the following table.
@@ -102,59 +147,133 @@ ff_hot     ff       low        85 C    3.465 V  1.95 V
 5 Characteristics
 =================
 
-The figures of the following table come from the last `signoff run` of
-signoff/tsense.toml, on the schematic. Each names its bench, and the limits
-are those of the specification.
+The figures of the following table come from `signoff sim
+signoff/tsense.toml BENCH --corner CORNER`, with the mirror, PTAT and legs
+leaves extracted and the other leaves on their schematics, except where the
+source column says otherwise. The limits are those of the specification.
 
-========================================  ============  ===========  ===========  ===========  =========
-Row                                       Limit         tt           ss_cold      ff_hot       Bench
-========================================  ============  ===========  ===========  ===========  =========
-Error after a two-point trim              2.0 C         0.31 C       0.34 C       0.31 C       trim
-Error after a one-point trim (stretch)    3.0 C         0.36 C       0.34 C       0.41 C       trim
-Error before trim, 27 C, 3 sigma          10 C          -8.66/+7.47  no row       no row       untrimmed
-Core mirror ratio sigma                   0.5%          0.30%        no row       no row       mirrors
-Charge mirror ratio sigma                 0.5%          0.40%        no row       no row       mirrors
-Discharge mirror ratio sigma              0.5%          0.33%        no row       no row       mirrors
-Supply sensitivity at 27 C                0.5 C         0.045 C      0.008 C      0.041 C      supply
-Analog supply current at 27 C             30 uA         21.9 uA      no row       no row       current
-Start-up after a 10 us ramp               20 us         17.1 us      18.1 us      15.8 us      startup
-Core loop gain, peak                      0.8           0.551        0.547        0.556        loop
-Oscillator frequency at 27 C              200-300 kHz   248.4 kHz    no row       no row       whole
-Count against frequency times window      1 LSB         0.06 LSB     0.99 LSB     0.28 LSB     whole
-========================================  ============  ===========  ===========  ===========  =========
+=======================================  ===========  =============  ========  ========  =========  =========
+Row                                      Limit        tt             ss_cold   ff_hot    Source     Bench
+=======================================  ===========  =============  ========  ========  =========  =========
+Error after a two-point trim             2.0 C        0.083 C        0.074 C   0.057 C   extracted  trim
+Error after a one-point trim (stretch)   3.0 C        0.83 C         0.14 C    0.14 C    extracted  trim
+Error before trim, 27 C, 3 sigma         10 C         -9.00/+8.58 C  no row    no row    extracted  untrimmed
+Core mirror ratio sigma                  0.5%         0.255%         no row    no row    extracted  mirrors
+Charge mirror ratio sigma                0.5%         0.464%         no row    no row    extracted  mirrors
+Discharge mirror ratio sigma             0.5%         0.322%         no row    no row    extracted  mirrors
+Supply sensitivity at 27 C               0.5 C        0.029 C        0.031 C   0.007 C   extracted  supply
+Analog supply current at 27 C            30 uA        26.1 uA        no row    no row    extracted  current
+Start-up after a 10 us ramp, macro       20 us        14.70 us       15.92 us  10.63 us  extracted  startup
+Start-up after a 10 us ramp, core alone  20 us        14.75 us       15.96 us  9.85 us   extracted  startup
+Core loop gain, peak                     0.8          0.555          0.551     0.559     extracted  loop
+Oscillator frequency at 27 C             200-300 kHz  245.8 kHz      no row    no row    extracted  whole
+Count against frequency times window     1 LSB        0.17 LSB       0.05 LSB  0.50 LSB  extracted  whole
+=======================================  ===========  =============  ========  ========  =========  =========
 
-The error before trim has a mean of -0.60 C and a sigma of 2.69 C over the
-samples, and the table gives the mean less and plus three sigma. It uses
-the default gain and offset in
+The start-up of the core alone comes from `signoff sim
+signoff/tsense_core.toml startup --corner CORNER`, with all four leaves of the
+core extracted. The error before trim uses the default gain and offset in
 scripts/trim_default.tcl, which are the two-point coefficients of the
-transistors at tt. Its mismatch run has 30 fixed-seed samples, so its three
-sigma carries about 13% of sampling scatter. The count row compares the
-counter's result in a 400-cycle window with the oscillator frequency times
-that window, so any result is within 1 LSB unless an edge is lost or counted
-twice.
+transistors at tt, and its row takes 30 fixed-seed samples (mean -0.21 C and
+sigma 2.93 C, while the 300-sample record of section 6.3 gives a sigma of 2.49
+C). The count row compares the counter's result in a 400-cycle window with the
+oscillator frequency times that window, so any result is within 1 LSB unless
+an edge is lost or counted twice.
 
 The oscillator frequency of the trim bench at the nine temperatures is
-given in the following table, in kHz.
+given in the following table, in kHz (`signoff sim signoff/tsense.toml trim
+--corner CORNER`, extracted).
 
 =========  =======  =======  =======  =======  =======  =======  =======  =======  =======
 Corner     -40 C    -24.4    -8.75    6.88     22.5     38.1     53.8     69.4     85 C
 =========  =======  =======  =======  =======  =======  =======  =======  =======  =======
-tt         188.92   202.70   216.55   230.47   244.37   258.35   272.35   286.35   300.38
-ss_cold    149.82   160.74   171.72   182.70   193.76   204.84   215.93   227.04   238.14
-ff_hot     247.03   265.07   283.21   301.42   319.70   337.96   356.29   374.64   393.04
+tt         187.47   201.02   214.63   228.24   241.86   255.48   269.07   282.64   296.17
+ss_cold    148.69   159.42   170.19   180.97   191.76   202.54   213.30   224.05   234.77
+ff_hot     245.09   262.83   280.62   298.45   316.29   334.11   351.92   369.70   387.45
 =========  =======  =======  =======  =======  =======  =======  =======  =======  =======
 
 With the default window of 15 ms, the slope between -40 and -24.4 C at
-ss_cold gives 10.5 counts per kelvin, 0.095 C a count, the coarsest step of
-the three corners. This is a calculation on the trim bench's frequencies.
+ss_cold gives 10.3 counts per kelvin, 0.097 C a count, the coarsest step of
+the three corners. At tt and 27 C the step is 0.077 C a count. This is a
+calculation on the trim bench's frequencies.
 
-6 Verification status
-=====================
+6 Verification
+==============
 
-signoff/pending lists every row that is not met and every part that is not
-built, and CI prints it. The real-number model, the counter's self-checking
-bench and reset test, the counter's flow, the drawn core and three of the
-four planted faults are not built yet, so their rows are open. The planted
-start-up fault (the injectors' gates tied to vssa) is caught by the startup
-row. Noise has not been simulated; ngspice has no periodic noise analysis,
-and the noise of this clocked circuit will be an estimate from .noise.
+6.1 Sign-off
+------------
+
+CI runs `signoff run` on signoff/tsense.toml (every row of the macro, the
+start-up fault) and on signoff/tsense_core.toml (DRC, LVS and extraction of
+the four leaves, the core's start-up row and the layout fault). The planted
+start-up fault ties the injectors' gates to vssa and is caught by the
+startup row. The planted layout fault leaves one ring pnp's emitter off the
+e8 strap and is caught by LVS. signoff/pending lists every row that is not
+met and every part that is not built, and CI prints it.
+
+6.2 Crossings
+-------------
+
+`make crossings` runs signoff/crossings.toml, which simulates every leaf from
+its schematic at the locked corners and at the crossings that the ranges
+allow. CI does not run it. The following table gives the last run of each
+bench there (`signoff run signoff/crossings.toml`, and `signoff sim
+signoff/crossings.toml startup` for the macro's start-up). The columns are
+the larger comparator edge delay at 3.135, 3.3 and 3.465 V as a share of the
+period, the core's peak loop gain, the start-up of the core alone and of
+the macro, and the least saturation margin of the legs and of the mirror
+and PTAT leaves. In the case column, high and low name the passives.
+
+========================  ======  ======  =======  =======  =======  =======
+Case                      Comp    Loop    Core     Macro    Legs     Core
+                          %       gain    us       us       V        V
+========================  ======  ======  =======  =======  =======  =======
+tt, 27 C, 3.3 V           0.30    0.555   14.36    14.36    0.161    0.128
+ss, high, -40 C, 3.135 V  0.26    0.551   15.67    15.67    0.155    0.105
+ff, low, 85 C, 3.465 V    0.36    0.559   10.79    10.76    0.133    0.153
+ss, low, -40 C, 3.135 V   0.34    0.556   14.76    14.76    0.172    0.118
+ss, low, 85 C, 3.135 V    0.56    0.560   13.00    13.02    0.051    0.032
+ss, high, 85 C, 3.135 V   0.39    0.553   15.19    15.19    0.129    0.145
+ff, low, 85 C, 3.135 V    0.36    0.559   13.44    13.41    0.136    0.153
+ff, high, 85 C, 3.135 V   0.28    0.553   12.11    12.12    0.141    0.132
+ff, high, -40 C, 3.465 V  0.20    0.551   14.15    14.16    0.105    0.097
+sf, -40 C, 3.3 V          0.29    0.553   14.07    14.08    0.122    0.107
+sf, 85 C, 3.3 V           0.37    0.555   13.99    13.92    0.151    0.148
+fs, -40 C, 3.3 V          0.30    0.553   14.57    14.57    0.146    0.105
+fs, 85 C, 3.3 V           0.46    0.556   14.64    14.64    0.123    0.147
+========================  ======  ======  =======  =======  =======  =======
+
+Every case meets its limit but one: the comparator's rising edge at ss,
+low passives, 85 C, 3.135 V takes 0.56% of the period against 0.5%, and it
+stays in signoff/pending with that figure. The margins meet 0.1 V at the
+locked corners and at ss, -40 C, passives low, and stay positive at every
+other case. The mirror ratios without mismatch stay within 0.5000 and
+0.5002 of one half at every case.
+
+6.3 Mismatch records
+--------------------
+
+The mirrors bench with 30 samples at ss_cold (`signoff sim
+signoff/tsense.toml mirrors --corner ss_cold --samples 30`, extracted)
+gives a core ratio sigma of 0.349%, a charge ratio sigma of 0.636% and a
+discharge ratio sigma of 0.450%. The charge ratio misses 0.5% there and
+stands in signoff/pending. The specification's row is judged at tt, where
+it is 0.464%.
+
+The untrimmed bench with 300 fixed-seed samples at tt (`make untrimmed-300`,
+which runs `signoff sim signoff/tsense.toml untrimmed --corner tt --samples
+300`, extracted) gives a mean of -0.36 C and a sigma of 2.49 C, so -7.81 and
++7.10 C at three sigma against 10 C. The samples span -7.47 to +6.60 C. Ten
+disjoint sets of 30 samples from that run give three-sigma ends from 5.0 to
+9.2 C, which is the sampling scatter of the 30-sample row.
+
+6.4 Not run
+-----------
+
+Noise has not been simulated. ngspice has no periodic noise analysis, and
+the noise of this clocked circuit will be an estimate from .noise. The
+real-number model, the counter's self-checking bench and reset test, and
+the counter's flow are not built, so their rows and two of the four planted
+faults are open in signoff/pending. The ramp, the comparator and the level
+shifter are not drawn. Antenna and density rules were not run on the
+leaves.

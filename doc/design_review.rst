@@ -379,7 +379,17 @@ sim signoff/tsense_core.toml startup --corner CORNER`).
 2.14 Untrimmed error over 300 samples
 -------------------------------------
 
-@@UNTRIMMED300@@
+The untrimmed bench with 300 fixed-seed samples at tt (`make untrimmed-300`,
+which runs `signoff sim signoff/tsense.toml untrimmed --corner tt --samples
+300`, with the mirror, PTAT and legs leaves extracted) gives a mean of -0.36 C
+and a sigma of 2.49 C, so -7.81 and +7.10 C at three sigma against 10 C. The
+samples themselves span -7.47 to +6.60 C. The first 30 samples, which are
+those of the locked row, give a mean of -0.21 C and a sigma of 2.93 C, or
+-9.00 and +8.58 C. Ten disjoint sets of 30 samples give three-sigma ends from
+5.0 to 9.2 C, so the row's figure carries about 2 C of sampling scatter at its
+ends. The plan's sigma of 2.0 C is not reached. The pair's offset and the core
+mirror lead, and neither was enlarged, because both load the loop gate (case
+14).
 
 2.15 Tilt resistor
 ------------------

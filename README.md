@@ -21,26 +21,29 @@ The threshold gap of the oscillator carries a PTAT tilt: a copy of the core curr
 
 ## Results
 
-The figures below come from `signoff run signoff/tsense.toml` on the schematic netlists (xschem, with junction areas and estimated wire loads); no layout is drawn yet. Each names its bench. The datasheet (doc/datasheet.rst) gives every figure at every corner.
+The core is drawn in Magic (layout/, one script a leaf; picture in doc/tsense_core.png). The figures below come from `signoff sim signoff/tsense.toml BENCH --corner CORNER` with the drawn mirror, PTAT and legs leaves extracted and the start-up leaf, ramp, comparator and level shifter on their schematics; the core-alone start-up comes from `signoff sim signoff/tsense_core.toml startup`, with all four core leaves extracted. The datasheet (doc/datasheet.rst) gives every figure at every corner, the crossings and the mismatch records.
 
-| Row | Limit | Figure (schematic) | Bench |
-|---|---|---|---|
-| Oscillator frequency at 27 C, tt | 200 to 300 kHz | 248.2 kHz | whole |
-| Counter result against frequency times window | 1 LSB | 0.99 LSB at worst (ss_cold) | whole |
-| Error after a two-point trim, worst corner | 2.0 C | 0.34 C (ss_cold) | trim |
-| Error before trim at 27 C, mean and three sigma, tt | 10 C | -8.66 to +7.47 C | untrimmed |
-| Analog supply current at 27 C, tt | 30 uA | 21.9 uA | current |
-| Supply sensitivity at 27 C, worst corner | 0.5 C | 0.045 C (tt) | supply |
-| Start-up after a 10 us supply ramp, worst corner | 20 us | 18.1 us (ss_cold) | startup |
+| Row | Limit | Figure | Source | Bench |
+|---|---|---|---|---|
+| Oscillator frequency at 27 C, tt | 200 to 300 kHz | 245.8 kHz | extracted | whole |
+| Counter result against frequency times window | 1 LSB | 0.50 LSB at worst (ff_hot) | extracted | whole |
+| Error after a two-point trim, worst corner | 2.0 C | 0.083 C (tt) | extracted | trim |
+| Error before trim at 27 C, mean and three sigma, tt | 10 C | -9.00 to +8.58 C (30 samples), -7.81 to +7.10 C (300 samples, `make untrimmed-300`) | extracted | untrimmed |
+| Charge mirror ratio sigma, tt | 0.5% | 0.464% | extracted | mirrors |
+| Analog supply current at 27 C, tt | 30 uA | 26.1 uA | extracted | current |
+| Supply sensitivity at 27 C, worst corner | 0.5 C | 0.031 C (ss_cold) | extracted | supply |
+| Start-up after a 10 us supply ramp, worst corner | 20 us | 15.92 us (ss_cold) | extracted | startup |
+| Start-up of the core alone, worst corner | 20 us | 15.96 us (ss_cold) | extracted, all four core leaves | startup of tsense_core.toml |
 
-Rows that are not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
+Rows that are not met yet, and every part not built yet, are listed in signoff/pending, which CI prints. Two crossings outside the locked corners stand there too: the comparator's edge delay at ss, 85 C, 3.135 V with low passives (0.56% against 0.5%), and the charge mirror ratio sigma at ss_cold (0.64% against 0.5%).
 
 ## Tools
 
 The project needs these tools on the PATH, with the sky130A kit under PDK_ROOT:
 
-- `signoff`, the project's sign-off command. It judges every row of signoff/tsense.toml against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
-- ngspice 45 with XSPICE and the Icarus d_cosim library, xschem, Icarus Verilog, Tcl 8.6 with tcltest, and GNU make.
+- `signoff`, the project's sign-off command. It judges every row of signoff/tsense.toml and signoff/tsense_core.toml against the locked limits, and runs DRC, LVS and extraction of the drawn leaves. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+- ngspice 45 with XSPICE and the Icarus d_cosim library, xschem, Icarus Verilog, Magic, Netgen and KLayout, Tcl 8.6 with tcltest, and GNU make.
+- gnuplot, for `make plots` only (Debian's gnuplot-nox); CI does not use it.
 
 ## Use
 
@@ -51,7 +54,7 @@ make sim      # the whole macro with the counter at 27 C typical: prints the cou
 make check    # the tests of the measurement code
 ```
 
-`make signoff` runs `signoff run signoff/tsense.toml`, which CI runs whole. `make trim-default` renews scripts/trim_default.tcl, the default gain and offset of the untrimmed reading.
+`make signoff` runs `signoff run signoff/tsense.toml`, which CI runs whole together with signoff/tsense_core.toml. `make layout` builds the GDS of the drawn leaves into build/gds, and `make plots` draws doc/tsense_core.png from it. `make trim-default` renews scripts/trim_default.tcl, the default gain and offset of the untrimmed reading. Two records run outside CI: `make crossings` (every block bench at the crossings of the ranges, signoff/crossings.toml) and `make untrimmed-300` (the untrimmed bench with 300 samples at tt).
 
 ## Tree
 
@@ -60,11 +63,12 @@ make check    # the tests of the measurement code
 | cells | device lists of the leaf cells, each device with the reason for its size |
 | xschem | the leaf schematics, typed out from cells/ by xschem/schematic.tcl |
 | spice | the macro level above the leaf cells, hand-written |
+| layout | one Magic Tcl script for each drawn leaf of the core |
 | rtl | the counter, in SystemVerilog |
 | benches | ngspice testbenches, one for each row and one for each block |
-| scripts | the measurement code, the trim runner and the generated default trim |
-| signoff | the sign-off configuration, its locked limits and the pending list |
-| tests | tcltest tests of the measurement code, and the planted faults |
+| scripts | the measurement code, the trim runner, the generated default trim and the layout picture |
+| signoff | the sign-off configurations of the macro, the drawn core and the crossings, the locked limits and the pending list |
+| tests | tcltest tests of the measurement code, and the planted circuit and layout faults |
 | doc | the datasheet, the design review and the design notes of each block |
 
-The schematics in xschem/ and scripts/trim_default.tcl are generated and committed with their generators; the Makefile remakes them.
+The schematics in xschem/, scripts/trim_default.tcl and doc/tsense_core.png are generated and committed with their generators; the Makefile remakes them. GDS and extraction output are built into build/ and never committed.
