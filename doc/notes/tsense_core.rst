@@ -361,6 +361,141 @@ on every node did not help at fs, 85 C. The startup bench now takes steps of
 signoff/crossings.toml startup`, schematic). A run takes about four times
 longer.
 
+2.26 Charge mirror trials at ss_cold
+------------------------------------
+
+The charge ratio misses its limit of 0.5% at ss_cold. With the mirror and
+legs extracted, `signoff sim signoff/tsense.toml mirrors --corner ss_cold
+--samples 30` gives a sigma of 0.636% (0.464% at tt with --corner tt). The
+unchanged design on the schematic gives 0.509% with the same 30 seeds and
+0.581% in 300 samples. The 30 fixed seeds fall on other devices after the
+extraction (section 2.11), and the 300-sample figure is the better estimate
+of the true sigma. Three sizes of the tsense_legs units were tried on the
+schematic to find what would meet the limit. None of them was taken, and no
+trial was drawn or extracted.
+
+The trials are listed below. Only the matched units change, and the
+cascodes keep their drawn sizes.
+
+=========  ===============================================================
+Trial      Units of tsense_legs
+=========  ===============================================================
+Reference  mpd and mpch three units of W 28 L 20, NMOS diode and sinks
+           three units of W 12 L 20, as drawn
+1          mpd and mpch W 56
+2          as trial 1, with the NMOS diode and sinks W 18
+3          every stack six units long at the drawn widths
+=========  ===============================================================
+
+Each trial is an edited netlist of the leaf, given through the cell's
+schematic key to a copy of signoff/tsense.toml without the layout keys. The
+copy also holds the startup bench of signoff/tsense_core.toml and the
+margins bench of signoff/crossings.toml. Trials 1 and 2 were built with make
+netlists from edited copies of cells/tsense_legs.tcl. In trial 3 the new
+units were appended at the end of the netlist, and the legs are the last
+cell in both decks, so every fixed seed falls on the same device as in the
+reference and the trials differ by their sizes alone. With COPY for the
+configuration of a trial, the runs were:
+
+- `signoff sim COPY mirrors --corner ss_cold --samples 30 --schematic -j 2`,
+  the same with --corner tt, and at ss_cold with --samples 300
+- `signoff sim COPY startup --corner ss_cold --schematic -j 2`
+- `signoff sim COPY margins --corner ss_cold,ff_hot --schematic -j 2`, with
+  the sixth units named as the drain-end units in trial 3
+
+In trial 3 the gate of the second diode (vgp2) was still falling at ss_cold
+while the mirrors bench averaged its currents from 30 to 40 us. In sample 1,
+run for 120 us in ngspice, vgp2 stood at 1.583 V at 30 us, 1.564 V at 40 us
+and 1.563 V at 80 us. The p2 sink then took 26 nA from the gates of mpd and
+mpch instead of from the diode, so the bench read the charge ratio 3.6% low
+and its sigma as 0.448%. The figures of trial 3 below therefore come from a
+copy of the mirrors bench that runs for 120 us and averages over the last
+10 us. That copy gives the reference's figures unchanged (0.509% in 30
+samples at ss_cold), and the mean charge ratios of trials 1 and 2 agree with
+the reference within 0.01%.
+
+The next table gives the sigma/mean of each ratio in %. The legs part is the
+charge ratio of each sample divided by its output ratio, and the NMOS part
+the discharge ratio divided by the output ratio, both computed from the logs
+of the same runs.
+
+======================================  =========  =====  =====  =====
+Figure                                  Reference  1      2      3
+======================================  =========  =====  =====  =====
+charge ratio, 30 samples, ss_cold       0.509      0.499  0.494  0.426
+charge ratio, 30 samples, tt            0.373      0.368  0.365  0.311
+discharge ratio, 30 samples, ss_cold    0.351      0.351  0.346  0.375
+charge ratio, 300 samples, ss_cold      0.581      0.570  0.563  0.430
+discharge ratio, 300 samples, ss_cold   0.466      0.466  0.458  0.392
+output ratio, 300 samples, ss_cold      0.357      0.357  0.357  0.357
+legs part, 300 samples, ss_cold         0.475      0.460  0.451  0.239
+NMOS part, 300 samples, ss_cold         0.322      0.322  0.311  0.162
+======================================  =========  =====  =====  =====
+
+The costs are given below. Start-up is the time to 1% of the core alone,
+and the margin is the least \|VDS\| - VDSAT of the legs devices. The gate
+area counts the matched units of the leaf. The leaf area of the trials is an
+estimate that adds rows at the drawn pitches of section 6 across the 208 um
+width of the leaf (37 um for a second pair of PMOS rows, 6 um for each
+wider NMOS row and 21.6 um for each added NMOS row).
+
+=============================  =========  ======  ======  ======
+Cost                           Reference  1       2       3
+=============================  =========  ======  ======  ======
+start-up at ss_cold (us)       15.67      18.31   17.10   23.56
+least margin at ss_cold (V)    0.156      0.156   0.186   0.078
+least margin at ff_hot (V)     0.133      0.119   0.119   0.007
+matched gate area (um²)        7,680      11,040  13,200  15,360
+leaf area (um²)                29,958     37,700  41,400  51,200
+=============================  =========  ======  ======  ======
+
+Wider units help little. They run in strong inversion, where a wider unit of
+the same length lowers the threshold spread and the overdrive in the same
+proportion, and the spread of the current hardly moves (section 2.9 found the
+same in the mirror). Twice the length halves the NMOS and PMOS parts alike.
+The NMOS part falls from 0.322% to 0.162% and the PMOS part, taken as the
+rest of the legs part, from about 0.35% to 0.18%. Trial 3 meets the limit at
+ss_cold with 0.430% in 300 samples, and brings the discharge ratio, which
+stood at 0.466%, to 0.392%. Its output ratio of 0.357% is then the larger
+part of the charge ratio.
+
+In trials 1 to 3 the time to 1% is set by the late turn-on of the second
+PMOS diode (section 2.23). With twice the gate on vgp2 the diode comes on
+later, vbp dips again (by 0.10 V at 17.4 us in trial 1 and by 0.08 V at
+22.9 us in trial 3), and the core current leaves the 1% band once more, by
+1.38%, 1.28% and 1.03% at 18.2, 17.0 and 23.5 us in trials 1, 2 and 3. The
+diode comes on earlier in trial 2 than in trial 1, because the wider sinks
+draw more from vgp2 while mij4 lifts vgn, and latest in trial 3, whose
+longer sinks draw less. Trial 3 misses the start-up limit of 20 us.
+
+The longer sinks of trial 3 also need more VDSAT under the vbc that was set
+for the drawn ones. Their drain-end units keep 78 mV at ss_cold and 7 mV at
+ff_hot (156 and 160 mV in the reference), against the 100 mV that
+signoff/crossings.toml requires at the locked corners. Raising vbc by the
+93 mV that they lack at ff_hot would lift the source of every sink cascode
+by as much, and the discharge cascode mnsc_dis, which has 133 mV there in
+the reference, would keep about 40 mV.
+
+Meeting 0.5% at ss_cold therefore takes about half the spread in both the
+NMOS and the PMOS part of the legs, which only longer units give. With the
+parts above added in quadrature, doubling the PMOS stacks alone would leave
+about 0.51% and the NMOS stacks alone about 0.53%. Longer PMOS stacks fit
+their headroom. Longer NMOS stacks at the drawn width do not, so the NMOS
+diode and sinks would need six units of W 24, which keep the drawn overdrive
+at four times the drawn gate area (17,280 um² in place of 4,320 um² on vgn,
+not run). Either way the change could only be taken with a start-up that
+brings vgp2 down while the injectors are on (the scratch deck of section
+2.23 that drew 10 uA from vgp2 between 10 and 13 us removed the dip), and
+with a mirrors bench that averages after vgp2 has settled. The 0.430% of
+trial 3 stays 14% below the limit, about the scatter of a 30-sample
+estimate, so the fixed seeds of the extraction could still put the row above
+0.5%. A larger output leg in the mirror would take away that risk. Four
+units of W 20 at the same W/L would take the output part from 0.357% to
+about 0.28% and the charge ratio to about 0.37% (estimates from the area
+law, not run), with 1,200 um² more gate on pg (2,500 um² in place of
+1,300 um²), which slows the core loop as in section 2.3. None of these
+changes was made.
+
 3 Drawn mirror
 ==============
 
