@@ -258,7 +258,10 @@ signoff/tsense.toml mirrors --corner ss_cold --samples 30`, extracted)
 gives a core ratio sigma of 0.349%, a charge ratio sigma of 0.636% and a
 discharge ratio sigma of 0.450%. The charge ratio misses 0.5% there and
 stands in signoff/pending. The specification's row is judged at tt, where
-it is 0.464%.
+it is 0.464%. On the schematic, 300 samples at ss_cold give 0.581%, and
+three recorded trials on the legs' units found no size that meets 0.5%
+there without missing the start-up or the saturation margins (core notes,
+section 2.26).
 
 The untrimmed bench with 300 fixed-seed samples at tt (`make untrimmed-300`,
 which runs `signoff sim signoff/tsense.toml untrimmed --corner tt --samples

@@ -423,13 +423,13 @@ extracted, 30 samples at tt give 0.255%, 0.464% and 0.322% (section 2.2).
 The same run at ss_cold (`signoff sim signoff/tsense.toml mirrors --corner
 ss_cold --samples 30`) gives a core ratio sigma of 0.349%, a charge ratio
 sigma of 0.636% and a discharge ratio sigma of 0.450%, with the output leg
-against the 1x leg at 0.364%. The charge ratio misses 0.5% there. Taken as
-independent parts, the output leg gives 0.36%, the NMOS sink against the
-diode about 0.28% and the second PMOS diode against the charge leg about
-0.45%. Doubling the area of both legs' units would still leave about 0.55%,
-and larger units on vgp2 delay the second diode, which set the start-up
-time of case 14. The case is not mended and stays in signoff/pending with
-its figure.
+against the 1x leg at 0.364%. The charge ratio misses 0.5% there, and the
+schematic gives 0.581% over 300 samples. Three trials on the legs' units
+(core notes, section 2.26) showed that wider units barely help, because the
+units run in strong inversion. Stacks of twice the length met 0.5% with
+0.430%, but took the core's start-up at ss_cold to 23.6 us and left the
+legs' sinks 7 mV of margin at ff_hot. None was taken, and the case stays in
+signoff/pending with its figure.
 
 2.18 Planted faults in drawn and schematic leaves
 -------------------------------------------------
