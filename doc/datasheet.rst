@@ -156,7 +156,7 @@ source column says otherwise. The limits are those of the specification.
 Row                                      Limit        tt             ss_cold   ff_hot    Source     Bench
 =======================================  ===========  =============  ========  ========  =========  =========
 Error after a two-point trim             2.0 C        0.083 C        0.074 C   0.057 C   extracted  trim
-Error after a one-point trim (stretch)   3.0 C        0.83 C         0.14 C    0.14 C    extracted  trim
+Error after a one-point trim (stretch)   3.0 C        0.093 C        0.14 C    0.14 C    extracted  trim
 Error before trim, 27 C, 3 sigma         10 C         -9.00/+8.58 C  no row    no row    extracted  untrimmed
 Core mirror ratio sigma                  0.5%         0.255%         no row    no row    extracted  mirrors
 Charge mirror ratio sigma                0.5%         0.464%         no row    no row    extracted  mirrors
@@ -170,7 +170,10 @@ Oscillator frequency at 27 C             200-300 kHz  245.8 kHz      no row    n
 Count against frequency times window     1 LSB        0.17 LSB       0.05 LSB  0.50 LSB  extracted  whole
 =======================================  ===========  =============  ========  ========  =========  =========
 
-The start-up of the core alone comes from `signoff sim
+The one-point figure at tt comes from the last `signoff run
+signoff/tsense.toml`, because the one-point trim uses the default gain, and
+the run of `make trim-default` that wrote the present default still used the
+earlier one. The start-up of the core alone comes from `signoff sim
 signoff/tsense_core.toml startup --corner CORNER`, with all four leaves of the
 core extracted. The error before trim uses the default gain and offset in
 scripts/trim_default.tcl, which are the two-point coefficients of the
