@@ -59,14 +59,14 @@ nstack mndb snd vgn vssa 12 3 "second diode unit"
 
 foreach sink {p2 dis tilt cmp} drain {vgp2 idis vhi icmp} {
     nfet mnsc_$sink $drain vbc sn_$sink vssa W 12 L 2 why "cascode, same density as mndc"
-    nstack mns_$sink sn_$sink vgn vssa 12 3 "one unit, 1 uA, 720 um2 for 0.25% against the diode"
+    nstack mns_$sink sn_$sink vgn vssa 12 3 "one unit, 1 uA, 720 um2, sized for 0.25% against the diode by area"
 }
 
 # -----------------------------------------------------------------------------
 # Second PMOS diode and charge leg
 # -----------------------------------------------------------------------------
 
-pstack mpd sd vgp2 vdda 28 3 "second diode, 1680 um2 so that the charge leg matches to 0.25%"
+pstack mpd sd vgp2 vdda 28 3 "second diode, 1680 um2, sized for 0.25% against the charge leg by area"
 pfet   mpdc vgp2 vbp sd sd W 10 L 2 why "cascode of the second diode, narrow so its source clears vgp2 at ff_hot"
 pstack mpch sch vgp2 vdda 28 3 "charge leg, same unit as the second diode"
 pfet   mpchc ichg vbp sch sch W 10 L 2 why "cascode keeps the charge current flat against vcap"

@@ -107,19 +107,19 @@ C {lab_pin.sym} 1100 450 0 1 {name=l59 lab=mns_p2_1}
 C {lab_pin.sym} 1060 480 0 0 {name=l60 lab=vgn}
 C {lab_pin.sym} 1100 510 0 1 {name=l61 lab=vssa}
 C {lab_pin.sym} 1100 480 0 1 {name=l62 lab=vssa}
-T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 1140 520 0 0 0.15 0.15 {}
+T {one unit, 1 uA, 720 um2, sized for 0.25% against the diode by area} 1140 520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 480 0 0 {name=mns_p22 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1460 450 0 1 {name=l63 lab=mns_p2_2}
 C {lab_pin.sym} 1420 480 0 0 {name=l64 lab=vgn}
 C {lab_pin.sym} 1460 510 0 1 {name=l65 lab=mns_p2_1}
 C {lab_pin.sym} 1460 480 0 1 {name=l66 lab=vssa}
-T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 1500 520 0 0 0.15 0.15 {}
+T {one unit, 1 uA, 720 um2, sized for 0.25% against the diode by area} 1500 520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 480 0 0 {name=mns_p23 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 450 0 1 {name=l67 lab=sn_p2}
 C {lab_pin.sym} 1780 480 0 0 {name=l68 lab=vgn}
 C {lab_pin.sym} 1820 510 0 1 {name=l69 lab=mns_p2_2}
 C {lab_pin.sym} 1820 480 0 1 {name=l70 lab=vssa}
-T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 1860 520 0 0 0.15 0.15 {}
+T {one unit, 1 uA, 720 um2, sized for 0.25% against the diode by area} 1860 520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 720 0 0 {name=mnsc_dis L=2 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l71 lab=idis}
 C {lab_pin.sym} -20 720 0 0 {name=l72 lab=vbc}
@@ -131,19 +131,19 @@ C {lab_pin.sym} 380 690 0 1 {name=l75 lab=mns_dis_1}
 C {lab_pin.sym} 340 720 0 0 {name=l76 lab=vgn}
 C {lab_pin.sym} 380 750 0 1 {name=l77 lab=vssa}
 C {lab_pin.sym} 380 720 0 1 {name=l78 lab=vssa}
-T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 420 760 0 0 0.15 0.15 {}
+T {one unit, 1 uA, 720 um2, sized for 0.25% against the diode by area} 420 760 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 720 0 0 {name=mns_dis2 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 740 690 0 1 {name=l79 lab=mns_dis_2}
 C {lab_pin.sym} 700 720 0 0 {name=l80 lab=vgn}
 C {lab_pin.sym} 740 750 0 1 {name=l81 lab=mns_dis_1}
 C {lab_pin.sym} 740 720 0 1 {name=l82 lab=vssa}
-T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 780 760 0 0 0.15 0.15 {}
+T {one unit, 1 uA, 720 um2, sized for 0.25% against the diode by area} 780 760 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 720 0 0 {name=mns_dis3 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1100 690 0 1 {name=l83 lab=sn_dis}
 C {lab_pin.sym} 1060 720 0 0 {name=l84 lab=vgn}
 C {lab_pin.sym} 1100 750 0 1 {name=l85 lab=mns_dis_2}
 C {lab_pin.sym} 1100 720 0 1 {name=l86 lab=vssa}
-T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 1140 760 0 0 0.15 0.15 {}
+T {one unit, 1 uA, 720 um2, sized for 0.25% against the diode by area} 1140 760 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 720 0 0 {name=mnsc_tilt L=2 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1460 690 0 1 {name=l87 lab=vhi}
 C {lab_pin.sym} 1420 720 0 0 {name=l88 lab=vbc}
@@ -155,19 +155,19 @@ C {lab_pin.sym} 1820 690 0 1 {name=l91 lab=mns_tilt_1}
 C {lab_pin.sym} 1780 720 0 0 {name=l92 lab=vgn}
 C {lab_pin.sym} 1820 750 0 1 {name=l93 lab=vssa}
 C {lab_pin.sym} 1820 720 0 1 {name=l94 lab=vssa}
-T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 1860 760 0 0 0.15 0.15 {}
+T {one unit, 1 uA, 720 um2, sized for 0.25% against the diode by area} 1860 760 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 960 0 0 {name=mns_tilt2 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l95 lab=mns_tilt_2}
 C {lab_pin.sym} -20 960 0 0 {name=l96 lab=vgn}
 C {lab_pin.sym} 20 990 0 1 {name=l97 lab=mns_tilt_1}
 C {lab_pin.sym} 20 960 0 1 {name=l98 lab=vssa}
-T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 60 1000 0 0 0.15 0.15 {}
+T {one unit, 1 uA, 720 um2, sized for 0.25% against the diode by area} 60 1000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 960 0 0 {name=mns_tilt3 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 380 930 0 1 {name=l99 lab=sn_tilt}
 C {lab_pin.sym} 340 960 0 0 {name=l100 lab=vgn}
 C {lab_pin.sym} 380 990 0 1 {name=l101 lab=mns_tilt_2}
 C {lab_pin.sym} 380 960 0 1 {name=l102 lab=vssa}
-T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 420 1000 0 0 0.15 0.15 {}
+T {one unit, 1 uA, 720 um2, sized for 0.25% against the diode by area} 420 1000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 960 0 0 {name=mnsc_cmp L=2 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 740 930 0 1 {name=l103 lab=icmp}
 C {lab_pin.sym} 700 960 0 0 {name=l104 lab=vbc}
@@ -179,37 +179,37 @@ C {lab_pin.sym} 1100 930 0 1 {name=l107 lab=mns_cmp_1}
 C {lab_pin.sym} 1060 960 0 0 {name=l108 lab=vgn}
 C {lab_pin.sym} 1100 990 0 1 {name=l109 lab=vssa}
 C {lab_pin.sym} 1100 960 0 1 {name=l110 lab=vssa}
-T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 1140 1000 0 0 0.15 0.15 {}
+T {one unit, 1 uA, 720 um2, sized for 0.25% against the diode by area} 1140 1000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 960 0 0 {name=mns_cmp2 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1460 930 0 1 {name=l111 lab=mns_cmp_2}
 C {lab_pin.sym} 1420 960 0 0 {name=l112 lab=vgn}
 C {lab_pin.sym} 1460 990 0 1 {name=l113 lab=mns_cmp_1}
 C {lab_pin.sym} 1460 960 0 1 {name=l114 lab=vssa}
-T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 1500 1000 0 0 0.15 0.15 {}
+T {one unit, 1 uA, 720 um2, sized for 0.25% against the diode by area} 1500 1000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 960 0 0 {name=mns_cmp3 L=20 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 930 0 1 {name=l115 lab=sn_cmp}
 C {lab_pin.sym} 1780 960 0 0 {name=l116 lab=vgn}
 C {lab_pin.sym} 1820 990 0 1 {name=l117 lab=mns_cmp_2}
 C {lab_pin.sym} 1820 960 0 1 {name=l118 lab=vssa}
-T {one unit, 1 uA, 720 um2 for 0.25% against the diode} 1860 1000 0 0 0.15 0.15 {}
+T {one unit, 1 uA, 720 um2, sized for 0.25% against the diode by area} 1860 1000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1200 0 0 {name=mpd1 L=20 W=28 nf=2 mult=1 ad=8.12 as=8.12 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l119 lab=mpd_1}
 C {lab_pin.sym} -20 1200 0 0 {name=l120 lab=vgp2}
 C {lab_pin.sym} 20 1170 0 1 {name=l121 lab=vdda}
 C {lab_pin.sym} 20 1200 0 1 {name=l122 lab=vdda}
-T {second diode, 1680 um2 so that the charge leg matches to 0.25%} 60 1240 0 0 0.15 0.15 {}
+T {second diode, 1680 um2, sized for 0.25% against the charge leg by area} 60 1240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 1200 0 0 {name=mpd2 L=20 W=28 nf=2 mult=1 ad=8.12 as=8.12 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 380 1230 0 1 {name=l123 lab=mpd_2}
 C {lab_pin.sym} 340 1200 0 0 {name=l124 lab=vgp2}
 C {lab_pin.sym} 380 1170 0 1 {name=l125 lab=mpd_1}
 C {lab_pin.sym} 380 1200 0 1 {name=l126 lab=vdda}
-T {second diode, 1680 um2 so that the charge leg matches to 0.25%} 420 1240 0 0 0.15 0.15 {}
+T {second diode, 1680 um2, sized for 0.25% against the charge leg by area} 420 1240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 1200 0 0 {name=mpd3 L=20 W=28 nf=2 mult=1 ad=8.12 as=8.12 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 740 1230 0 1 {name=l127 lab=sd}
 C {lab_pin.sym} 700 1200 0 0 {name=l128 lab=vgp2}
 C {lab_pin.sym} 740 1170 0 1 {name=l129 lab=mpd_2}
 C {lab_pin.sym} 740 1200 0 1 {name=l130 lab=vdda}
-T {second diode, 1680 um2 so that the charge leg matches to 0.25%} 780 1240 0 0 0.15 0.15 {}
+T {second diode, 1680 um2, sized for 0.25% against the charge leg by area} 780 1240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 1200 0 0 {name=mpdc L=2 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1100 1230 0 1 {name=l131 lab=vgp2}
 C {lab_pin.sym} 1060 1200 0 0 {name=l132 lab=vbp}
