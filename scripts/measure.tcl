@@ -5,7 +5,7 @@
 namespace eval measure {
     namespace export read_table crossings period_means settled_frequency settle_time startup_time \
         code_at_strobe sample osc_frequency two_point one_point reading \
-        trim_error worst_error figure
+        trim_error worst_error figure polyfit polyval line_fit ramp_edges interpolate largest
 }
 
 proc measure::figure {name value} {
@@ -307,4 +307,205 @@ proc measure::worst_error {temps readings} {
         }
     }
     return [list $worst $where]
+}
+
+# -----------------------------------------------------------------------------
+# Fits for the model
+# -----------------------------------------------------------------------------
+
+# Least-squares polynomial of the given order through the points, as the
+# list of coefficients from the constant term up.
+proc measure::polyfit {xs ys order} {
+    set count [llength $xs]
+    if {$count != [llength $ys]} {
+        error "x and y differ in length"
+    }
+    if {$count <= $order} {
+        error "$count points are too few for order $order"
+    }
+
+    # normal equations, solved by Gaussian elimination with pivoting
+    set size [expr {$order + 1}]
+    for {set row 0} {$row < $size} {incr row} {
+        for {set column 0} {$column <= $size} {incr column} {
+            set sum($row,$column) 0.0
+        }
+    }
+    foreach x $xs y $ys {
+        for {set row 0} {$row < $size} {incr row} {
+            for {set column 0} {$column < $size} {incr column} {
+                set sum($row,$column) [expr {$sum($row,$column) + pow($x, $row + $column)}]
+            }
+            set sum($row,$size) [expr {$sum($row,$size) + $y * pow($x, $row)}]
+        }
+    }
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row $pivot} {$row < $size} {incr row} {
+            if {abs($sum($row,$pivot)) > abs($sum($best,$pivot))} {
+                set best $row
+            }
+        }
+        if {$sum($best,$pivot) == 0} {
+            error "the points do not fix a polynomial of order $order"
+        }
+        for {set column 0} {$column <= $size} {incr column} {
+            set swap $sum($pivot,$column)
+            set sum($pivot,$column) $sum($best,$column)
+            set sum($best,$column) $swap
+        }
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $pivot} {
+                continue
+            }
+            set factor [expr {$sum($row,$pivot) / $sum($pivot,$pivot)}]
+            for {set column $pivot} {$column <= $size} {incr column} {
+                set sum($row,$column) [expr {$sum($row,$column) - $factor * $sum($pivot,$column)}]
+            }
+        }
+    }
+    set result {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend result [expr {$sum($row,$size) / $sum($row,$row)}]
+    }
+    return $result
+}
+
+proc measure::polyval {coefficients x} {
+    set value 0.0
+    foreach coefficient [lreverse $coefficients] {
+        set value [expr {$value * $x + $coefficient}]
+    }
+    return $value
+}
+
+# Least-squares line through the samples between from and to, as slope and
+# value at time zero.
+proc measure::line_fit {times values from to} {
+    set xs {}
+    set ys {}
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            lappend xs $time
+            lappend ys $value
+        }
+    }
+    if {[llength $xs] < 3} {
+        error "fewer than three samples between $from and $to"
+    }
+
+    # about the first sample, so that the sums keep their precision
+    set origin [lindex $xs 0]
+    set shifted {}
+    foreach x $xs {
+        lappend shifted [expr {$x - $origin}]
+    }
+    lassign [polyfit $shifted $ys 1] at_origin slope
+    return [list $slope [expr {$at_origin - $slope * $origin}]]
+}
+
+# Turnarounds of a relaxation ramp. The select signal rises at the top (the
+# discharge starts) and falls at the bottom. Each ramp is fitted by a line
+# over the middle half of its phase. The delay of an edge runs from the time
+# at which the incoming line reaches its threshold to the select crossing,
+# and its step is the outgoing line less the incoming one at that crossing.
+# Returns the mean slopes, delays and steps over every whole turnaround.
+proc measure::ramp_edges {table ramp select level high low} {
+    foreach name [list time $ramp $select] {
+        if {![dict exists $table $name]} {
+            error "waveform has no column $name"
+        }
+    }
+    if {$high <= $low} {
+        error "the high threshold $high is not above the low one $low"
+    }
+    set times [dict get $table time]
+    set values [dict get $table $ramp]
+    set rises [crossings $times [dict get $table $select] $level rise]
+    set falls [crossings $times [dict get $table $select] $level fall]
+
+    set edges {}
+    foreach edge $rises {
+        lappend edges [list $edge top]
+    }
+    foreach edge $falls {
+        lappend edges [list $edge bottom]
+    }
+    set edges [lsort -real -index 0 $edges]
+
+    set result [dict create]
+    foreach key {slope_up slope_down delay_top delay_bottom step_top step_bottom} {
+        dict set result $key {}
+    }
+    for {set i 1} {$i < [llength $edges] - 1} {incr i} {
+        lassign [lindex $edges [expr {$i - 1}]] before kind_before
+        lassign [lindex $edges $i] edge kind
+        lassign [lindex $edges [expr {$i + 1}]] after kind_after
+        if {$kind_before eq $kind || $kind_after eq $kind} {
+            error "two $kind edges of $select follow each other"
+        }
+        set span_in [expr {$edge - $before}]
+        set span_out [expr {$after - $edge}]
+        lassign [line_fit $times $values [expr {$before + 0.25 * $span_in}] \
+            [expr {$before + 0.75 * $span_in}]] slope_in at_zero_in
+        lassign [line_fit $times $values [expr {$edge + 0.25 * $span_out}] \
+            [expr {$edge + 0.75 * $span_out}]] slope_out at_zero_out
+        set threshold [expr {$kind eq "top" ? $high : $low}]
+        if {($kind eq "top" && ($slope_in <= 0 || $slope_out >= 0))
+            || ($kind eq "bottom" && ($slope_in >= 0 || $slope_out <= 0))} {
+            error "the ramp does not turn at the $kind edge at $edge"
+        }
+        set cross [expr {($threshold - $at_zero_in) / $slope_in}]
+        set step [expr {($slope_out * $edge + $at_zero_out) - ($slope_in * $edge + $at_zero_in)}]
+        if {$kind eq "top"} {
+            dict lappend result slope_up $slope_in
+            dict lappend result delay_top [expr {$edge - $cross}]
+            dict lappend result step_top $step
+        } else {
+            dict lappend result slope_down [expr {-$slope_in}]
+            dict lappend result delay_bottom [expr {$edge - $cross}]
+            dict lappend result step_bottom $step
+        }
+    }
+    dict for {key list} $result {
+        if {[llength $list] == 0} {
+            error "no whole turnaround gives $key of $ramp"
+        }
+        dict set result $key [expr {[tcl::mathop::+ {*}$list] / [llength $list]}]
+    }
+    return $result
+}
+
+# Value of ys at x, interpolated linearly between the two nearest xs, which
+# must rise. Fails outside their range.
+proc measure::interpolate {xs ys x} {
+    if {[llength $xs] < 2 || [llength $xs] != [llength $ys]} {
+        error "x and y differ in length or hold fewer than two points"
+    }
+    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        if {$x1 <= $x0} {
+            error "x does not rise at $x1"
+        }
+        if {$x >= $x0 && $x <= $x1} {
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
+        }
+    }
+    error "$x lies outside [lindex $xs 0] to [lindex $xs end]"
+}
+
+# Value of largest magnitude in a list, with its sign
+proc measure::largest {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    set result [lindex $values 0]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "$value is no number"
+        }
+        if {abs($value) > abs($result)} {
+            set result $value
+        }
+    }
+    return $result
 }

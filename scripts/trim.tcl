@@ -5,6 +5,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
+source [file join $root scripts ngspice.tcl]
 
 set temps       {-40 -24.375 -8.75 6.875 22.5 38.125 53.75 69.375 85}
 set trim_point  27
@@ -23,85 +24,17 @@ set folder $env(SIGNOFF_DIR)
 cd $folder
 
 # -----------------------------------------------------------------------------
-# Decks
+# Runs
 # -----------------------------------------------------------------------------
-
-proc deck {index temp} {
-    set path [file join $::folder temp_$index.sp]
-    set channel [open $path w]
-    puts $channel "* tsense trim run $index at $temp C"
-    puts $channel ".include $::env(SIGNOFF_HEADER)"
-    puts $channel ".include $::env(SIGNOFF_NETLIST)"
-    puts $channel ".include [file join $::root spice tsense.spice]"
-    puts $channel ".temp $temp"
-    puts $channel ".param tramp = 1u"
-    puts $channel ".include [file join $::root benches drive.spi]"
-    puts $channel ".control"
-    puts $channel "set num_threads=1"
-    puts $channel "set wr_singlescale"
-    puts $channel "set wr_vecnames"
-    puts $channel "save osc xdut.xcore.r8 xdut.xcore.e8"
-    puts $channel "tran 2n $::stop_time"
-    puts $channel "let proxy = v(xdut.xcore.r8) - v(xdut.xcore.e8)"
-    puts $channel "wrdata temp_$index.txt osc proxy"
-    puts $channel ".endc"
-    puts $channel ".end"
-    close $channel
-    return $path
-}
-
-# -----------------------------------------------------------------------------
-# Runs, a few at a time
-# -----------------------------------------------------------------------------
-
-proc start {index} {
-    set deck [deck $index [lindex $::all_temps $index]]
-    set channel [open "|ngspice -b $deck 2>@1" r]
-    set ::log($index) [open [file join $::folder temp_$index.log] w]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list finish $index $channel]
-    incr ::running
-}
-
-proc finish {index channel} {
-    puts -nonewline $::log($index) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    close $::log($index)
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        lappend ::failures "run $index: $message"
-    }
-    incr ::running -1
-    if {$::next < [llength $::all_temps]} {
-        start $::next
-        incr ::next
-    }
-    if {$::running == 0} {
-        set ::done 1
-    }
-}
 
 set all_temps [concat $temps $trim_point]
-set running 0
-set failures {}
-set next 0
-while {$next < min($parallel, [llength $all_temps])} {
-    start $next
-    incr next
-}
-vwait done
-
-# An error line in a log voids its run, whatever ngspice returned.
+set decks {}
 foreach index [lsearch -all $all_temps *] {
-    set channel [open [file join $folder temp_$index.log] r]
-    set text [read $channel]
-    close $channel
-    if {[regexp -line {^.*[Ee]rror.*$} $text line]} {
-        lappend failures "run $index: $line"
-    }
+    set temp [lindex $all_temps $index]
+    lappend decks [ngspice::whole_deck [file join $folder temp_$index.sp] \
+        "tsense trim run $index at $temp C" $temp $stop_time]
 }
+set failures [ngspice::run_decks $folder $decks $parallel]
 if {[llength $failures] > 0} {
     puts stderr "trim.tcl: [join $failures \n]"
     exit 1
