@@ -16,7 +16,7 @@ NETLIST    := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics layout plots rtl sim check signoff trim-default crossings untrimmed-300 clean
+.PHONY: all netlists schematics layout plots rtl flow sim check signoff trim-default crossings untrimmed-300 clean
 .DELETE_ON_ERROR:
 
 all: netlists layout rtl
@@ -103,3 +103,11 @@ rtl: rtl/tsense_counter.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/tsense_counter.vvp $<
 	iverilog -g2012 -P tsense_counter.WINDOW=400 -o build/rtl/tsense_counter_short.vvp $<
+
+# -----------------------------------------------------------------------------
+# Counter through the stock OpenROAD flow
+# -----------------------------------------------------------------------------
+
+# The same run as the flow bench of the sign-off, into build/flow
+flow:
+	tclsh flow/flow.tcl

@@ -43,6 +43,7 @@ The project needs these tools on the PATH, with the sky130A kit under PDK_ROOT:
 
 - `signoff`, the project's sign-off command. It judges every row of signoff/tsense.toml and signoff/tsense_core.toml against the locked limits, and runs DRC, LVS and extraction of the drawn leaves. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - ngspice 45 with XSPICE and the Icarus d_cosim library, xschem, Icarus Verilog, Magic, Netgen and KLayout, Tcl 8.6 with tcltest, and GNU make.
+- OpenROAD, Yosys and OpenSTA (sta), with the OpenROAD flow scripts in FLOW_HOME, for the counter's run through the stock flow of the sky130hd platform.
 - gnuplot, for `make plots` only (Debian's gnuplot-nox); CI does not use it.
 
 ## Use
@@ -65,10 +66,11 @@ make check    # the tests of the measurement code
 | spice | the macro level above the leaf cells, hand-written |
 | layout | one Magic Tcl script for each drawn leaf of the core |
 | rtl | the counter, in SystemVerilog |
+| flow | the counter's script for the stock OpenROAD flow, and its timing constraints |
 | benches | ngspice testbenches, one for each row and one for each block |
 | scripts | the measurement code, the trim runner, the generated default trim and the layout picture |
 | signoff | the sign-off configurations of the macro, the drawn core and the crossings, the locked limits and the pending list |
-| tests | tcltest tests of the measurement code, and the planted circuit and layout faults |
+| tests | tcltest tests of the measurement code and of the flow script's report readers, their inputs (cases), and the planted circuit and layout faults |
 | doc | the datasheet, the design review and the design notes of each block |
 
 The schematics in xschem/, scripts/trim_default.tcl and doc/tsense_core.png are generated and committed with their generators; the Makefile remakes them. GDS and extraction output are built into build/ and never committed.
