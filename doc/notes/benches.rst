@@ -81,3 +81,49 @@ m.xdut.xmirror.xmp21..." (`signoff sim signoff/tsense.toml corecheck --corner
 tt`), because the extraction renumbers the devices. The bench feeds no row
 and is run with --schematic. The saturation margins, which need device
 probes too, are read on the schematic in signoff/crossings.toml.
+
+2.9 Logarithm in a behavioural source
+-------------------------------------
+
+The first noise deck formed ln(f) from the leg currents in one behavioural
+source. The Newton steps of the operating point passed negative arguments to
+the logarithm, and every step of gmin and source stepping failed on it. The
+deck now sums the relative errors in linear controlled sources and sets
+their gains from a first operating point with `alter`.
+
+2.10 Results lost between plots
+-------------------------------
+
+`let const.name = ...` assigns to a vector of the const plot only when it
+exists there already, so the first noise deck lost every result of one plot
+before the next analysis and failed on the figures. The deck now creates its
+results in the const plot before the first analysis, as the comp bench does.
+
+2.11 Device contributions missing
+---------------------------------
+
+ngspice keeps the noise of each device only when the .noise line carries
+its points-per-summary argument, and the first contributions file held the
+two totals alone. The run that writes it now passes 1.
+
+2.12 Nominal ramp capacitor at the corners
+------------------------------------------
+
+The noise deck first took the 4.90 pF of the ramp capacitor at every corner,
+and its frequency was 13% above that of the transistors at ss_cold (168.5
+against 148.7 kHz at -40 C). It now reads the kit's MIM device of the same
+size in an AC run at the corner, which gives 150.5 kHz there.
+
+3 Noise bench
+=============
+
+benches/noise.sp estimates the noise of one reading from .noise runs, since
+ngspice has no periodic noise analysis and its devices are silent in a
+transient. It holds the legs of tsense_core at 1.05 V with tsense_comp on
+icmp, weights the spectrum of the relative frequency error with the average
+of one 15 ms window, adds the noise folded from the harmonics of f and the
+comparator's crossing noise, and divides by the slope from a DC sweep of
+temperature. The deck asks for the sparse solver, because KLU breaks .noise,
+and writes the contribution of every device to contributions.txt in its run
+folder. It feeds no row. The method and the figures at tt, ss_cold and
+ff_hot are in the noise notes.
