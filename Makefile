@@ -16,7 +16,7 @@ NETLIST    := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics layout plots rtl flow sim check signoff trim-default crossings untrimmed-300 clean
+.PHONY: all netlists schematics layout plots rtl flow sim check signoff trim-default crossings untrimmed-300 records clean
 .DELETE_ON_ERROR:
 
 all: netlists layout rtl
@@ -70,9 +70,12 @@ clean:
 # Simulation, tests and sign-off
 # -----------------------------------------------------------------------------
 
-# Whole macro with the counter at 27 C typical
+# Whole macro with the counter, 27 C typical unless TEMP and CORNER are given
+TEMP   ?= 27
+CORNER ?= tt
+
 sim: all
-	signoff sim $(CONFIG) whole --corner tt
+	signoff sim $(CONFIG) whole --corner $(CORNER) --at temp=$(TEMP)
 
 check:
 	tclsh tests/all.tcl
@@ -87,6 +90,15 @@ crossings: netlists
 # Untrimmed error over 300 samples at tt, outside CI
 untrimmed-300: all
 	signoff sim $(CONFIG) untrimmed --corner tt --samples 300
+
+# Full transfer of the model and counter at every corner, outside CI: the
+# model bench fits the model at each corner, and the counter counts its osc
+# every 1 C from -40 to 85 C with the full window.
+RECORDS := build/records
+
+records: all
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out $(RECORDS)
+	tclsh scripts/transfer.tcl $(RECORDS) tt ss_cold ff_hot | tee $(RECORDS)/transfer.txt
 
 # Default conversion of the untrimmed reading: the two-point coefficients of
 # the transistors at the typical corner.

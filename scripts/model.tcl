@@ -293,20 +293,17 @@ foreach {prefix fit} [list R $r_fit K_CHG $k_fit(chg) K_DIS $k_fit(dis) K_TILT $
 }
 lappend parameters V_REF [expr {$vrefh - $vrefl}]
 
-set text "# Model parameters fitted by the model bench at $env(SIGNOFF_CORNER)\n"
+set text "// Model parameters fitted by the model bench at $env(SIGNOFF_CORNER)\n"
 foreach {name value} $parameters {
-    append text [format "%-8s %.10g\n" $name $value]
+    append text [format "defparam model.%-8s = %.10g;\n" $name $value]
 }
-write_file [file join $folder parameters.txt] $text
+write_file [file join $folder parameters.vh] $text
 
 # -----------------------------------------------------------------------------
 # Model in Icarus
 # -----------------------------------------------------------------------------
 
-set options {}
-foreach {name value} $parameters {
-    lappend options -Pmodel_tb.$name=[format %.10g $value]
-}
+set options [list -DMODEL_PARAMETERS -I$folder]
 foreach name {TEMP_COLD TEMP_ROOM TEMP_HOT} temp $agree_temps {
     lappend options -Pmodel_tb.$name=$temp.0
 }
