@@ -31,16 +31,16 @@ ain    [clk_in rst_in osc_in] [clk rst_n osc] to_logic
 
 acount [clk rst_n osc]
 +      [count15 count14 count13 count12 count11 count10 count9 count8
-+       count7 count6 count5 count4 count3 count2 count1 count0 valid] counter
++       count7 count6 count5 count4 count3 count2 count1 count0 valid stall] counter
 .model counter d_cosim simulation="ivlng"
 +      sim_args=["$ROOT/build/rtl/tsense_counter_short.vvp"]
 
 aout   [count15 count14 count13 count12 count11 count10 count9 count8
-+       count7 count6 count5 count4 count3 count2 count1 count0 valid]
-+      [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid_out] to_analog
++       count7 count6 count5 count4 count3 count2 count1 count0 valid stall]
++      [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid_out stall_out] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vlogic} out_undef={vlogic/2}
 
-.save v(valid_out)
+.save v(valid_out) v(stall_out)
 +     v(c15) v(c14) v(c13) v(c12) v(c11) v(c10) v(c9) v(c8)
 +     v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 

@@ -3,11 +3,12 @@
 * whole.sp  Macro and counter, short window
 * =============================================================================
 
-.param tramp  = 1u
-.param fclk   = 10meg
-.param window = 400
-.param trst   = 24u
-.param tstop  = {trst + 1.1*window/fclk}
+.param tramp        = 1u
+.param fclk         = 10meg
+.param window       = 400
+.param stall_cycles = 64
+.param trst         = 24u
+.param tstop        = {trst + (window + stall_cycles + 20)/fclk}
 
 .include spice/tsense.spice
 .include benches/drive.spi
@@ -23,13 +24,13 @@ ain     [clk_a rst_a osc] [clk rst_n osc_d] to_logic
 
 acount  [clk rst_n osc_d]
 +       [count15 count14 count13 count12 count11 count10 count9 count8
-+        count7 count6 count5 count4 count3 count2 count1 count0 valid] counter
++        count7 count6 count5 count4 count3 count2 count1 count0 valid stall] counter
 .model  counter d_cosim simulation="ivlng"
 +       sim_args=["$ROOT/build/rtl/tsense_counter_short.vvp"]
 
 aout    [count15 count14 count13 count12 count11 count10 count9 count8
-+        count7 count6 count5 count4 count3 count2 count1 count0 valid]
-+       [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid_a] to_analog
++        count7 count6 count5 count4 count3 count2 count1 count0 valid stall]
++       [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid_a stall_a] to_analog
 .model  to_analog dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2}
 
 .csparam tstop = {tstop}

@@ -122,14 +122,23 @@ Port      Direction  Width  Function
 clk       input      1      chip clock, 10 MHz
 rst_n     input      1      asynchronous reset, active low
 osc       input      1      the macro's osc output
-count     output     16     rising osc edges in the last complete window
+count     output     16     rising osc edges in the last good window
 valid     output     1      high for one clk cycle when count is renewed
+stall     output     1      high for one clk cycle, in place of valid, when a
+                            window is discarded
 ========  =========  =====  ===================================================
 
 rst_n must be held low until 30 us after vdda has reached 3.135 V, and it
-must be asserted again whenever vdda is cycled. A window that starts while
-the oscillator is not yet running holds too few counts, and valid does not
-tell such a window from a good one.
+must be asserted again whenever vdda is cycled. The counter also checks the
+oscillator itself. A window in which osc makes no transition for 64 clk
+cycles (STALL) is discarded, so stall is asserted for one cycle in place of
+valid and count keeps its last good value. The verdict is taken 64 cycles
+after the window ends, so that a stop near the end is seen too. The first
+strobe rises on the 150,065th clk edge after the release of rst_n, and the
+later ones follow every 150,000 cycles. A stop shorter than 64 cycles is not
+detected, and an oscillator that starts within 64 cycles of the release
+would cost the first window a few counts without a stall strobe, so the rule
+on rst_n stays.
 
 4 Operating conditions
 ======================
