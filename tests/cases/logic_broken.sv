@@ -1,0 +1,7 @@
+// =============================================================================
+// logic_broken.sv  Bench that does not compile
+// =============================================================================
+
+module logic_broken;
+    initial $display("failures = 0")
+endmodule

@@ -1,0 +1,10 @@
+// =============================================================================
+// logic_fatal.sv  Bench that stops with an error
+// =============================================================================
+
+module logic_fatal;
+    initial begin
+        $display("failures = 0");
+        $fatal(1, "stopped");
+    end
+endmodule
