@@ -199,6 +199,14 @@ Temp C     Count   Expected    Reading C    Model C
 The bench runs for about 100 s on one core. Outside the project's flow,
 Yosys (read_slang and synth) maps the counter to 81 flops.
 
+The planted fault tests/faults/counter_boundary_twice.patch starts the edge
+count of a window with the edge seen on the last cycle of the one before,
+so that edge is counted in both. Applied to a copy, it raised the failures
+of the logic bench from 7 to 9. The boundary case at phase 4 read 21 edges
+in windows 1 and 2 against 20. The row logic_bench already fails without
+the fault, through the model's bow, so the sign-off check of the fault
+cannot show the catch until the model's coefficients are mended.
+
 7 Cosimulation bench
 ====================
 
@@ -258,9 +266,13 @@ The first stall rule took the verdict on the last cycle of the window. In
 the self-checking bench, with power falling 30 cycles before the end of the
 second window, that window was marked valid with a count of 3669 against
 3669.8 expected, because the detector had not yet reached STALL. The count
-was still within 1 LSB, so only the check on clean windows caught it. The verdict now waits STALL cycles into the next window and
-counts the stall state of those cycles too. The first strobe comes STALL
-cycles later, so the whole macro bench was lengthened from 68 to 72.4 us.
+was still within 1 LSB, so only the check on clean windows caught it. The
+verdict now waits STALL cycles into the next window and counts the stall
+state of those cycles too. The first strobe comes STALL cycles later, so
+the whole macro bench was lengthened from 68 to 72.4 us. There, `signoff
+sim signoff/tsense.toml whole --corner tt` gave a count of 10 against 9.83
+expected (0.17 LSB) at 245.79 kHz, with the drawn mirror, PTAT and legs
+leaves extracted and the other blocks on their schematics.
 
 8.4 False unknowns in the bench
 -------------------------------
