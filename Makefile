@@ -51,9 +51,16 @@ build/gds/%.gds: layout/%.tcl
 	    $(CURDIR)/$< < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -20 build/layout/$*/magic.log; exit 1; }
 
-# Picture of the drawn leaves for the datasheet, drawn by gnuplot from the
-# GDS that Magic writes as CIF
-plots: doc/tsense_core.png
+# Pictures of the datasheet: the drawn leaves, drawn by gnuplot from the GDS
+# that Magic writes as CIF, and the curves of the last runs of the model
+# bench with the counter (make records), of the trim bench at every corner
+# and of the untrimmed bench at tt. gnuplot is not part of CI.
+PLOTS := build/plots
+
+plots: doc/tsense_core.png records
+	signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --out $(PLOTS)/trim
+	signoff sim $(CONFIG) untrimmed --corner tt --out $(PLOTS)/untrimmed
+	tclsh scripts/plots.tcl $(RECORDS) $(PLOTS)/trim $(PLOTS)/untrimmed doc
 
 doc/tsense_core.png: $(LAYOUTS:%=build/gds/%.gds) scripts/plot_layout.tcl
 	@mkdir -p build/plot

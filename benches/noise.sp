@@ -49,8 +49,7 @@ btemp   tk     0      v = temper
 .control
 set num_threads=1
 
-* Counter window and low threshold
-let window = 15e-3
+* Low threshold
 let vlow   = 0.80
 
 * Results, kept in the const plot across the analyses
@@ -60,13 +59,6 @@ let charge    = 0
 let dis       = 0
 let gap       = 0
 let fosc      = 0
-let periods   = 0
-let core_var  = 0
-let allan_var = 0
-let fold_leg  = 0
-let fold_gap  = 0
-let fold_var  = 0
-let comp_var  = 0
 let slope     = 0
 
 * -----------------------------------------------------------------------------
@@ -84,7 +76,6 @@ let const.charge  = i(vchg)
 let const.dis     = -i(vdis)
 let const.gap     = v(vhi) - vlow
 let const.fosc    = 1/(const.cramp*const.gap*(1/const.charge + 1/const.dis))
-let const.periods = const.fosc*window
 
 * A collapsed cascode bias leaves the legs near zero, and the figures would
 * then be those of a wrong state.
@@ -104,83 +95,42 @@ alter epair gain = $&gain_chg
 alter ediff gain = $&gain_diff
 
 * -----------------------------------------------------------------------------
-* Core at low frequency, through the window's average
+* Spectra
 * -----------------------------------------------------------------------------
 
-* Above 4/window the grid is too coarse for the nulls of the sinc squared,
-* so its mean envelope is taken instead.
+* The post script weighs and integrates each spectrum.
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+
+* Relative error of f at low frequency, for the window's average
 noise v(yf) vrefh dec 100 0.1 10meg
 setplot previous
-let power  = onoise_spectrum^2
-let x      = pi*frequency*window
-let inside = frequency*window lt 4
-let weight = inside*(sin(x)/x)^2 + (1 - inside)*0.5/x^2
-let g      = power*weight
-let n      = length(g)
-let step   = frequency[1,n-1] - frequency[0,n-2]
-let middle = (g[1,n-1] + g[0,n-2])/2
-let const.core_var = mean(middle*step)*(n-1)
-
-* Two-sample variance of successive windows, which flicker noise leaves
-* finite without a lower frequency bound
-let weight = 2*inside*sin(x)^4/x^2 + (1 - inside)*0.75/x^2
-let g      = power*weight
-let middle = (g[1,n-1] + g[0,n-2])/2
-let const.allan_var = mean(middle*step)*(n-1)
+wrdata noise_core.txt onoise_spectrum
 
 * Contribution of every device over 0.1 to 33 Hz, about the window's noise
 * bandwidth, for the record
 noise v(yf) vrefh dec 20 0.1 33 1
 print all > contributions.txt
 
-* -----------------------------------------------------------------------------
-* Core near the harmonics of f, folded by the switching
-* -----------------------------------------------------------------------------
-
-* Half the difference of the leg errors is switched by a square wave, whose
-* odd harmonics weigh it by 8/(pi m)^2. vhi counts only at the high
-* crossings, so every harmonic aliases it with weight 2.
+* Half the difference of the leg errors, which the switching folds down from
+* the odd harmonics of f, and vhi, which counts at the high crossings only
 noise v(yd) vrefh dec 50 10k 10meg
 setplot previous
-let power = onoise_spectrum^2
-let m     = 1
-while m lt 10
-  let near = abs(ln(frequency/(m*const.fosc))) lt 0.05
-  let const.fold_leg = const.fold_leg + 8/(pi*m)^2*mean(power*near)/mean(near)
-  let m = m + 2
-end
-
+wrdata noise_legs.txt onoise_spectrum
 noise v(vhi) vrefh dec 50 10k 10meg
 setplot previous
-let power = onoise_spectrum^2
-let m     = 1
-while m lt 11
-  let near = abs(ln(frequency/(m*const.fosc))) lt 0.05
-  let const.fold_gap = const.fold_gap + 2*mean(power*near)/mean(near)/const.gap^2
-  let m = m + 1
-end
-let const.fold_var = (const.fold_leg + const.fold_gap)/(2*window)
+wrdata noise_vhi.txt onoise_spectrum
 
-* -----------------------------------------------------------------------------
-* Comparator at both thresholds
-* -----------------------------------------------------------------------------
-
-* The noise of the first stage's differential output is integrated over its
-* own bandwidth and referred to the input by the gain at 100 kHz. Noise
-* below about f/2 is nearly equal at both crossings of a period and drops
-* out like the offset.
-foreach level 1.21 0.80
-  alter vthr dc = $level
-  alter vinp dc = $level
-  noise v(xcomp.xn, xcomp.xp) vinp dec 20 100k 1g
-  setplot previous
-  let power  = onoise_spectrum^2
-  let n      = length(power)
-  let step   = frequency[1,n-1] - frequency[0,n-2]
-  let middle = (power[1,n-1] + power[0,n-2])/2
-  let gain   = onoise_spectrum[0]/inoise_spectrum[0]
-  let const.comp_var = const.comp_var + mean(middle*step)*(n-1)/gain^2/2
-end
+* Comparator's first stage at both thresholds, with its gain to the input
+noise v(xcomp.xn, xcomp.xp) vinp dec 20 100k 1g
+setplot previous
+wrdata noise_comp_high.txt onoise_spectrum inoise_spectrum
+alter vthr dc = 0.80
+alter vinp dc = 0.80
+noise v(xcomp.xn, xcomp.xp) vinp dec 20 100k 1g
+setplot previous
+wrdata noise_comp_low.txt onoise_spectrum inoise_spectrum
 
 * -----------------------------------------------------------------------------
 * Local slope of ln f against temperature
@@ -193,25 +143,15 @@ let lnf = -ln((v(vhi) - vlow)*(1/i(vchg) - 1/i(vdis)))
 let const.slope = (lnf[2] - lnf[0])/5
 
 * -----------------------------------------------------------------------------
-* Figures
+* Operating figures
 * -----------------------------------------------------------------------------
 
-* Every crossing moves the rest of the window by twice its noise over the
-* ramp slope, and the 2K crossings of one window add in power.
 setplot const
-let ichg_ua    = charge*1e6
-let cramp_pf   = cramp*1e12
-let fosc_khz   = fosc*1e-3
-let core_ppm   = sqrt(core_var)*1e6
-let fold_ppm   = sqrt(fold_var)*1e6
-let allan_ppm  = sqrt(allan_var)*1e6
-let comp_uv    = sqrt(comp_var)*1e6
-let comp_ppm   = sqrt(2*comp_var/periods)/gap*1e6
-let freq_ppm   = sqrt(core_ppm^2 + fold_ppm^2 + comp_ppm^2)
-let slope_ppm  = slope*1e6
-let reading_mc = freq_ppm/slope_ppm*1e3
+let ichg_ua   = charge*1e6
+let cramp_pf  = cramp*1e12
+let fosc_khz  = fosc*1e-3
+let slope_ppm = slope*1e6
 print ichg_ua cramp_pf fosc_khz slope_ppm
-print core_ppm allan_ppm fold_ppm comp_uv comp_ppm
-print freq_ppm reading_mc
+print gap fosc slope > noise_terms.txt
 .endc
 .end

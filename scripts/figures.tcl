@@ -91,13 +91,89 @@ proc supply {} {
     figure sensitivity_c [expr {abs($freq(high) - $freq(low)) / $slope}]
 }
 
+# Estimate of one reading's noise from the .noise spectra of the deck: the
+# core through the window's average, the leg difference and vhi folded down
+# from the harmonics of f, and the comparator's crossings.
+proc noise {} {
+    set window 15e-3
+    set terms [read_text [run_file noise_terms.txt]]
+    foreach name {gap fosc slope} {
+        if {![regexp -line "^$name = (\\S+)\$" $terms -> value] || ![string is double -strict $value]} {
+            error "noise_terms.txt has no number for $name"
+        }
+        set $name $value
+    }
+
+    set core [spectrum noise_core.txt]
+    set core_var [measure::window_variance {*}$core $window mean]
+    set allan_var [measure::window_variance {*}$core $window difference]
+
+    set odd {}
+    foreach multiple {1 3 5 7 9} {
+        lappend odd $multiple [expr {8 / (acos(-1) * $multiple) ** 2}]
+    }
+    set every {}
+    foreach multiple {1 2 3 4 5 6 7 8 9 10} {
+        lappend every $multiple [expr {2 / $gap ** 2}]
+    }
+    set fold_var [expr {([measure::harmonic_power {*}[spectrum noise_legs.txt] $fosc $odd]
+        + [measure::harmonic_power {*}[spectrum noise_vhi.txt] $fosc $every]) / (2 * $window)}]
+
+    # output noise of the first stage referred to the input by the gain at
+    # the lowest frequency, mean of the two thresholds
+    set comp_var 0.0
+    foreach level {high low} {
+        lassign [spectrum noise_comp_$level.txt inoise_spectrum] freqs power input
+        set gain [expr {sqrt([lindex $power 0] / [lindex $input 0])}]
+        set comp_var [expr {$comp_var + [measure::band_power $freqs $power] / $gain ** 2 / 2}]
+    }
+
+    # every crossing moves the rest of the window by twice its noise over
+    # the ramp slope, and the 2K crossings of one window add in power
+    set periods [expr {$fosc * $window}]
+    set core_ppm [expr {1e6 * sqrt($core_var)}]
+    set fold_ppm [expr {1e6 * sqrt($fold_var)}]
+    set comp_ppm [expr {1e6 * sqrt(2 * $comp_var / $periods) / $gap}]
+    set freq_ppm [expr {sqrt($core_ppm ** 2 + $fold_ppm ** 2 + $comp_ppm ** 2)}]
+    figure core_ppm $core_ppm
+    figure allan_ppm [expr {1e6 * sqrt($allan_var)}]
+    figure fold_ppm $fold_ppm
+    figure comp_uv [expr {1e6 * sqrt($comp_var)}]
+    figure comp_ppm $comp_ppm
+    figure freq_ppm $freq_ppm
+    figure reading_mc [expr {1e3 * $freq_ppm / (1e6 * $slope)}]
+}
+
+# Frequency and power of a noise table, and more power columns if named
+proc spectrum {name args} {
+    set table [measure::read_table [run_file $name]]
+    set result [list [dict get $table frequency]]
+    foreach column [concat onoise_spectrum $args] {
+        if {![dict exists $table $column]} {
+            error "$name has no column $column"
+        }
+        lappend result [lmap value [dict get $table $column] {expr {$value ** 2}}]
+    }
+    return $result
+}
+
+proc read_text {path} {
+    if {![file readable $path]} {
+        error "no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
 
 set command [lindex $argv 0]
-if {$command ni {startup whole untrimmed current supply}} {
-    puts stderr "usage: figures.tcl startup|whole WINDOW|untrimmed|current|supply"
+if {$command ni {startup whole untrimmed current supply noise}} {
+    puts stderr "usage: figures.tcl startup|whole WINDOW|untrimmed|current|supply|noise"
     exit 2
 }
 if {[catch {$command {*}[lrange $argv 1 end]} message]} {

@@ -5,7 +5,7 @@
 namespace eval measure {
     namespace export read_table crossings period_means settled_frequency settle_time startup_time \
         code_at_strobe sample osc_frequency two_point one_point reading \
-        trim_error worst_error figure polyfit polyval line_fit ramp_edges interpolate largest
+        trim_error worst_error figure polyfit polyval line_fit ramp_edges interpolate largest band_power window_variance harmonic_power
 }
 
 proc measure::figure {name value} {
@@ -508,4 +508,69 @@ proc measure::largest {values} {
         }
     }
     return $result
+}
+
+# -----------------------------------------------------------------------------
+# Noise spectra
+# -----------------------------------------------------------------------------
+
+# Integral of power over frequency by the trapezoidal rule.
+proc measure::band_power {freqs power} {
+    if {[llength $freqs] < 2 || [llength $freqs] != [llength $power]} {
+        error "frequencies and powers differ in length or hold fewer than two points"
+    }
+    set sum 0.0
+    foreach f0 [lrange $freqs 0 end-1] f1 [lrange $freqs 1 end] \
+            p0 [lrange $power 0 end-1] p1 [lrange $power 1 end] {
+        if {$f1 <= $f0} {
+            error "frequency does not rise at $f1"
+        }
+        set sum [expr {$sum + 0.5 * ($p0 + $p1) * ($f1 - $f0)}]
+    }
+    return $sum
+}
+
+# Variance of the mean over one window (kind mean), or of half the
+# difference of two successive windows (kind difference), of a signal with
+# the given one-sided power spectrum. Above 4/window the grid is too coarse
+# for the nulls of the window's response, so its mean envelope is taken.
+proc measure::window_variance {freqs power window kind} {
+    if {$kind ni {mean difference}} {
+        error "kind must be mean or difference, not $kind"
+    }
+    set weighted {}
+    foreach f $freqs p $power {
+        set x [expr {acos(-1) * $f * $window}]
+        if {$x <= 0} {
+            error "frequency $f is not positive"
+        }
+        if {$f * $window < 4} {
+            set weight [expr {$kind eq "mean" ? (sin($x) / $x) ** 2 : 2 * sin($x) ** 4 / $x ** 2}]
+        } else {
+            set weight [expr {($kind eq "mean" ? 0.5 : 0.75) / $x ** 2}]
+        }
+        lappend weighted [expr {$p * $weight}]
+    }
+    return [band_power $freqs $weighted]
+}
+
+# Mean power within 5% of each multiple of the fundamental, times its
+# weight, summed over the multiples and weights given as a list of pairs.
+proc measure::harmonic_power {freqs power fundamental harmonics} {
+    set sum 0.0
+    foreach {multiple weight} $harmonics {
+        set inside 0
+        set total 0.0
+        foreach f $freqs p $power {
+            if {abs(log($f / ($multiple * $fundamental))) < 0.05} {
+                incr inside
+                set total [expr {$total + $p}]
+            }
+        }
+        if {$inside == 0} {
+            error "no point of the spectrum near harmonic $multiple of $fundamental"
+        }
+        set sum [expr {$sum + $weight * $total / $inside}]
+    }
+    return $sum
 }
