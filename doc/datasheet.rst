@@ -27,8 +27,9 @@ the drawn mirror, PTAT and legs leaves are simulated from their extracted
 netlists (device and wiring capacitance, no wire resistance), and the
 start-up leaf, the ramp, the comparator and the level shifter from their
 schematic netlists with junction areas and estimated wire loads. Each table
-names the runs that made it and says which of the two it was. Nothing here
-comes from the real-number model, which is not built yet.
+names the runs that made it and says which of the two it was. The figures of
+sections 5.2 and 5.3 come from the real-number model of the core and
+oscillator, and those of section 5.4 are estimates from .noise.
 
 2 Blocks
 ========
@@ -52,6 +53,7 @@ tsense_shift    thick-oxide inverter on the 1.8 V rail
 The counter (tsense_counter) is synthesisable SystemVerilog. It synchronises
 osc with two flops, counts its rising edges and loads the count at the end
 of every window of WINDOW clock cycles (150,000 by default, 15 ms at 10 MHz).
+It discards a window in which the oscillator stopped (section 3).
 
 2.1 Drawn core
 --------------
@@ -177,6 +179,7 @@ Start-up after a 10 us ramp, core alone  20 us        14.75 us       15.96 us  9
 Core loop gain, peak                     0.8          0.555          0.551     0.559     extracted  loop
 Oscillator frequency at 27 C             200-300 kHz  245.8 kHz      no row    no row    extracted  whole
 Count against frequency times window     1 LSB        0.17 LSB       0.05 LSB  0.50 LSB  extracted  whole
+Model frequency against transistors      0.2%         0.022%         0.041%    0.040%    extracted  model
 =======================================  ===========  =============  ========  ========  =========  =========
 
 The one-point figure at tt comes from the last `signoff run
@@ -207,7 +210,130 @@ ff_hot     245.09   262.83   280.62   298.45   316.29   334.11   351.92   369.70
 With the default window of 15 ms, the slope between -40 and -24.4 C at
 ss_cold gives 10.3 counts per kelvin, 0.097 C a count, the coarsest step of
 the three corners. At tt and 27 C the step is 0.077 C a count. This is a
-calculation on the trim bench's frequencies.
+calculation on the trim bench's frequencies, and section 5.3 gives the same
+step from the model at every degree.
+
+5.1 Counter and flow
+--------------------
+
+The counter's rows are given in the following table. The logic bench runs
+the RTL with the real-number model in Icarus, and the flow runs the counter
+through the stock OpenROAD flow of the sky130hd platform at 10 MHz and times
+the routed design with OpenSTA at each Liberty corner with a 5% derate
+(flow notes). Neither run depends on the analog corner.
+
+=====================================  =====  ========  ==================  =====
+Row                                    Limit  Figure    Source              Bench
+=====================================  =====  ========  ==================  =====
+Failed checks of the counter bench     0      0         RTL and model       logic
+Unknown outputs in the reset test      0      0         RTL                 logic
+Routing, DRC and antenna violations    0      0         routed layout       flow
+Setup slack, slow (ss, -40 C, 1.60 V)  0 ns   3.61 ns   routed layout       flow
+Hold slack, slow                       0 ns   0.60 ns   routed layout       flow
+Setup slack, fast (ff, 100 C, 1.95 V)  0 ns   4.59 ns   routed layout       flow
+Hold slack, fast                       0 ns   0.18 ns   routed layout       flow
+=====================================  =====  ========  ==================  =====
+
+The figures come from `signoff sim signoff/tsense.toml logic` and `signoff
+sim signoff/tsense.toml flow`. The counter bench checks the count against the
+model's frequency at nine temperatures with the full window, the reading
+after a two-point trim, an edge on a window boundary at 20 phases, a 9.973
+MHz clock and the rail sequences of section 3. The reset test holds rst_n
+low from time zero with clk and osc running and with both held still.
+
+5.2 Model
+---------
+
+The real-number model (rtl/tsense_model.sv) computes the period from the
+core current I = VT·ln(N)/R(T), the legs as ratios of I, the gap ΔV = (vrefh
+- vrefl) - I_t·R_t(T), the capacitor C and the comparator's two edge delays
+t_r and t_f. Each ramp runs one delay past its threshold, and each edge
+leaves a small charge q on the capacitor, so the period is::
+
+  T = (ΔV + S_d·t_f - q_f/C)/S_c + t_r + (ΔV + S_c·t_r + q_r/C)/S_d + t_f
+
+with the slopes S_c = I_chg/C and S_d = I_dis/C. The model bench fits every
+coefficient at the corner that it is given. A DC sweep of the core from -40
+to 85 C, with its legs held at 1.0 V and icmp loaded by the comparator,
+gives R(T), ln(N), the leg ratios and R_t(T) with the 2 kOhm source of vrefh.
+The oscillator alone, fed by ideal copies of the fitted leg currents and
+thresholds at five temperatures, gives C, the delays and the edge charges
+from lines fitted to its ramps. The bench then runs the model in Icarus and
+the whole macro in ngspice at -40, 27 and 85 C. No parameter is read from a
+committed file. The following table gives the last run (`signoff sim
+signoff/tsense.toml model --corner CORNER`, the core's mirror, PTAT and legs
+leaves extracted), in kHz.
+
+=========  ================  ================  ================  ========
+Corner     -40 C             27 C              85 C              Worst
+           model / trans.    model / trans.    model / trans.
+=========  ================  ================  ================  ========
+tt         187.50 / 187.47   245.75 / 245.79   296.11 / 296.17   0.022%
+ss_cold    148.70 / 148.69   194.83 / 194.87   234.68 / 234.77   0.041%
+ff_hot     245.19 / 245.09   321.51 / 321.42   387.51 / 387.45   0.040%
+=========  ================  ================  ================  ========
+
+At 27 C the fits give a core current of 2.026, 1.796 and 2.353 uA, a
+capacitor of 4.947, 5.531 and 4.391 pF and a gap of 413.8, 414.1 and
+413.5 mV at tt, ss_cold and ff_hot. The delays and edge charges measured on
+the oscillator's own waveforms add up to its period within 0.003%.
+
+5.3 Full transfer
+-----------------
+
+`make records` fits the model at every corner with the model bench and runs
+it with tsense_counter in Icarus every 1 C from -40 to 85 C, one full 15 ms
+window at each temperature. The chip's two-point trim is taken on the counts
+at -40 and 85 C. The following table gives the last run, which comes from
+the model. The error includes the step of the count, and no temperature
+failed the specification's 2.0 C.
+
+=========  =============  ===========  ===============  ============
+Corner     Worst error    Where        Largest step     Counts
+=========  =============  ===========  ===============  ============
+tt         0.180 C        43 C         0.077 C a count  2812 - 4441
+ss_cold    0.192 C        53 C         0.098 C a count  2231 - 3520
+ff_hot     0.143 C        65 C         0.059 C a count  3678 - 5812
+=========  =============  ===========  ===============  ============
+
+The plots below come from `make plots`. The first gives the error after a
+two-point trim, as lines from the model's frequency (without the count's
+step) and as points from the transistors of the trim bench at the nine
+temperatures. The second gives the frequency, and the third the spread of
+the error before trim over the 30 fixed-seed samples of the untrimmed bench
+at tt (extracted).
+
+.. image:: trim_error.png
+   :width: 80%
+
+.. image:: frequency.png
+   :width: 80%
+
+.. image:: untrimmed.png
+   :width: 80%
+
+5.4 Noise
+---------
+
+ngspice has no periodic noise analysis, so the noise of a reading is an
+estimate from .noise runs about the held operating point of the core and the
+comparator (benches/noise.sp, doc/notes/noise.rst). The core's noise is
+weighted with the response of one 15 ms window, the noise near the
+harmonics of f is folded down, and the comparator's wideband noise is added
+at each crossing. The following table gives the estimate (`signoff sim
+signoff/tsense.toml noise --corner CORNER`, mirror, PTAT and legs extracted).
+
+===========================================  ========  ========  ========
+Estimate, rms                                tt        ss_cold   ff_hot
+===========================================  ========  ========  ========
+Relative frequency noise of one window       200 ppm   252 ppm   173 ppm
+One reading                                  0.056 C   0.054 C   0.058 C
+===========================================  ========  ========  ========
+
+The flicker noise of the pnp array sets nearly all of it, so the estimate
+grows with every decade by which its lower frequency bound (0.1 Hz) is
+lowered. One reading's
+noise is about the step of one count.
 
 6 Verification
 ==============
@@ -216,12 +342,25 @@ calculation on the trim bench's frequencies.
 ------------
 
 CI runs `signoff run` on signoff/tsense.toml (every row of the macro, the
-start-up fault) and on signoff/tsense_core.toml (DRC, LVS and extraction of
-the four leaves, the core's start-up row and the layout fault). The planted
-start-up fault ties the injectors' gates to vssa and is caught by the
-startup row. The planted layout fault leaves one ring pnp's emitter off the
-e8 strap and is caught by LVS. signoff/pending lists every row that is not
-met and every part that is not built, and CI prints it.
+model, the counter's benches and flow, three planted faults) and on
+signoff/tsense_core.toml (DRC, LVS and extraction of the four leaves, the
+core's start-up row and the layout fault). The four planted faults are given
+in the following table.
+
+======================  ==========================================  ===============
+Fault                   Slip                                        Caught by
+======================  ==========================================  ===============
+startup_disconnected    the start-up injectors' gates tied to vssa  startup
+dump_diode_long         the ramp's charge dump diode drawn at       model_agreement
+                        W 0.5, L 20 in place of W 1, L 6
+counter_boundary_twice  an osc edge on a window's last cycle        logic_bench
+                        counted in both windows
+layout_emitter_open     one ring pnp's emitter left off the e8      LVS
+                        strap of layout/tsense_ptat.tcl
+======================  ==========================================  ===============
+
+signoff/pending lists every row that is not met and every part that is not
+built, and CI prints it.
 
 6.2 Crossings
 -------------
@@ -285,10 +424,8 @@ disjoint sets of 30 samples from that run give three-sigma ends from 5.0 to
 6.4 Not run
 -----------
 
-Noise has not been simulated. ngspice has no periodic noise analysis, and
-the noise of this clocked circuit will be an estimate from .noise. The
-real-number model, the counter's self-checking bench and reset test, and
-the counter's flow are not built, so their rows and two of the four planted
-faults are open in signoff/pending. The ramp, the comparator and the level
-shifter are not drawn. Antenna and density rules were not run on the
-leaves.
+The noise figures are estimates from .noise, and no transient run checks
+them. The ramp, the comparator and the level shifter are not drawn. Antenna
+and density rules were not run on the analog leaves. The flow's own KLayout
+DRC and LVS of the counter were not run. The full transfer of section 5.3
+comes from the model, not from transistors.

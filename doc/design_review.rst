@@ -95,9 +95,11 @@ are in section 2.
        counts with valid asserted, a reading about 140 C low.
      - high
      - rst_n must be held low until 30 us after vdda reaches 3.135 V, and be
-       asserted again whenever vdda is cycled (datasheet, section 3).
-     - not built: the counter bench must cover this sequence, and it stands
-       in signoff/pending
+       asserted again whenever vdda is cycled (datasheet, section 3). The
+       counter also discards a window in which osc makes no transition for
+       64 clk cycles, with a stall strobe in place of valid, and takes that
+       verdict 64 cycles after the window ends.
+     - logic bench, its rail cases (section 2.10)
    * - 12
      - In a 40 us run of the whole circuit the drain-end unit of every NMOS
        sink stack of tsense_legs kept +9 mV beyond saturation at ss_cold,
@@ -311,9 +313,15 @@ sized with that source in series (section 2.15).
 2.10 Counter start with vdda off
 --------------------------------
 
-Not run. The counter has no bench of its own yet; the rule is in section 3
-of the datasheet, and the case stands in signoff/pending under the counter
-bench.
+The logic bench (`signoff sim signoff/tsense.toml logic`) runs the model and
+tsense_counter in Icarus through three sequences in which rst_n is released
+while the model's rail is still off and three in which the rail is cycled
+while the counter runs. Each window is classed as clean or spoiled from the
+rail's timing, and every spoiled window gave a stall strobe, every clean
+one a valid strobe with a count within 1 LSB of the model's frequency times
+the window. A first version that took the verdict on the window's last
+cycle marked a window valid although the rail fell 30 cycles before its end
+(counter notes, section 8).
 
 2.11 Saturation margins
 -----------------------
@@ -450,6 +458,35 @@ the probes xdut.xcore.r8 and xdut.xcore.e8 of the startup, whole, supply,
 untrimmed and trim benches read the same nets with tsense_ptat extracted.
 Each of those benches gave its figure in the runs of this section.
 
+2.20 Model agreement
+--------------------
+
+The model bench fits the real-number model at each corner from three kinds
+of block run (a DC sweep of the core with its legs held at mid-swing, the
+oscillator on ideal copies of the fitted leg currents and thresholds at five
+temperatures, and the core's resistor drop) and compares it with the whole
+macro at -40, 27 and 85 C. The worst error is 0.022% at tt, 0.041% at
+ss_cold and 0.040% at ff_hot, against 0.2% (`signoff sim
+signoff/tsense.toml model --corner tt,ss_cold,ff_hot`, mirror, PTAT and legs
+extracted). The delays and edge charges fitted from the oscillator's own
+waveforms add up to its period within 0.003% at every temperature. The
+planted fault of the ramp's charge dump diode (W 0.5, L 20 in place of W 1,
+L 6) took the error to 0.46%, 4.1% and 0.45% in the same run on a patched
+copy, because the charge leg's node then jumps at each steering edge, which
+the model's steady legs leave out.
+
+2.21 Counter benches and flow
+-----------------------------
+
+The logic bench gave no failed check and the reset test no unknown output
+bit (`signoff sim signoff/tsense.toml logic --corner tt`). The planted
+counter fault, which counts an edge on a window's last cycle in both
+windows, raised the bench's failures on a patched copy. The counter passed
+the stock OpenROAD flow on sky130hd with no routing, DRC or antenna
+violation, and with setup and hold slacks of 3.61 and 0.60 ns at the slow
+corner and 4.59 and 0.18 ns at the fast one, with a 5% derate (`signoff sim
+signoff/tsense.toml flow --corner tt`, flow notes).
+
 3 What the models configuration does not check
 ==============================================
 
@@ -466,4 +503,9 @@ bench at ss_cold in the last runs was read again, and it includes the ss,
 res_high and cap_high corner files. The trim figures come from simulations:
 scripts/trim.tcl writes one deck for each temperature into the run folder,
 runs ngspice on it, fails on any error line of its log, and computes the
-figures from the waveform files that those runs wrote.
+figures from the waveform files that those runs wrote. scripts/model.tcl
+does the same for its block runs and whole-macro runs, and it compiles and
+runs the model in Icarus with the parameters that it fitted in the same run
+folder. scripts/logic.tcl compiles and runs the counter's benches in Icarus,
+and flow/flow.tcl runs the stock flow and OpenSTA in its run folder. Each of
+them exits non-zero when a run fails or a result line is missing.

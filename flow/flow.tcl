@@ -65,11 +65,11 @@ proc flow::violations {report log} {
     return [expr {$markers + $antennas}]
 }
 
-# Worst setup and hold slack of one timing session. A warning there means an
+# Worst setup and hold slack of one timing run. A warning there means an
 # untimed path or a constraint that matched nothing, so it fails the run.
 proc flow::slacks {text} {
     if {[regexp -line {^(Warning|Error):.*$|^\[(WARNING|ERROR) .*$} $text problem]} {
-        error "timing session: $problem"
+        error "timing run: $problem"
     }
     set found {}
     foreach {side name} {max setup min hold} {
@@ -141,7 +141,7 @@ proc flow::run {log args} {
 }
 
 # -----------------------------------------------------------------------------
-# Flow configuration and timing sessions
+# Flow configuration and timing runs
 # -----------------------------------------------------------------------------
 
 proc flow::libraries {} {
@@ -170,7 +170,7 @@ proc flow::config {} {
     return "[join $lines \n]\n"
 }
 
-# One session for each corner, with only that corner's Liberty loaded, on
+# One run for each corner, with only that corner's Liberty loaded, on
 # the parasitics that the flow extracted from the routed design.
 proc flow::timing_script {library results} {
     variable root

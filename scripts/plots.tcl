@@ -107,7 +107,7 @@ foreach corner $corners {
 # -----------------------------------------------------------------------------
 
 set errors {}
-foreach log [lsort [glob -nocomplain -directory [file join $untrimmed spec untrimmed tt] */run.log]] {
+foreach log [lsort [glob -nocomplain -directory [file join $untrimmed spec untrimmed] tt_sample_*/post.log]] {
     lappend errors [printed $log error_c]
 }
 if {[llength $errors] < 30} {

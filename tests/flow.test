@@ -86,7 +86,7 @@ test violations-5 {a garbled count fails} -body {
 # Slack
 # -----------------------------------------------------------------------------
 
-test slack-1 {setup and hold of a real session} {
+test slack-1 {setup and hold of a real run} {
     flow::slacks [case flow_timing_slow.log]
 } {setup 3.6059 hold 0.6002}
 
@@ -102,7 +102,7 @@ test slack-4 {an unconstrained endpoint fails} -body {
     flow::slacks [case flow_timing_warning.log]
 } -returnCodes error -match glob -result {*unconstrained endpoint*}
 
-test slack-5 {a session cut before its summary fails} -body {
+test slack-5 {a run cut before its summary fails} -body {
     flow::slacks [case flow_timing_cut.log]
 } -returnCodes error -match glob -result {expected one worst max slack, found 0}
 

@@ -120,10 +120,13 @@ size in an AC run at the corner, which gives 150.5 kHz there.
 benches/noise.sp estimates the noise of one reading from .noise runs, since
 ngspice has no periodic noise analysis and its devices are silent in a
 transient. It holds the legs of tsense_core at 1.05 V with tsense_comp on
-icmp, weights the spectrum of the relative frequency error with the average
-of one 15 ms window, adds the noise folded from the harmonics of f and the
-comparator's crossing noise, and divides by the slope from a DC sweep of
-temperature. The deck asks for the sparse solver, because KLU breaks .noise,
+icmp, writes the spectra of the relative frequency error, of the legs'
+difference, of vhi and of the comparator, and takes the slope from a DC
+sweep of temperature. Its post script (scripts/figures.tcl noise) weights
+the first spectrum with the average of one 15 ms window, adds the noise
+folded from the harmonics of f and the comparator's crossing noise, and
+divides by the slope. tests/noise.test checks the weighting on white and
+flicker spectra of known variance. The deck asks for the sparse solver, because KLU breaks .noise,
 and writes the contribution of every device to contributions.txt in its run
 folder. It feeds no row. The method and the figures at tt, ss_cold and
 ff_hot are in the noise notes.

@@ -46,7 +46,7 @@ are the more pessimistic.
 2 Constraints
 =============
 
-flow/tsense_counter.sdc is read by the flow and by both timing sessions.
+flow/tsense_counter.sdc is read by the flow and by both timing runs.
 Its values are given in the following table.
 
 ====================  ======================================================
@@ -75,12 +75,12 @@ the counter is constrained as well.
 3 Figures
 =========
 
-Each corner is timed in its own OpenROAD session with only that corner's
-Liberty loaded. The session reads the final database (6_final.odb), the
+Each corner is timed in its own OpenROAD run with only that corner's
+Liberty loaded. The run reads the final database (6_final.odb), the
 SDC, and the parasitics that the flow's OpenRCX extraction wrote
 (6_final.spef). It propagates the clocks, sets derates of 0.95 early and
 1.05 late on cells and nets, and reports the worst setup and hold slack.
-Any warning in the session fails the run, which covers an unconstrained
+Any warning there fails the bench, which covers an unconstrained
 endpoint from check_setup and a constraint that matches nothing.
 
 The violation count is the number of markers in the detailed router's
@@ -90,12 +90,12 @@ in the route log. The marker count must agree with the router's last
 marker fails the run.
 
 The script exits non-zero when the flow fails, when it writes under
-FLOW_HOME, when a report or a session log is missing, and when a figure is
+FLOW_HOME, when a report or a run log is missing, and when a figure is
 not a plain number (OpenSTA prints INF when no path is constrained).
 tests/flow.test covers the readers, with inputs in tests/cases/flow_*. The
 DRC case holds the first five markers of a one-iteration detailed route of
 the counter (detailed_route -droute_end_iter 0 on 5_1_grt.odb), and the
-timing case is the slow session of the run in section 4.
+timing case is the slow corner of the run in section 4.
 
 4 Results
 =========
@@ -119,7 +119,7 @@ hold_slack_fast_ns     0      0.175 ns  osc_sync[1] to osc_sync[2]
 
 The worst setup path of clk alone runs from count[1] to its port, with
 77.5 ns of slack at slow and 79.0 ns at fast. The derate takes 0.077 ns
-from the slow setup slack (3.683 ns without it, from a session of the same
+from the slow setup slack (3.683 ns without it, from a run of the same
 script without the two derate lines). The detailed router cleared 48
 markers in its second iteration. The routed counter holds 54 flip-flops in
 2739 um2 of cells (38% of the core), and 945 instances with taps and fill.
@@ -149,11 +149,11 @@ The following checks are not made on the counter:
 -----------------------------------------------
 
 The first SDC gave osc and rst_n only the 5 ns bound and the hold false
-path. The first timing session then warned that both inputs had no input
+path. The first timing run then warned that both inputs had no input
 delay and that the D pin of osc_sync[0] was an unconstrained endpoint,
 although report_checks -from osc showed the bounded path (3.88 ns of slack
 at slow). An input delay of 0 against clk now gives both inputs a start
-clock, the session is clean, and the script fails on any such warning.
+clock, the run is clean, and the script fails on any such warning.
 
 6.2 DRC reader written for the wrong box line
 ---------------------------------------------

@@ -34,8 +34,14 @@ The core is drawn in Magic (layout/, one script a leaf; picture in doc/tsense_co
 | Supply sensitivity at 27 C, worst corner | 0.5 C | 0.031 C (ss_cold) | extracted | supply |
 | Start-up after a 10 us supply ramp, worst corner | 20 us | 15.92 us (ss_cold) | extracted | startup |
 | Start-up of the core alone, worst corner | 20 us | 15.96 us (ss_cold) | extracted, all four core leaves | startup of tsense_core.toml |
+| Model frequency against the transistors at -40, 27 and 85 C, worst corner | 0.2% | 0.041% (ss_cold) | model against extracted | model |
+| Error after a two-point trim every 1 C from -40 to 85 C, one 15 ms window each, worst corner | 2.0 C | 0.19 C (ss_cold) | model with the counter | `make records` |
+| Step of one count, worst corner | | 0.098 C (ss_cold) | model | `make records` |
+| Noise of one reading, estimate from .noise | | 0.054 to 0.058 C rms | extracted | noise |
+| Failed checks of the counter bench, unknown outputs after reset | 0, 0 | 0, 0 | RTL and model | logic |
+| Counter through the stock OpenROAD flow: violations, least setup and hold slack | 0, 0 ns | 0, 3.61 ns, 0.18 ns | routed layout | flow |
 
-Rows that are not met yet, and every part not built yet, are listed in signoff/pending, which CI prints. Two crossings outside the locked corners stand there too: the comparator's edge delay at ss, 85 C, 3.135 V with low passives (0.56% against 0.5%), and the charge mirror ratio sigma at ss_cold (0.64% against 0.5%).
+The model rows come from the real-number model of the core and oscillator (rtl/tsense_model.sv), fitted by the model bench at each corner from block runs. Rows that are not met yet, and every part not built yet, are listed in signoff/pending, which CI prints. Two crossings outside the locked corners stand there too: the comparator's edge delay at ss, 85 C, 3.135 V with low passives (0.56% against 0.5%), and the charge mirror ratio sigma at ss_cold (0.64% against 0.5%).
 
 ## Tools
 
@@ -55,7 +61,7 @@ make sim      # the whole macro with the counter at 27 C typical: prints the cou
 make check    # the tests of the measurement code
 ```
 
-`make signoff` runs `signoff run signoff/tsense.toml`, which CI runs whole together with signoff/tsense_core.toml. `make layout` builds the GDS of the drawn leaves into build/gds, and `make plots` draws doc/tsense_core.png from it. `make trim-default` renews scripts/trim_default.tcl, the default gain and offset of the untrimmed reading. Two records run outside CI: `make crossings` (every block bench at the crossings of the ranges, signoff/crossings.toml) and `make untrimmed-300` (the untrimmed bench with 300 samples at tt).
+`make signoff` runs `signoff run signoff/tsense.toml`, which CI runs whole together with signoff/tsense_core.toml. `make sim TEMP=85 CORNER=ff_hot` runs the whole macro at another temperature and corner and prints the count and the reading. `make layout` builds the GDS of the drawn leaves into build/gds. `make trim-default` renews scripts/trim_default.tcl, the default gain and offset of the untrimmed reading. Three records run outside CI: `make crossings` (every block bench at the crossings of the ranges, signoff/crossings.toml), `make untrimmed-300` (the untrimmed bench with 300 samples at tt) and `make records` (the model fitted at every corner, run with the counter every 1 C from -40 to 85 C). `make plots` runs `make records`, the trim bench at every corner and the untrimmed bench at tt, and draws the datasheet's pictures from them and from the GDS.
 
 ## Tree
 
@@ -65,12 +71,12 @@ make check    # the tests of the measurement code
 | xschem | the leaf schematics, typed out from cells/ by xschem/schematic.tcl |
 | spice | the macro level above the leaf cells, hand-written |
 | layout | one Magic Tcl script for each drawn leaf of the core |
-| rtl | the counter, in SystemVerilog |
+| rtl | the counter and the real-number model of the core and oscillator, in SystemVerilog |
 | flow | the counter's script for the stock OpenROAD flow, and its timing constraints |
-| benches | ngspice testbenches, one for each row and one for each block |
-| scripts | the measurement code, the trim runner, the generated default trim and the layout picture |
+| benches | ngspice testbenches, one for each row and one for each block, and the SystemVerilog benches of the model and the counter |
+| scripts | the measurement code, the trim and model benches, the counter's bench runner, the full transfer, the generated default trim and the datasheet's pictures |
 | signoff | the sign-off configurations of the macro, the drawn core and the crossings, the locked limits and the pending list |
 | tests | tcltest tests of the measurement code and of the flow script's report readers, their inputs (cases), and the planted circuit and layout faults |
 | doc | the datasheet, the design review and the design notes of each block |
 
-The schematics in xschem/, scripts/trim_default.tcl and doc/tsense_core.png are generated and committed with their generators; the Makefile remakes them. GDS and extraction output are built into build/ and never committed.
+The schematics in xschem/, scripts/trim_default.tcl and the PNG pictures in doc/ are generated and committed with their generators; the Makefile remakes them. GDS and extraction output are built into build/ and never committed.
