@@ -105,7 +105,7 @@ RECORDS := build/records
 
 records: all
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out $(RECORDS)
-	tclsh scripts/transfer.tcl $(RECORDS) tt ss_cold ff_hot | tee $(RECORDS)/transfer.txt
+	set -o pipefail; tclsh scripts/transfer.tcl $(RECORDS) tt ss_cold ff_hot | tee $(RECORDS)/transfer.txt
 
 # Default conversion of the untrimmed reading: the two-point coefficients of
 # the transistors at the typical corner.
@@ -115,13 +115,14 @@ trim-default: all
 	  cat build/signoff/tsense.sim.trim/spec/trim/tt/coefficients.tcl; } > scripts/trim_default.tcl
 
 # -----------------------------------------------------------------------------
-# Counter for d_cosim
+# Counter for d_cosim, and the model
 # -----------------------------------------------------------------------------
 
-rtl: rtl/tsense_counter.sv
+rtl: rtl/tsense_counter.sv rtl/tsense_model.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/tsense_counter.vvp $<
 	iverilog -g2012 -P tsense_counter.WINDOW=400 -o build/rtl/tsense_counter_short.vvp $<
+	iverilog -g2012 -o build/rtl/tsense_model.vvp rtl/tsense_model.sv
 
 # -----------------------------------------------------------------------------
 # Counter through the stock OpenROAD flow
