@@ -130,6 +130,7 @@ proc picture {name body} {
     set channel [open $script w]
     puts $channel "set terminal pngcairo size 800,500 background rgb 'white' font ',11'"
     puts $channel "set output '[file join $::doc $name.png]'"
+    puts $channel "set termoption noenhanced"
     puts $channel "set grid"
     puts $channel "set key top left"
     puts $channel $body
@@ -145,7 +146,7 @@ foreach corner $corners {
     set colour [dict get $colours $corner]
     lappend error_plot "'$model($corner)' using 1:3 with lines lc rgb '$colour' title '$corner, model'"
     lappend error_plot "'$transistors($corner)' using 1:3 with points pt 7 lc rgb '$colour' title '$corner, transistors'"
-    lappend freq_plot "'$model($corner)' using 1:(\$2/1000) with lines lc rgb '$colour' title '$corner, model'"
+    lappend freq_plot "'$model($corner)' using 1:2 with lines lc rgb '$colour' title '$corner, model'"
     lappend freq_plot "'$transistors($corner)' using 1:2 with points pt 7 lc rgb '$colour' title '$corner, transistors'"
 }
 
@@ -167,10 +168,14 @@ set xlabel 'Error before trim at 27 C, tt (C)'
 set ylabel 'Samples'
 set style fill solid 0.6
 set boxwidth 0.9
+set xrange \[-10:10\]
+set yrange \[0:*\]
+set offsets 0, 0, 2, 0
+set key off
 bin(x) = floor(x) + 0.5
 set arrow from [expr {$mean - 3 * $sigma}], graph 0 to [expr {$mean - 3 * $sigma}], graph 1 nohead dt 2
 set arrow from [expr {$mean + 3 * $sigma}], graph 0 to [expr {$mean + 3 * $sigma}], graph 1 nohead dt 2
-set label 'mean [format %.2f $mean] C, sigma [format %.2f $sigma] C, [llength $errors] samples' at graph 0.03, graph 0.93
+set label 'mean [format %.2f $mean] C, sigma [format %.2f $sigma] C, [llength $errors] samples, dashed at three sigma' at graph 0.03, graph 0.95
 plot '$spread' using (bin(\$1)):(1.0) smooth frequency with boxes lc rgb '#1f77b4' notitle"
 
 puts [format "untrimmed: %d samples, mean %.3f C, sigma %.3f C" [llength $errors] $mean $sigma]
