@@ -3,6 +3,8 @@
 # flow.tcl  Counter through the stock OpenROAD flow
 # =============================================================================
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts measure.tcl]
+
 namespace eval flow {
     variable root     [file dirname [file dirname [file normalize [info script]]]]
     variable design   tsense_counter
@@ -87,13 +89,7 @@ proc flow::slacks {text} {
 # -----------------------------------------------------------------------------
 
 proc flow::read_file {path} {
-    if {![file isfile $path]} {
-        error "missing $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [measure::read_text $path]
 }
 
 proc flow::write_file {path text} {

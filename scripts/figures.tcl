@@ -96,7 +96,7 @@ proc supply {} {
 # from the harmonics of f, and the comparator's crossings.
 proc noise {} {
     set window 15e-3
-    set terms [read_text [run_file noise_terms.txt]]
+    set terms [measure::read_text [run_file noise_terms.txt]]
     foreach name {gap fosc slope} {
         if {![regexp -line "^$name = (\\S+)\$" $terms -> value] || ![string is double -strict $value]} {
             error "noise_terms.txt has no number for $name"
@@ -155,16 +155,6 @@ proc spectrum {name args} {
         lappend result [lmap value [dict get $table $column] {expr {$value ** 2}}]
     }
     return $result
-}
-
-proc read_text {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # -----------------------------------------------------------------------------

@@ -5,7 +5,7 @@
 namespace eval measure {
     namespace export read_table crossings period_means settled_frequency settle_time startup_time \
         code_at_strobe sample osc_frequency two_point one_point reading \
-        trim_error worst_error figure polyfit polyval line_fit ramp_edges interpolate largest band_power window_variance harmonic_power
+        trim_error worst_error figure polyfit polyval line_fit ramp_edges interpolate largest band_power window_variance harmonic_power read_text
 }
 
 proc measure::figure {name value} {
@@ -573,4 +573,18 @@ proc measure::harmonic_power {freqs power fundamental harmonics} {
         set sum [expr {$sum + $weight * $total / $inside}]
     }
     return $sum
+}
+
+# -----------------------------------------------------------------------------
+# Files
+# -----------------------------------------------------------------------------
+
+proc measure::read_text {path} {
+    if {![file readable $path]} {
+        error "no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
 }

@@ -29,12 +29,9 @@ proc fail {message} {
 }
 
 proc read_text {path} {
-    if {![file readable $path]} {
-        fail "no $path"
+    if {[catch {measure::read_text $path} text]} {
+        fail $text
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     return $text
 }
 

@@ -117,7 +117,7 @@ test slack-6 {a doubled summary fails} -body {
 
 test file-1 {a missing report fails} -body {
     flow::read_file [file join $cases no_such_report.rpt]
-} -returnCodes error -match glob -result {missing *}
+} -returnCodes error -match glob -result {no file *}
 
 test config-1 {each corner gets its own Liberty} -setup {
     set saved [array get env PDK_ROOT]
