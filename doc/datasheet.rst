@@ -228,14 +228,14 @@ Row                                    Limit  Figure    Source              Benc
 Failed checks of the counter bench     0      0         RTL and model       logic
 Unknown outputs in the reset test      0      0         RTL                 logic
 Routing, DRC and antenna violations    0      0         routed layout       flow
-Setup slack, slow (ss, -40 C, 1.60 V)  0 ns   3.61 ns   routed layout       flow
-Hold slack, slow                       0 ns   0.60 ns   routed layout       flow
-Setup slack, fast (ff, 100 C, 1.95 V)  0 ns   4.59 ns   routed layout       flow
+Setup slack, slow (ss, -40 C, 1.60 V)  0 ns   3.67 ns   routed layout       flow
+Hold slack, slow                       0 ns   0.62 ns   routed layout       flow
+Setup slack, fast (ff, 100 C, 1.95 V)  0 ns   4.61 ns   routed layout       flow
 Hold slack, fast                       0 ns   0.18 ns   routed layout       flow
 =====================================  =====  ========  ==================  =====
 
-The figures come from `signoff sim signoff/tsense.toml logic` and `signoff
-sim signoff/tsense.toml flow`. The counter bench checks the count against the
+The figures come from the last `signoff run signoff/tsense.toml`, with the
+counter's stall rule in place. The counter bench checks the count against the
 model's frequency at nine temperatures with the full window, the reading
 after a two-point trim, an edge on a window boundary at 20 phases, a 9.973
 MHz clock and the rail sequences of section 3. The reset test holds rst_n

@@ -483,9 +483,9 @@ bit (`signoff sim signoff/tsense.toml logic --corner tt`). The planted
 counter fault, which counts an edge on a window's last cycle in both
 windows, raised the bench's failures on a patched copy. The counter passed
 the stock OpenROAD flow on sky130hd with no routing, DRC or antenna
-violation, and with setup and hold slacks of 3.61 and 0.60 ns at the slow
-corner and 4.59 and 0.18 ns at the fast one, with a 5% derate (`signoff sim
-signoff/tsense.toml flow --corner tt`, flow notes).
+violation, and with setup and hold slacks of 3.67 and 0.62 ns at the slow
+corner and 4.61 and 0.18 ns at the fast one, with a 5% derate (the last
+`signoff run signoff/tsense.toml`, flow notes).
 
 3 What the models configuration does not check
 ==============================================

@@ -102,7 +102,10 @@ timing case is the slow corner of the run in section 4.
 
 The figures of the following table come from ``signoff sim
 signoff/tsense.toml flow --corner tt -j 2``, on the routed layout with the
-parasitics that OpenRCX extracted in the flow. The limits are those of the
+parasitics that OpenRCX extracted in the flow, before the counter's stall
+rule was added. The last ``signoff run signoff/tsense.toml``, with the stall
+rule, gave no violation and slacks of 3.668 and 0.625 ns at slow and 4.610
+and 0.183 ns at fast. The limits are those of the
 specification.
 
 =====================  =====  ========  ======================================

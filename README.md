@@ -39,7 +39,7 @@ The core is drawn in Magic (layout/, one script a leaf; picture in doc/tsense_co
 | Step of one count, worst corner | | 0.098 C (ss_cold) | model | `make records` |
 | Noise of one reading, estimate from .noise | | 0.054 to 0.058 C rms | extracted | noise |
 | Failed checks of the counter bench, unknown outputs after reset | 0, 0 | 0, 0 | RTL and model | logic |
-| Counter through the stock OpenROAD flow: violations, least setup and hold slack | 0, 0 ns | 0, 3.61 ns, 0.18 ns | routed layout | flow |
+| Counter through the stock OpenROAD flow: violations, least setup and hold slack | 0, 0 ns | 0, 3.67 ns, 0.18 ns | routed layout | flow |
 
 The model rows come from the real-number model of the core and oscillator (rtl/tsense_model.sv), fitted by the model bench at each corner from block runs. Rows that are not met yet, and every part not built yet, are listed in signoff/pending, which CI prints. Two crossings outside the locked corners stand there too: the comparator's edge delay at ss, 85 C, 3.135 V with low passives (0.56% against 0.5%), and the charge mirror ratio sigma at ss_cold (0.64% against 0.5%).
 
