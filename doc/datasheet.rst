@@ -425,7 +425,8 @@ disjoint sets of 30 samples from that run give three-sigma ends from 5.0 to
 -----------
 
 The noise figures are estimates from .noise, and no transient run checks
-them. The ramp, the comparator and the level shifter are not drawn. Antenna
+them. The noise bench feeds no row, so CI does not run it, and its figures
+come from `signoff sim`. The ramp, the comparator and the level shifter are not drawn. Antenna
 and density rules were not run on the analog leaves. The flow's own KLayout
 DRC and LVS of the counter were not run. The full transfer of section 5.3
 comes from the model, not from transistors.
