@@ -5,7 +5,7 @@
 namespace eval measure {
     namespace export read_table crossings period_means settled_frequency settle_time startup_time \
         code_at_strobe sample osc_frequency two_point one_point reading \
-        trim_error worst_error figure polyfit polyval line_fit ramp_edges interpolate largest band_power window_variance harmonic_power read_text
+        trim_error worst_error figure polyfit polyval line_fit ramp_edges interpolate largest band_power window_variance harmonic_power read_text relaxation_period
 }
 
 proc measure::figure {name value} {
@@ -587,4 +587,13 @@ proc measure::read_text {path} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# Period of a relaxation ramp from the terms of ramp_edges and its gap. Each
+# ramp runs one delay past its threshold, and each edge adds its step.
+proc measure::relaxation_period {edges gap} {
+    dict with edges {
+        return [expr {($gap + $slope_down * $delay_bottom - $step_bottom) / $slope_up + $delay_top
+            + ($gap + $slope_up * $delay_top + $step_top) / $slope_down + $delay_bottom}]
+    }
 }

@@ -23,7 +23,7 @@ set boltzmann    1.380649e-23
 set charge       1.602176634e-19
 set kelvin_27    300.15
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDL} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     if {![info exists env($name)]} {
         puts stderr "model.tcl: $name is not set"
         exit 1
@@ -261,12 +261,7 @@ if {[catch {
         set marks [measure::crossings [dict get $table time] [dict get $table sel] \
             [expr {0.5 * $env(SIGNOFF_VDD)}] rise]
         set measured [expr {([lindex $marks end] - [lindex $marks 1]) / ([llength $marks] - 2)}]
-        set gap [expr {$stimulus($index,high) - $vrefl}]
-        set up [dict get $edges slope_up]
-        set down [dict get $edges slope_down]
-        set predicted [expr {
-            ($gap + $down * [lindex $fall end] - [dict get $edges step_bottom]) / $up + [lindex $rise end]
-            + ($gap + $up * [lindex $rise end] + [dict get $edges step_top]) / $down + [lindex $fall end]}]
+        set predicted [measure::relaxation_period $edges [expr {$stimulus($index,high) - $vrefl}]]
         lappend block_errors [expr {100.0 * ($predicted / $measured - 1.0)}]
     }
 } message]} {

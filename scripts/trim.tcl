@@ -20,9 +20,6 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 set folder $env(SIGNOFF_DIR)
 
-# ngspice writes its waveform files where it runs.
-cd $folder
-
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------

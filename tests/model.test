@@ -76,6 +76,13 @@ test ramp-known-terms {slopes, delays and steps of a known ramp} -body {
         [near [dict get $edges step_bottom] 0.7e-3 2e-5]
 } -result {1 1 1 1 1 1}
 
+test ramp-period {the terms add up to the ramp's own period} -body {
+    set edges [measure::ramp_edges $table vcap sel 1.65 1.2 0.8]
+    set marks [measure::crossings [dict get $table time] [dict get $table sel] 1.65 rise]
+    set measured [expr {([lindex $marks end] - [lindex $marks 0]) / ([llength $marks] - 1)}]
+    near [measure::relaxation_period $edges 0.4] $measured 1e-10
+} -result 1
+
 test ramp-swapped-thresholds {a swapped high and low threshold fails} -body {
     measure::ramp_edges $table vcap sel 1.65 0.8 1.2
 } -returnCodes error -match glob -result {*is not above*}
