@@ -97,7 +97,7 @@ signoff: all
 
 # Block benches at the crossings of the ranges, outside CI
 crossings: netlists
-	signoff run signoff/crossings.toml
+	signoff run crossings/crossings.toml
 
 # Untrimmed error over 300 samples at tt, outside CI
 untrimmed-300: all

@@ -365,11 +365,11 @@ built, and CI prints it.
 6.2 Crossings
 -------------
 
-`make crossings` runs signoff/crossings.toml, which simulates every leaf from
+`make crossings` runs crossings/crossings.toml, which simulates every leaf from
 its schematic at the locked corners and at the crossings that the ranges
 allow. CI does not run it. The following table gives the last run of each
-bench there (`signoff run signoff/crossings.toml`, and `signoff sim
-signoff/crossings.toml startup` for the macro's start-up). The columns are
+bench there (`signoff run crossings/crossings.toml`, and `signoff sim
+crossings/crossings.toml startup` for the macro's start-up). The columns are
 the larger comparator edge delay at 3.135, 3.3 and 3.465 V as a share of the
 period, the core's peak loop gain, the start-up of the core alone and of
 the macro, and the least saturation margin of the legs and of the mirror

@@ -111,7 +111,7 @@ are in section 2.
        an NMOS diode on a pnp so that it falls with temperature, the vbp
        diode is wider, and mpdc and mpchc are narrower (core notes, sections
        2.16 to 2.18).
-     - margins and margins_core at every case of signoff/crossings.toml,
+     - margins and margins_core at every case of crossings/crossings.toml,
        at least 0.1 V at tt, ss_cold, ff_hot and ss, -40 C, passives low
        (section 2.11)
    * - 13
@@ -123,7 +123,7 @@ are in section 2.
        units, longer m5 and m6, a wider mi1p (comparator notes, section
        7.1). The ss, passives low, 85 C, 3.135 V crossing stays at 0.56 %
        after three further trials, and is listed as unmet.
-     - comp at every case of signoff/crossings.toml (section 2.12)
+     - comp at every case of crossings/crossings.toml (section 2.12)
    * - 14
      - The whole macro started in 18.1 us at ss_cold and 18.5 us at ss,
        85 C, 3.135 V with the passives high, against 20 us, before the drawn
@@ -135,7 +135,7 @@ are in section 2.
        a lighter loop-gate injector, then a follower (mij4) that lifts vgn
        while the injectors run, so the second diode comes on before the
        core settles (core notes, sections 2.9 and 2.23).
-     - startup and core_startup at every case of signoff/crossings.toml;
+     - startup and core_startup at every case of crossings/crossings.toml;
        startup of signoff/tsense_core.toml, extracted (section 2.13)
    * - 15
      - A three-sigma estimate of the untrimmed error from 30 samples
@@ -332,7 +332,7 @@ the oscillator's swing, and prints the least \|VDS\| - VDSAT over the last
 stands for each series stack). The margins_core bench does the same for the
 mirror, pair and cascode devices of tsense_mirror and tsense_ptat. Device
 probes do not survive an extraction, so both run on the schematic in
-signoff/crossings.toml (`make crossings`), which holds them to 0.1 V at tt,
+crossings/crossings.toml (`make crossings`), which holds them to 0.1 V at tt,
 ss_cold, ff_hot and ss, -40 C, passives low, and to a positive margin at the
 other crossings. The legs keep 0.161 V at tt, 0.156 V at ss_cold and
 0.133 V at ff_hot, and the drawn leaves 0.128, 0.105 and 0.153 V. The least
@@ -343,8 +343,8 @@ every crossing are in section 6 of the datasheet.
 2.12 Comparator at the skewed corners
 -------------------------------------
 
-The comp bench at every case of signoff/crossings.toml (`signoff sim
-signoff/crossings.toml comp --corner CORNER`, schematic) stays under 0.5% of
+The comp bench at every case of crossings/crossings.toml (`signoff sim
+crossings/crossings.toml comp --corner CORNER`, schematic) stays under 0.5% of
 the period at the locked corners and at sf and fs, -40 and 85 C, where the
 worst is 0.44% at fs, 85 C (0.46% at either supply end). It misses at ss,
 passives low, 85 C, 3.135 V with 0.56%, the rising edge taking 14.4 ns of
@@ -359,7 +359,7 @@ The crossing stays in signoff/pending with its figure.
 -------------------------------
 
 The start-up time of the core alone (core_startup bench, schematic) is
-given in the following table for the cases of signoff/crossings.toml,
+given in the following table for the cases of crossings/crossings.toml,
 before and after the follower mij4 (core notes, section 2.23).
 
 ==================================  ========  ========

@@ -80,7 +80,7 @@ corecheck bench stopped on "no such device or model name
 m.xdut.xmirror.xmp21..." (`signoff sim signoff/tsense.toml corecheck --corner
 tt`), because the extraction renumbers the devices. The bench feeds no row
 and is run with --schematic. The saturation margins, which need device
-probes too, are read on the schematic in signoff/crossings.toml.
+probes too, are read on the schematic in crossings/crossings.toml.
 
 2.9 Logarithm in a behavioural source
 -------------------------------------

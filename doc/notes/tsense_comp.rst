@@ -153,8 +153,8 @@ The supply shifts of the two edges have opposite signs, so their sum moves
 by only 0.08 ns at tt. The rising-edge shift at tt (0.89 ns) is close to
 its 0.9 ns share.
 
-The same deck was run at every crossing of signoff/crossings.toml by
-`signoff sim signoff/crossings.toml comp --corner CORNER --schematic`, with
+The same deck was run at every crossing of crossings/crossings.toml by
+`signoff sim crossings/crossings.toml comp --corner CORNER --schematic`, with
 the thirteen corners named in one run. That run gives the locked corners
 exactly the figures of the table above. The last column is the larger delay
 at 3.135, 3.3 and 3.465 V (delay_supply_pct). Every case stays under 0.5 %
@@ -284,7 +284,7 @@ the excess rises by 0.05 uA from 3.135 to 3.465 V and the offset falls by
 ------------------------
 
 Each trial edited the cell, rebuilt the netlists and ran the comp bench by
-`signoff sim signoff/crossings.toml comp --corner CORNER --schematic`. The
+`signoff sim crossings/crossings.toml comp --corner CORNER --schematic`. The
 offsets and currents were taken by the DC sweep of section 7.3. None of the
 three was taken, and the cell is as described in sections 1 and 5.
 

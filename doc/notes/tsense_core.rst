@@ -268,7 +268,7 @@ leg. When the diode and the charge leg switched on, their cascodes mpdc and
 mpchc drew their gate charge from vbp, which swung 0.10 V down and 0.18 V
 up, and the core legs followed through their own cascodes. A dip of 1.4 to
 2.3% from the same event set the time at every cold crossing of the
-core_startup bench in signoff/crossings.toml.
+core_startup bench in crossings/crossings.toml.
 
 The slow rise of vbp after the release of mij2 (2.18) is not the cause. In a
 scratch copy of the ss_cold deck with the follower described below, vbp held
@@ -286,9 +286,9 @@ comes on after the core, the core current moves less than 1%. At rest mij4
 has st (0.77 V at ss_cold) on its gate and vgn on its source, so it is off
 like mij3. vgn is the sixth port of the leaf, and spice/tsense_core.spice,
 benches/loop.sp and benches/mirrors.sp connect it. The table below gives the
-time to 1% in us from the core_startup bench of signoff/crossings.toml on
-the schematic, before the change from `signoff sim signoff/crossings.toml
-core_startup` and after it from `signoff run signoff/crossings.toml`.
+time to 1% in us from the core_startup bench of crossings/crossings.toml on
+the schematic, before the change from `signoff sim crossings/crossings.toml
+core_startup` and after it from `signoff run crossings/crossings.toml`.
 
 =============  ======  =====
 Corner         Before  After
@@ -347,7 +347,7 @@ mst W 80                 15.55    13.99  13.24   13.90
 2.25 Whole-macro start-up aborted at fs_hot
 -------------------------------------------
 
-With mij4, the startup bench of signoff/crossings.toml stopped at fs_hot in
+With mij4, the startup bench of crossings/crossings.toml stopped at fs_hot in
 its first 6 ns, before vdda had reached 3 mV, with a time step too small at
 an inner node of the mirror or of the pull-up chain, so the row has no value
 there. The abort came with mij4 at any width from 1 to 6 um and with its gate
@@ -356,9 +356,9 @@ to 5% wider. The bench starts from zero with uic and trapezoidal
 integration, and the same deck with method=gear ran to 14.64 us. Gear's
 method alone then lost its step at ff, 85 C, 3.135 V, and a shunt of 1 TOhm
 on every node did not help at fs, 85 C. The startup bench now takes steps of
-1 ns at most, which ran at all thirteen cases of signoff/crossings.toml
+1 ns at most, which ran at all thirteen cases of crossings/crossings.toml
 (14.64 us at fs_hot, 14.36 us at tt and 15.67 us at ss_cold, `signoff sim
-signoff/crossings.toml startup`, schematic). A run takes about four times
+crossings/crossings.toml startup`, schematic). A run takes about four times
 longer.
 
 2.26 Charge mirror trials at ss_cold
@@ -390,7 +390,7 @@ Reference  mpd and mpch three units of W 28 L 20, NMOS diode and sinks
 Each trial is an edited netlist of the leaf, given through the cell's
 schematic key to a copy of signoff/tsense.toml without the layout keys. The
 copy also holds the startup bench of signoff/tsense_core.toml and the
-margins bench of signoff/crossings.toml. Trials 1 and 2 were built with make
+margins bench of crossings/crossings.toml. Trials 1 and 2 were built with make
 netlists from edited copies of cells/tsense_legs.tcl. In trial 3 the new
 units were appended at the end of the netlist, and the legs are the last
 cell in both decks, so every fixed seed falls on the same device as in the
@@ -471,7 +471,7 @@ longer sinks draw less. Trial 3 misses the start-up limit of 20 us.
 The longer sinks of trial 3 also need more VDSAT under the vbc that was set
 for the drawn ones. Their drain-end units keep 78 mV at ss_cold and 7 mV at
 ff_hot (156 and 160 mV in the reference), against the 100 mV that
-signoff/crossings.toml requires at the locked corners. Raising vbc by the
+crossings/crossings.toml requires at the locked corners. Raising vbc by the
 93 mV that they lack at ff_hot would lift the source of every sink cascode
 by as much, and the discharge cascode mnsc_dis, which has 133 mV there in
 the reference, would keep about 40 mV.

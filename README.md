@@ -61,7 +61,7 @@ make sim      # the whole macro with the counter at 27 C typical: prints the cou
 make check    # the tests of the measurement code
 ```
 
-`make signoff` runs `signoff run signoff/tsense.toml`, which CI runs whole together with signoff/tsense_core.toml. `make sim TEMP=85 CORNER=ff_hot` runs the whole macro at another temperature and corner and prints the count and the reading with the default gain and offset, before the chip's trim (190 C at 85 C and ff_hot, whose frequency is 31% above that of tt). `make layout` builds the GDS of the drawn leaves into build/gds. `make trim-default` renews scripts/trim_default.tcl, the default gain and offset of the untrimmed reading. Three records run outside CI: `make crossings` (every block bench at the crossings of the ranges, signoff/crossings.toml), `make untrimmed-300` (the untrimmed bench with 300 samples at tt) and `make records` (the model fitted at every corner, run with the counter every 1 C from -40 to 85 C). `make plots` runs `make records`, the trim bench at every corner and the untrimmed bench at tt, and draws the datasheet's pictures from them and from the GDS.
+`make signoff` runs `signoff run signoff/tsense.toml`, which CI runs whole together with signoff/tsense_core.toml. `make sim TEMP=85 CORNER=ff_hot` runs the whole macro at another temperature and corner and prints the count and the reading with the default gain and offset, before the chip's trim (190 C at 85 C and ff_hot, whose frequency is 31% above that of tt). `make layout` builds the GDS of the drawn leaves into build/gds. `make trim-default` renews scripts/trim_default.tcl, the default gain and offset of the untrimmed reading. Three records run outside CI: `make crossings` (every block bench at the crossings of the ranges, crossings/crossings.toml), `make untrimmed-300` (the untrimmed bench with 300 samples at tt) and `make records` (the model fitted at every corner, run with the counter every 1 C from -40 to 85 C). `make plots` runs `make records`, the trim bench at every corner and the untrimmed bench at tt, and draws the datasheet's pictures from them and from the GDS.
 
 ## Tree
 
