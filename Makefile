@@ -15,6 +15,7 @@ NETLIST    := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
+LOADED     := $(CELLS:%=build/netlist/loaded/%.spice)
 
 .PHONY: all netlists schematics layout plots rtl flow sim check signoff trim-default crossings untrimmed-300 records clean
 .DELETE_ON_ERROR:
@@ -26,7 +27,7 @@ all: netlists layout rtl
 # -----------------------------------------------------------------------------
 
 schematics: $(SCHEMATICS)
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(LOADED)
 
 xschem/%.sch: cells/%.tcl xschem/schematic.tcl
 	tclsh xschem/schematic.tcl $< $@
@@ -35,6 +36,12 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/netlist
 	$(NETLIST) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# The same netlist with the leaf's estimated wire loads, for the models
+# configuration. LVS compares the plain one.
+build/netlist/loaded/%.spice: build/netlist/%.spice cells/%.tcl xschem/wires.tcl
+	@mkdir -p build/netlist/loaded
+	tclsh xschem/wires.tcl cells/$*.tcl $< $@
 
 # -----------------------------------------------------------------------------
 # Layout of the drawn leaves

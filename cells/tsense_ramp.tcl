@@ -54,3 +54,17 @@ pfet mplo vth selb vlo vdda W 0.5 L 0.5 why "same as mphi, equal load on both th
 
 mim cramp vcap vssa 49.35 49.35 "2.0 fF/um2 on W+0.15 by L+0.15 gives 4.90 pF"
 mim cvhi  vhi  vssa 44.57 44.57 "4.0 pF settles in 0.36 us on 90 kOhm, switch step 0.03 mV"
+
+# -----------------------------------------------------------------------------
+# Estimated wire loads
+# -----------------------------------------------------------------------------
+
+wire selb 4f   "gate route to four switches, 40 um"
+wire sel  4f   "gate route to four switches and the inverter, 40 um"
+wire dump 1f   "dump diode beside its switch, 10 um"
+wire vcap 2f   "switches to the top plate, 20 um"
+wire vth  2f   "threshold switches to the leaf edge, 20 um"
+wire vhi  2f   "high switches to the vhi capacitor, 20 um"
+wire vlo  2f   "low switch and discharge dump to the leaf edge, 20 um"
+wire ichg 1f   "charge switch pair, 10 um"
+wire idis 1f   "discharge switch pair, 10 um"

@@ -16,10 +16,7 @@ xcomp  vdda vssa vcap vth icmp sel tsense_comp
 xshift sel osc vddl vssa tsense_shift
 
 * Estimated wire loads
-cw_vcap  vcap  vssa  20f
-cw_vth   vth   vssa  15f
-cw_sel   sel   vssa  25f
-cw_osc   osc   vssa  30f
+xwires vssa vcap vth sel osc tsense_osc_wires
 
 .ends tsense_osc
 
@@ -33,9 +30,6 @@ xcore  vdda vssa vrefh vhi ichg idis icmp tsense_core
 xosc   vdda vssa vddl ichg idis icmp vhi vrefl osc tsense_osc
 
 * Estimated wire loads between the core and the oscillator
-cw_ichg  ichg  vssa  15f
-cw_idis  idis  vssa  15f
-cw_icmp  icmp  vssa  10f
-cw_vhi   vhi   vssa  20f
+xwires vssa ichg idis icmp vhi tsense_wires
 
 .ends tsense

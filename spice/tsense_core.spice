@@ -2,6 +2,8 @@
 * tsense_core.spice  PTAT core above its leaf cells
 * =============================================================================
 
+.include wires.spice
+
 .subckt tsense_core vdda vssa vrefh vhi ichg idis icmp
 
 * Leaf cells
@@ -9,5 +11,8 @@ xmirror vdda vssa pg vbp na vbn vgn tsense_mirror
 xptat   vssa na pg vbn r8 e8 vrefh vhi tsense_ptat
 xstart  vdda vssa na pg vbp vgn tsense_start
 xlegs   vdda vssa vgn vbn vbp ichg idis vhi icmp tsense_legs
+
+* Estimated wire loads
+xwires  vssa pg na vbn vbp vgn vhi tsense_core_wires
 
 .ends tsense_core

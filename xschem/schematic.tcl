@@ -85,6 +85,10 @@ proc pnp {name c b e why} {
         [list [list 20 30 $c] [list -20 0 $b] [list 20 -30 $e]] $why]
 }
 
+# Estimated wire loads are no devices of the schematic. xschem/wires.tcl
+# adds them to a second netlist, which LVS never sees.
+proc wire {net cap why} {}
+
 proc rhigh {name p m b w l why} {
     lappend ::devices [list sky130_fd_pr/res_high_po.sym \
         "name=$name W=$w L=$l model=res_high_po spiceprefix=X mult=1" \
