@@ -17,7 +17,7 @@ SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 LOADED     := $(CELLS:%=build/netlist/loaded/%.spice)
 
-.PHONY: all netlists schematics layout plots rtl flow sim check signoff trim-default crossings untrimmed-300 records clean
+.PHONY: all netlists schematics layout rc plots rtl flow sim check signoff trim-default crossings untrimmed-300 records clean
 .DELETE_ON_ERROR:
 
 all: netlists layout rtl
@@ -57,6 +57,18 @@ build/gds/%.gds: layout/%.tcl
 	cd build/layout/$* && LAYOUT_GDS=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    $(CURDIR)/$< < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -20 build/layout/$*/magic.log; exit 1; }
+
+# Resistance of the wiring in series with R and R_t, outside CI: the PTAT
+# leaf and one kit resistor unit extracted with resistance, at every corner
+rc: build/gds/tsense_ptat.gds build/gds/rc_unit.gds netlists
+	signoff sim extract/ptat_rc.toml rseries --corner tt,ss_cold,ff_hot
+
+build/gds/rc_unit.gds: extract/rc_unit.tcl
+	@mkdir -p build/layout/rc_unit build/gds
+	rm -f $@
+	cd build/layout/rc_unit && LAYOUT_GDS=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/$< < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "extract/rc_unit.tcl wrote no $@"; tail -20 build/layout/rc_unit/magic.log; exit 1; }
 
 # Pictures of the datasheet: the drawn leaves, drawn by gnuplot from the GDS
 # that Magic writes as CIF, and the curves of the last runs of the model
