@@ -54,7 +54,7 @@ set bus_nets     {vssa sn1 e1 na r8 sn2 d8}
 
 set res_pitch    3.0
 set res_x0       6.0
-set res_y        49.0
+set res_y        50.5
 set pad_y        5.7
 set track_y      7.78
 set pnp_x        156.0
@@ -192,61 +192,101 @@ set number 0
 foreach slot $t_slots { unit rt[incr number] $slot }
 foreach slot {-2 -1 45 46} number {1 2 3 4} { unit rd$number $slot }
 
-# R_t straps run on metal2 straight over the head pads. R straps run on a
-# second track past the heads, reached by metal1 stubs that pass under them.
-proc head {slot end} {
-    return [expr {$::res_y + $end * $::pad_y}]
+# Every link of R and R_t is short and wide, because the sign-off extracts
+# capacitance only and no simulation sees the wiring in series with them.
+# Heads of neighbouring R_t units are joined by metal1 across the gap, and
+# an R_t link that passes an R unit runs on metal2 over the pads. R units
+# leave their pads outwards to a via stack and link on metal3 above the
+# R_t heads. Unit k of a chain enters at the bottom when k is odd.
+set pad_in      4.645    ;# head pad of the kit unit, from the unit centre
+set pad_out     6.75
+set pad_half    0.655
+set stack_in    7.05     ;# via stack beyond the head, from the unit centre
+set stack_out   {-1 10.4 1 11.0}   ;# the lower one stops short of the pair's gate bar
+set stack_half  1.3
+
+proc pad_y {end} {
+    set y0 [expr {$::res_y + $end * $::pad_in}]
+    set y1 [expr {$::res_y + $end * $::pad_out}]
+    return [list [expr {min($y0, $y1)}] [expr {max($y0, $y1)}]]
 }
 
-proc t_strap {from to end} {
-    set y [head $from $end]
-    via1 [slot_x $from] $y
-    via1 [slot_x $to] $y
-    rect metal2 [expr {[slot_x $from] - 0.25}] [expr {$y - 0.25}] \
-                [expr {[slot_x $to] + 0.25}] [expr {$y + 0.25}]
+proc stack_y {end} {
+    set y0 [expr {$::res_y + $end * $::stack_in}]
+    set y1 [expr {$::res_y + $end * [dict get $::stack_out $end]}]
+    return [list [expr {min($y0, $y1)}] [expr {max($y0, $y1)}]]
 }
 
-proc r_stub {slot end} {
+proc t_link {from to end} {
+    lassign [pad_y $end] y0 y1
+    set x0 [slot_x $from]
+    set x1 [slot_x $to]
+    if {$to - $from == 1} {
+        rect metal1 $x0 $y0 $x1 $y1
+        return
+    }
+    foreach x [list $x0 $x1] {
+        rect via1 [expr {$x - 0.5}] [expr {$y0 + 0.1}] [expr {$x + 0.5}] [expr {$y1 - 0.1}]
+    }
+    rect metal2 [expr {$x0 - 0.6}] $y0 [expr {$x1 + 0.6}] $y1
+}
+
+# Via stack from the pad of an R unit up to metal3, beyond its head
+proc r_stack {slot end} {
     set x [slot_x $slot]
-    set y [expr {$::res_y + $end * $::track_y}]
-    rect metal1 [expr {$x - 0.15}] [expr {min($y, [head $slot $end])}] \
-                [expr {$x + 0.15}] [expr {max($y, [head $slot $end])}]
-    via1 $x $y
-    return $y
+    lassign [pad_y $end] pad0 pad1
+    lassign [stack_y $end] y0 y1
+    set h $::stack_half
+    rect metal1 [expr {$x - $::pad_half}] [expr {min($pad0, $y0)}] [expr {$x + $::pad_half}] [expr {max($pad1, $y1)}]
+    rect metal1 [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
+    rect via1   [expr {$x - $h + 0.15}] [expr {$y0 + 0.15}] [expr {$x + $h - 0.15}] [expr {$y1 - 0.15}]
+    rect metal2 [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
+    rect via2   [expr {$x - $h + 0.2}] [expr {$y0 + 0.2}] [expr {$x + $h - 0.2}] [expr {$y1 - 0.2}]
+    rect metal3 [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
 }
 
-proc r_strap {from to end} {
-    set y [r_stub $from $end]
-    r_stub $to $end
-    rect metal2 [expr {[slot_x $from] - 0.25}] [expr {$y - 0.25}] \
-                [expr {[slot_x $to] + 0.25}] [expr {$y + 0.25}]
+proc r_link {from to end} {
+    r_stack $from $end
+    r_stack $to $end
+    lassign [stack_y $end] y0 y1
+    rect metal3 [expr {[slot_x $from] - $::stack_half}] $y0 [expr {[slot_x $to] + $::stack_half}] $y1
 }
 
-# Unit k of a chain enters at the bottom when k is odd.
 for {set k 0} {$k < 33} {incr k} {
-    t_strap [lindex $t_slots $k] [lindex $t_slots $k+1] [expr {$k % 2 == 0 ? 1 : -1}]
+    t_link [lindex $t_slots $k] [lindex $t_slots $k+1] [expr {$k % 2 == 0 ? 1 : -1}]
 }
 for {set k 0} {$k < 10} {incr k} {
-    r_strap [lindex $r_slots $k] [lindex $r_slots $k+1] [expr {$k % 2 == 0 ? 1 : -1}]
+    r_link [lindex $r_slots $k] [lindex $r_slots $k+1] [expr {$k % 2 == 0 ? 1 : -1}]
 }
 
-# chain ends
-pin vrefh metal1 [expr {[slot_x 0] - 0.655}] [expr {$res_y - 6.75}] \
-                 [expr {[slot_x 0] + 0.655}] [expr {$res_y - 4.645}]
-pin vhi   metal1 [expr {[slot_x 44] - 0.655}] [expr {$res_y - 6.75}] \
-                 [expr {[slot_x 44] + 0.655}] [expr {$res_y - 4.645}]
+# chain ends of R_t on the pads
+lassign [pad_y -1] low_pad0 low_pad1
+pin vrefh metal1 [expr {[slot_x 0] - $pad_half}] $low_pad0 [expr {[slot_x 0] + $pad_half}] $low_pad1
+pin vhi   metal1 [expr {[slot_x 44] - $pad_half}] $low_pad0 [expr {[slot_x 44] + $pad_half}] $low_pad1
 
+# r8: a wide metal3 drop from the first R unit to the r8 bus, in the gap
+# beside the first pair finger and over the end dummy only
 set r8_x [slot_x 2]
-set r8_top [r_stub 2 -1]
-rect metal2 [expr {$r8_x - 0.25}] [expr {$r8_top - 0.25}] [expr {$r8_x + 1.25}] [expr {$r8_top + 0.25}]
-via2 [expr {$r8_x + 1.0}] $r8_top
-rect metal3 [expr {$r8_x + 0.7}] [bus_y r8] [expr {$r8_x + 1.3}] $r8_top
-via2 [expr {$r8_x + 1.0}] [bus_y r8]
-reach r8 [expr {$r8_x + 1.0}]
+r_stack 2 -1
+lassign [stack_y -1] r8_top0 r8_top1
+set r8_bus [bus_y r8]
+set r8_x0 [expr {$r8_x - 1.1}]
+set r8_x1 [expr {$r8_x + 1.3}]
+rect metal3 $r8_x0 [expr {$r8_bus - 0.45}] $r8_x1 $r8_top1
+rect metal2 $r8_x0 [expr {$r8_bus - 0.45}] $r8_x1 [expr {$r8_bus + 2.2}]
+rect via2   [expr {$r8_x0 + 0.2}] [expr {$r8_bus - 0.25}] [expr {$r8_x1 - 0.2}] [expr {$r8_bus + 2.0}]
+reach r8 $r8_x0
 
-set e8_y [r_stub 42 1]
-pin e8 metal2 [expr {[slot_x 42] - 0.25}] [expr {$e8_y - 0.25}] \
-              [expr {$pnp_x + 3.85}] [expr {$e8_y + 0.25}]
+# e8: metal3 from the last R unit to a via array on the corner of the
+# emitter loop, where e8 is labelled
+r_stack 42 1
+lassign [stack_y 1] e8_y0 e8_y1
+set e8_x1 [expr {$pnp_x + 4.0}]
+set e8_x0 [expr {$pnp_x + 0.6}]
+rect metal3 [expr {[slot_x 42] - $stack_half}] $e8_y0 $e8_x1 $e8_y1
+rect metal2 $e8_x0 [expr {$e8_y0 - 0.9}] $e8_x1 $e8_y1
+rect via2   [expr {$e8_x0 + 0.2}] [expr {$e8_y0 + 0.2}] [expr {$e8_x1 - 0.2}] [expr {$e8_y1 - 0.2}]
+pin e8 metal2 $e8_x0 [expr {$e8_y0 - 0.9}] [expr {$e8_x0 + 1.0}] [expr {$e8_y0 - 0.4}]
 
 # dummies shorted to a substrate tap at each end
 foreach side {-1 1} {
@@ -258,9 +298,8 @@ foreach side {-1 1} {
     rect viali    [expr {$tap_x - 0.15}] [expr {$res_y - 6.4}] [expr {$tap_x + 0.15}] [expr {$res_y + 6.4}]
     rect metal1   [expr {$tap_x - 0.3}] [expr {$res_y - 6.75}] [expr {$tap_x + 0.3}] [expr {$res_y + 6.75}]
     foreach end {-1 1} {
-        set y [head 0 $end]
-        rect metal1 [expr {min($tap_x, $inner) - 0.3}] [expr {$y - 0.9}] \
-                    [expr {max($tap_x, $inner) + 0.3}] [expr {$y + 0.9}]
+        lassign [pad_y $end] y0 y1
+        rect metal1 [expr {min($tap_x, $inner) - 0.3}] $y0 [expr {max($tap_x, $inner) + 0.3}] $y1
     }
 }
 
@@ -303,18 +342,30 @@ rect metal3 [expr {$e1_x - 0.3}] [bus_y e1] [expr {$e1_x + 0.3}] [expr {$pnp_y +
 via2 $e1_x [bus_y e1]
 reach e1 $e1_x
 
-# vssa: collector rings along the bottom edge, down to the bus
-set x1 [expr {$pnp_x + $pnp_width}]
-rect li     [expr {$pnp_x + 0.13}] [expr {$pnp_y + 0.13}] [expr {$x1 - 0.13}] [expr {$pnp_y + 0.625}]
-rect metal1 [expr {$pnp_x + 0.4}]  [expr {$pnp_y + 0.18}] [expr {$x1 - 0.4}]  [expr {$pnp_y + 0.59}]
-rect viali  [expr {$pnp_x + 0.5}]  [expr {$pnp_y + 0.24}] [expr {$x1 - 0.5}]  [expr {$pnp_y + 0.53}]
-set vssa_x [expr {$pnp_x + 1.0}]
-via1 $vssa_x [expr {$pnp_y + 0.385}]
-rect metal2 [expr {$vssa_x - 0.2}] [expr {$pnp_y - 1.2}] [expr {$vssa_x + 0.2}] [expr {$pnp_y + 0.545}]
-via2 $vssa_x [expr {$pnp_y - 1.0}]
-rect metal3 [expr {$vssa_x - 0.3}] [bus_y vssa] [expr {$vssa_x + 0.3}] [expr {$pnp_y - 1.0}]
-via2 $vssa_x [bus_y vssa]
-reach vssa $vssa_x
+# Collector rings strapped on metal1 along every row and column of the
+# array. The bottom strap runs on to the vssa spine at the right end, so no
+# vssa wire crosses the pair.
+set ring_lines {}
+for {set k 0} {$k < 4} {incr k} {
+    lappend ring_lines [expr {$k == 0 ? 0.3 : ($k == 3 ? 2 * $pnp_step + 6.4 : $k * $pnp_step + 0.13)}]
+}
+set ring_end [expr {$pnp_width - 0.13}]
+foreach offset $ring_lines {
+    set x [expr {$pnp_x + $offset}]
+    set y [expr {$pnp_y + $offset}]
+    rect metal1 [expr {$x - 0.15}] [expr {$pnp_y + 0.13}] [expr {$x + 0.15}] [expr {$pnp_y + $ring_end}]
+    rect metal1 [expr {$pnp_x + 0.13}] [expr {$y - 0.15}] [expr {$pnp_x + $ring_end}] [expr {$y + 0.15}]
+
+    # contacts between the crossings only, where the cuts keep their spacing
+    foreach from [lrange $ring_lines 0 end-1] to [lrange $ring_lines 1 end] {
+        set a [expr {$from + 0.5}]
+        set b [expr {$to - 0.5}]
+        rect viali [expr {$x - 0.085}] [expr {$pnp_y + $a}] [expr {$x + 0.085}] [expr {$pnp_y + $b}]
+        rect viali [expr {$pnp_x + $a}] [expr {$y - 0.085}] [expr {$pnp_x + $b}] [expr {$y + 0.085}]
+    }
+}
+set strap_y [expr {$pnp_y + [lindex $ring_lines 0]}]
+rect metal1 [expr {$pnp_x + $ring_end - 0.3}] [expr {$strap_y - 0.15}] [expr {$right_x + 0.15}] [expr {$strap_y + 0.15}]
 
 # -----------------------------------------------------------------------------
 # Substrate taps of the NMOS rows
@@ -359,12 +410,15 @@ foreach net $bus_nets {
     set y [bus_y $net]
     set x0 [expr {[lindex $xs 0] - 0.25}]
     set x1 [expr {[lindex $xs end] + 0.25}]
-    if {$net in {vssa r8 d8}} {
+    if {$net in {vssa d8}} {
         pin $net metal2 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
     } else {
         rect metal2 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
     }
 }
+
+# r8 is labelled where the drop from R meets its bus
+pin r8 metal2 $r8_x0 [expr {$r8_bus - 0.25}] [expr {$r8_x0 + 1.0}] [expr {$r8_bus + 0.25}]
 
 select top cell
 gds write $env(LAYOUT_GDS)
