@@ -57,11 +57,14 @@ set res_x0       6.0
 set res_y        50.5
 set pad_y        5.7
 set track_y      7.78
-set pnp_x        156.0
+set pnp_x        153.6   ;# 5x5 array, clear of the resistor row's end tap
 set pnp_step     6.44    ;# the kit's step, at which neighbours share their collector rings
 set emitter      3.35    ;# emitter centre from the corner of a PNP cell
-set pnp_width    [expr {2 * $pnp_step + 6.7}]
+set pnp_count    5       ;# the matched 3x3 inside a ring of dummies
+set pnp_width    [expr {($pnp_count - 1) * $pnp_step + 6.7}]
 set pnp_y        [expr {$res_y + $track_y - $emitter - 2 * $pnp_step}]
+set inner_x      [expr {$pnp_x + $pnp_step}]
+set inner_y      [expr {$pnp_y + $pnp_step}]
 set right_x      191.5
 
 proc bus_y {net} {
@@ -281,8 +284,8 @@ reach r8 $r8_x0
 # emitter loop, where e8 is labelled
 r_stack 42 1
 lassign [stack_y 1] e8_y0 e8_y1
-set e8_x1 [expr {$pnp_x + 4.0}]
-set e8_x0 [expr {$pnp_x + 0.6}]
+set e8_x1 [expr {$inner_x + 4.0}]
+set e8_x0 [expr {$inner_x + 0.6}]
 rect metal3 [expr {[slot_x 42] - $stack_half}] $e8_y0 $e8_x1 $e8_y1
 rect metal2 $e8_x0 [expr {$e8_y0 - 0.9}] $e8_x1 $e8_y1
 rect via2   [expr {$e8_x0 + 0.2}] [expr {$e8_y0 + 0.2}] [expr {$e8_x1 - 0.2}] [expr {$e8_y1 - 0.2}]
@@ -304,15 +307,21 @@ foreach side {-1 1} {
 }
 
 # -----------------------------------------------------------------------------
-# PNP array: q1 at the centre, eight q8 units around it
+# PNP array: q1 at the centre, eight q8 units around it, dummies outside
 # -----------------------------------------------------------------------------
 
+# A dummy has emitter, base and collector on vssa, so every q8 unit sees
+# the same neighbours as q1.
 set number 0
-for {set row 0} {$row < 3} {incr row} {
-    for {set column 0} {$column < 3} {incr column} {
+set dummies 0
+for {set row 0} {$row < $pnp_count} {incr row} {
+    for {set column 0} {$column < $pnp_count} {incr column} {
         set x [expr {$pnp_x + $column * $pnp_step}]
         set y [expr {$pnp_y + $row * $pnp_step}]
-        if {$row == 1 && $column == 1} {
+        if {$row in {0 4} || $column in {0 4}} {
+            device pnp_05v5_W3p40L3p40 qd_[incr dummies] $x $y
+            rect metal1 [expr {$x + 0.15}] [expr {$y + 3.2}] [expr {$x + 2.0}] [expr {$y + 3.5}]
+        } elseif {$row == 2 && $column == 2} {
             device pnp_05v5_W3p40L3p40 q1 $x $y
         } else {
             device pnp_05v5_W3p40L3p40 q8_[incr number] $x $y
@@ -326,19 +335,19 @@ for {set row 0} {$row < 3} {incr row} {
 # e8 loop through the ring emitters
 set near [expr {$emitter - 0.5}]
 set far  [expr {$emitter + 2 * $pnp_step + 0.5}]
-rect metal2 [expr {$pnp_x + $near}] [expr {$pnp_y + $near}] [expr {$pnp_x + $far}] [expr {$pnp_y + $near + 1.0}]
-rect metal2 [expr {$pnp_x + $near}] [expr {$pnp_y + $far - 1.0}] [expr {$pnp_x + $far}] [expr {$pnp_y + $far}]
-rect metal2 [expr {$pnp_x + $near}] [expr {$pnp_y + $near}] [expr {$pnp_x + $near + 1.0}] [expr {$pnp_y + $far}]
-rect metal2 [expr {$pnp_x + $far - 1.0}] [expr {$pnp_y + $near}] [expr {$pnp_x + $far}] [expr {$pnp_y + $far}]
+rect metal2 [expr {$inner_x + $near}] [expr {$inner_y + $near}] [expr {$inner_x + $far}] [expr {$inner_y + $near + 1.0}]
+rect metal2 [expr {$inner_x + $near}] [expr {$inner_y + $far - 1.0}] [expr {$inner_x + $far}] [expr {$inner_y + $far}]
+rect metal2 [expr {$inner_x + $near}] [expr {$inner_y + $near}] [expr {$inner_x + $near + 1.0}] [expr {$inner_y + $far}]
+rect metal2 [expr {$inner_x + $far - 1.0}] [expr {$inner_y + $near}] [expr {$inner_x + $far}] [expr {$inner_y + $far}]
 
 # e1 leaves the centre unit on metal3
 set centre [expr {$emitter + $pnp_step}]
-set e1_x [expr {$pnp_x + $centre + 0.6}]
-square via1 [expr {$pnp_x + $centre - 0.6}] [expr {$pnp_y + $centre}] 0.8
-rect metal2 [expr {$pnp_x + $centre - 1.0}] [expr {$pnp_y + $centre - 0.4}] \
-            [expr {$pnp_x + $centre + 1.0}] [expr {$pnp_y + $centre + 0.4}]
-via2 $e1_x [expr {$pnp_y + $centre}]
-rect metal3 [expr {$e1_x - 0.3}] [bus_y e1] [expr {$e1_x + 0.3}] [expr {$pnp_y + $centre}]
+set e1_x [expr {$inner_x + $centre + 0.6}]
+square via1 [expr {$inner_x + $centre - 0.6}] [expr {$inner_y + $centre}] 0.8
+rect metal2 [expr {$inner_x + $centre - 1.0}] [expr {$inner_y + $centre - 0.4}] \
+            [expr {$inner_x + $centre + 1.0}] [expr {$inner_y + $centre + 0.4}]
+via2 $e1_x [expr {$inner_y + $centre}]
+rect metal3 [expr {$e1_x - 0.3}] [bus_y e1] [expr {$e1_x + 0.3}] [expr {$inner_y + $centre}]
 via2 $e1_x [bus_y e1]
 reach e1 $e1_x
 
@@ -346,8 +355,8 @@ reach e1 $e1_x
 # array. The bottom strap runs on to the vssa spine at the right end, so no
 # vssa wire crosses the pair.
 set ring_lines {}
-for {set k 0} {$k < 4} {incr k} {
-    lappend ring_lines [expr {$k == 0 ? 0.3 : ($k == 3 ? 2 * $pnp_step + 6.4 : $k * $pnp_step + 0.13)}]
+for {set k 0} {$k <= $pnp_count} {incr k} {
+    lappend ring_lines [expr {$k == 0 ? 0.3 : ($k == $pnp_count ? ($k - 1) * $pnp_step + 6.4 : $k * $pnp_step + 0.13)}]
 }
 set ring_end [expr {$pnp_width - 0.13}]
 foreach offset $ring_lines {
