@@ -49,6 +49,7 @@ let r_total_pct   = (r_ohm/(11*unit_ohm) - 1)*100
 let rt_total_pct  = (rt_ohm/(34*unit_ohm) - 1)*100
 let r_wiring_pct  = (r_ohm - 11*drawn_ohm)/(11*unit_ohm)*100
 let rt_wiring_pct = (rt_ohm - 34*drawn_ohm)/(34*unit_ohm)*100
-print unit_ohm drawn_ohm head_ohm r_ohm rt_ohm r_total_pct rt_total_pct r_wiring_pct rt_wiring_pct
+let r_over_rt_pct = (r_ohm/11/(rt_ohm/34) - 1)*100
+print unit_ohm drawn_ohm head_ohm r_ohm rt_ohm r_total_pct rt_total_pct r_wiring_pct rt_wiring_pct r_over_rt_pct
 .endc
 .end
