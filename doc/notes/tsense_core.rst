@@ -565,29 +565,47 @@ rows of W 20 L 16 fingers with their gate contacts facing out, so that the
 source and drain straps of both rows meet in one bus channel between them.
 The upper row reads D A B B A A B B A D and the lower row D B A A B B A A B D
 (A is mn1, B is mn2, D a dummy with gate, source and drain on vssa), which
-puts both centroids on the centre of the block. The lower row is shifted
-0.6 um to the right, so its straps run between those of the upper row across
-the channel. The cascodes mnc1 and mnc2 sit at the right end of the upper row
-between two dummies of their own. Every A and B finger is a translate of the others and is routed
-alike.
+puts both centroids on the centre of the block. The lower row is the upper
+one mirrored about the channel and shifted 0.6 um to the right, so its straps
+run between those of the upper row. Within a row every finger is a translate
+of the others, and mn1 and mn2 have four fingers in each row, so both see the
+same mix of the two orientations and every finger is strapped alike to its
+own bus. The cascodes mnc1 and mnc2 sit at the right end of the upper row
+between two dummies of their own. No wire crosses an A or B finger. The only
+wires that cross the pair rows are the metal3 drops of r8 and e1, and each
+passes over an end dummy of the upper row.
 
 The 45 resistor units form one row above the pair, with two dummy units at
 each end shorted to a substrate tap. Every fourth slot from slot 2 holds an
 R unit (11 in all) and the other 34 hold R_t units, so both centroids fall on
-the centre slot. R_t units are chained on metal2 straight over their heads,
-and R units on a second metal2 track beyond the heads. The 3x3 PNP array
-stands at the right end of the resistor row, with q1 at the centre. A square
-metal2 loop through the eight ring emitters forms e8, with the same via on
-each, and e1 leaves q1 on metal3. vssa is the only net that taps the
-substrate. The leaf covers 13,741 um² (tsense_ptat.area_um2).
+the centre slot. The links are drawn short and wide, because the sign-off
+extracts capacitance only (section 4.1). Neighbouring R_t units are joined
+by metal1 across the 1.69 um gap between their head pads, and an R_t link
+that passes an R unit runs on metal2 over the pads, on via1 arrays that
+cover them. Each R unit leaves its pad outwards to a via stack (a via1 array
+of 2.3 by 3.4 um and a via2 array above it) and R links run on metal3 of
+that height above the R_t heads. r8 drops from the first R unit on metal3
+2.4 um wide to a via2 array on its bus, and e8 runs on metal3 from the last
+R unit to a via2 array on a corner of the emitter loop. r8 and e8 are
+labelled where those routes meet the bus and the loop.
+
+The 3x3 PNP array stands at the right end of the resistor row, with q1 at the
+centre, inside a ring of sixteen dummy units whose emitter, base and
+collector are on vssa, so that every q8 unit sees the same neighbours as q1.
+A square metal2 loop through the eight ring emitters forms e8, with the same
+via on each, and e1 leaves q1 on metal3. The collector rings are strapped on
+metal1 along every row and column of the 5x5 array, and the bottom strap
+runs on to the vssa spine at the right end of the leaf. vssa is the only net
+that taps the substrate. The leaf covers 16,492 um² (tsense_ptat.area_um2).
 
 Magic extracts each resistor unit as sky130_fd_pr__res_high_po_1p41 with l
 only. The kit's models define that cell as res_high_po with W 1.41, so LVS
 matches it with the schematic's unit and the extracted leaf simulates the
 same resistor.
 
-The leaf passes DRC, LVS and extraction with 409 fF of wiring capacitance
-(`signoff run signoff/tsense_core.toml --only drc,lvs,pex`). The next table
+The leaf passes DRC, LVS and extraction with 464 fF of wiring capacitance
+(`signoff run signoff/tsense_core.toml --only drc,lvs,pex`). The figures
+below this paragraph were taken with the earlier links (409 fF). The next table
 compares the schematic with the extracted leaf, with the other leaves of the
 core as schematics. Each figure comes from `signoff sim` with the startup
 bench of tsense_core.toml or the loop bench of tsense.toml, the extracted
@@ -611,6 +629,60 @@ tail then takes 1.5 us longer to come within 1%. The schematic netlist of the
 leaf with the extracted wiring capacitors added, given to the startup bench
 through the cell's extracted key on a copy of the configuration, gave 11.9 us
 at ff_hot, so the wiring capacitance accounts for the change.
+
+4.1 Wiring in series with R and R_t
+-----------------------------------
+
+The sign-off extracts capacitance only, so the resistance of the links
+between resistor units is in no simulation. `make rc` extracts the PTAT leaf
+with resistance in extract/ptat_rc.toml, a configuration of its own outside
+signoff/, and the rseries bench drives 1 uA through each chain with its low
+end at ground. It compares R (r8 to e8) and R_t (vrefh to vhi) with chains
+of the kit's unit, and with one unit drawn alone and extracted the same way
+(extract/rc_unit.tcl).
+
+The kit's res_high_po model already holds the resistance of its heads
+(rcon), while Magic's resistance extraction puts its own figure for the same
+poly contact, local interconnect and mcon array into every head. A unit
+drawn alone extracts 10.6 Ohm above the model at each end (head_ohm). In the
+array the netlist joins each link into one resistor, and a link between
+neighbouring R_t units, which is no more than metal1 across the gap, reads
+21.2 Ohm at the upper heads and 11.5 Ohm at the lower ones, so the
+extraction's head figure also depends on how the pad is met. The
+comparison with the model units (r_total_pct, rt_total_pct) therefore
+counts the heads twice, and the comparison with the unit drawn alone
+(r_wiring_pct, rt_wiring_pct) falls below zero. The wiring itself is read
+from the links: every link that is more than a bare metal1 bridge reads
+0.7 Ohm above the bridges at the same end. R and R_t have the same number
+of heads a unit, so R against R_t a unit (r_over_rt_pct) carries R's own
+wiring with the heads cancelled.
+
+The next table gives the figures before and after the links were redrawn,
+at tt, and after at ss_cold and ff_hot (`make rc`, extracted with
+resistance). Before the change each R_t link carried 9.6 Ohm of via1, metal2
+and metal1 stubs, and each R link more.
+
+=================  ==========  ==========  ==========  ==========
+Figure             tt before   tt          ss_cold     ff_hot
+=================  ==========  ==========  ==========  ==========
+r_total_pct        1.314       0.721       0.656       0.812
+rt_total_pct       1.072       0.691       0.629       0.779
+r_wiring_pct       0.450       -0.142      -0.130      -0.162
+rt_wiring_pct      0.208       -0.173      -0.157      -0.195
+r_over_rt_pct      0.240       0.030       0.028       0.033
+=================  ==========  ==========  ==========  ==========
+
+From the link resistors, R's ten links carry about 7 Ohm and its two end
+routes about 1 Ohm, 0.03% of R, and R_t's eleven links past R units about
+8 Ohm, 0.01% of R_t. Both are below the 0.05% aimed at, and r_over_rt_pct
+agrees with the figure for R.
+
+The capacitance-only extraction stays the sign-off's, and the default gain
+and offset stay those of the trim bench on it. An extraction with
+resistance would add the double-counted heads, 0.7% of R, which is about
+2.5 C of untrimmed error that the silicon does not have. The remaining
+wiring, 0.03% of R, is a gain error of about 0.1 C at 27 C, which no run of
+the sign-off includes.
 
 5 Drawn start-up leaf
 =====================
