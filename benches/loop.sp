@@ -12,10 +12,10 @@ rrefh   vref   vrefh  2k
 * held by vhold, which also reads the current that the pair returns, and
 * iinj draws the pair's current out of the mirror diode instead. The diode
 * stays inside the loop, so its gate node keeps its real load.
-xmirror vdda 0 pg vbp na vbn vgn tsense_mirror
+xmirror vdda 0 pg vbp na vbn vgn ichg tsense_mirror
 xptat   0 na d8 vbn r8 e8 vrefh vhi tsense_ptat
 xstart  vdda 0 na pg vbp vgn tsense_start
-xlegs   vdda 0 vgn vbn vbp ichg idis vhi icmp tsense_legs
+xlegs   vdda 0 vgn vbn vbp idis vhi icmp tsense_legs
 vhold   d8     0      dc {vdd-1.5}
 iinj    pg     0      dc 1.5u ac 1
 

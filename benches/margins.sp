@@ -11,8 +11,8 @@ set num_threads=1
 * Devices of tsense_legs
 * A series stack saturates at its drain-end unit only, so that unit (the
 * last of each stack) stands for the stack.
-set nmos   = ( mnda3 mndb3 mns_p23 mns_dis3 mns_tilt3 mns_cmp3 mndc mnsc_p2 mnsc_dis mnsc_tilt mnsc_cmp mbs )
-set pmos   = ( mpd3 mpdc mpch3 mpchc mbcp )
+set nmos   = ( mnda6 mndb6 mns_dis6 mns_tilt6 mns_cmp6 mndc mnsc_dis mnsc_tilt mnsc_cmp mbs )
+set pmos   = ( mbcp )
 set nmodel = msky130_fd_pr__nfet_g5v0d10v5
 set pmodel = msky130_fd_pr__pfet_g5v0d10v5
 

@@ -15,10 +15,10 @@ rrefh   vref   vrefh  2k
 * Core leaves as in tsense_core, with ammeters on the 1x, 8x and output legs
 * of the mirror. Only gates share na and pg beside the pair, so each ammeter
 * carries exactly its leg's current.
-xmirror vdda 0 pgm vbp nam vbn vgnm tsense_mirror
+xmirror vdda 0 pgm vbp nam vbn vgnm ichg tsense_mirror
 xptat   0 na pg vbn r8 e8 vrefh vhi tsense_ptat
 xstart  vdda 0 na pg vbp vgn tsense_start
-xlegs   vdda 0 vgn vbn vbp ichg idis vhi icmp tsense_legs
+xlegs   vdda 0 vgn vbn vbp idis vhi icmp tsense_legs
 vone    nam    na     0
 veight  pgm    pg     0
 vout    vgnm   vgn    0

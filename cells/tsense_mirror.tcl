@@ -9,6 +9,7 @@ port vbp  in
 port na   out
 port vbn  out
 port vgn  out
+port ichg out
 
 # Mirror units are stacks of identical long channels, because the longest
 # model bin is 20 um and the matching rule needs more gate area than that.
@@ -16,7 +17,7 @@ proc pstack {name d g s w count why {l 20}} {
     set top $s
     for {set i 1} {$i <= $count} {incr i} {
         set bottom [expr {$i == $count ? $d : "${name}_$i"}]
-        pfet ${name}$i $bottom $g $top vdda W $w L $l nf [expr {max(1, int($w / 10))}] why $why
+        pfet ${name}$i $bottom $g $top vdda W $w L $l nf 1 why $why
         set top $bottom
     }
 }
@@ -30,10 +31,15 @@ proc pstack {name d g s w count why {l 20}} {
 # the drain current, which at ss and -40 C was 2.7% with the well on vdda.
 
 pstack mp1 sp1 pg vdda 10 2 "1x leg, W/L 0.25: Vt matching set by L, narrow for a light loop gate"
-pfet   mpc1 na vbp sp1 sp1 W 40 L 2 why "cascode, wide for low overdrive"
+pfet   mpc1 na vbp sp1 sp1 W 40 L 2 nf 4 why "cascode, wide for low overdrive"
 pstack mp2 sp2 pg vdda 10 2 "8x leg, same unit as the 1x leg"
-pfet   mpc2 pg vbp sp2 sp2 W 40 L 2 why "cascode of the loop diode"
+pfet   mpc2 pg vbp sp2 sp2 W 40 L 2 nf 4 why "cascode of the loop diode"
 pstack mp3 sp3 pg vdda 2.5 2 "cascode bias leg, quarter current"
 pfet   mpc3 vbn vbp sp3 sp3 W 10 L 2 why "cascode, quarter width"
 pstack mp4 sp4 pg vdda 10 2 "output leg, same unit as the core legs"
-pfet   mpc4 vgn vbp sp4 sp4 W 40 L 2 why "cascode, as mpc1"
+pfet   mpc4 vgn vbp sp4 sp4 W 40 L 2 nf 4 why "cascode, as mpc1"
+
+# The charge leg takes its gate from pg itself, so the charge current is one
+# mirror stage away from the 1x leg instead of three.
+pstack mpch sch pg vdda 10.25 4 "charge leg, four units at half the 1x density; W 10.25 makes up the 2.6% that a four-unit stack loses against a two-unit one"
+pfet   mpchc ichg vbp sch sch W 20 L 2 nf 2 why "cascode at the density of mpc1, keeps the charge current flat against vcap"

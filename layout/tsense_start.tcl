@@ -2,6 +2,8 @@
 # tsense_start.tcl  Layout of the core's start-up circuit
 # =============================================================================
 
+source [file join [file dirname [info script]] draw.tcl]
+
 units microns
 snap internal
 load tsense_start
@@ -32,22 +34,8 @@ set row {
 }
 
 # -----------------------------------------------------------------------------
-# Drawing procedures
+# Local helpers
 # -----------------------------------------------------------------------------
-
-proc at {x0 y0 x1 y1} {
-    box values {*}[lmap value [list $x0 $y0 $x1 $y1] {format %.3fum $value}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    at $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-proc cut {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
 
 proc track_y {net} {
     expr {$::track_y0 + [lsearch -exact $::tracks $net] + 0.25}
@@ -58,28 +46,7 @@ proc drop {net x y} {
     set track [track_y $net]
     set end   [expr {$track + ($track > $y ? 0.16 : -0.16)}]
     rect metal1 [expr {$x - 0.115}] [expr {min($y, $end)}] [expr {$x + 0.115}] [expr {max($y, $end)}]
-    cut via1 $x $track 0.32
-}
-
-# Tap ring 0.6 wide outside an inner box, each layer inset by its amount
-proc ring {layers x0 y0 x1 y1} {
-    foreach {layer inset} $layers {
-        set a0 [expr {$x0 - 0.6 + $inset}]
-        set b0 [expr {$y0 - 0.6 + $inset}]
-        set a1 [expr {$x1 + 0.6 - $inset}]
-        set b1 [expr {$y1 + 0.6 - $inset}]
-        set w  [expr {0.6 - 2 * $inset}]
-        rect $layer $a0 $b0 $a1 [expr {$b0 + $w}]
-        rect $layer $a0 [expr {$b1 - $w}] $a1 $b1
-        rect $layer $a0 $b0 [expr {$a0 + $w}] $b1
-        rect $layer [expr {$a1 - $w}] $b0 $a1 $b1
-    }
-}
-
-# Kit device with the lower left corner of its cell at x y
-proc device {kind name x y args} {
-    at $x $y $x $y
-    magic::gencell sky130::sky130_fd_pr__$kind $name {*}$args
+    via1 $x $track
 }
 
 proc strip_x {l x0 k} {expr {$x0 + 0.145 + $k * ($l + 0.29)}}
@@ -95,13 +62,13 @@ set left  [strip_x $pull_l $column_x 0]
 set right [strip_x $pull_l $column_x 1]
 for {set i 1} {$i <= 10} {incr i} {
     set pull_y($i) [expr {$column_y + (10 - $i) * $pitch}]
-    device pfet_g5v0d10v5 mstp$i [expr {$column_x - 0.18}] [expr {$pull_y($i) - 0.31}] \
+    kit_device pfet_g5v0d10v5 mstp$i [expr {$column_x - 0.18}] [expr {$pull_y($i) - 0.31}] \
         w 0.42 l $pull_l nf 1 guard 0 topc 1 botc 0
     if {$i > 1} {
         set x [expr {$i % 2 ? $left : $right}]
         set y0 [expr {$pull_y($i) + 0.21}]
         set y1 [expr {$pull_y([expr {$i - 1}]) + 0.21}]
-        foreach y [list $y0 $y1] {cut via1 $x $y 0.32}
+        foreach y [list $y0 $y1] {via1 $x $y}
         rect metal2 [expr {$x - 0.16}] [expr {$y0 - 0.16}] [expr {$x + 0.16}] [expr {$y1 + 0.16}]
     }
 }
@@ -119,8 +86,8 @@ drop st $left $pull_y(10)
 
 # n-tap ring on vdda, tied where the vdda strap crosses it
 set ring_x1 [expr {$column_x + $pull_l + 0.58 + $clear}]
-ring {mvnsubdiff 0 mvnsubdiffcont 0.215 locali 0.05} [expr {$column_x - $clear}] $bottom $ring_x1 $top
-cut viali $vdda_x [expr {$bottom - 0.3}] 0.17
+tap_ring mvnsubdiff mvnsubdiffcont [expr {$column_x - $clear}] $bottom $ring_x1 $top 0.6
+mcon $vdda_x [expr {$bottom - 0.3}]
 set well_x0 [expr {$column_x - $clear - 1.0}]
 set well_x1 [expr {$ring_x1 + 1.0}]
 rect nwell $well_x0 [expr {$bottom - 1.0}] $well_x1 [expr {$top + 1.0}]
@@ -133,7 +100,7 @@ rect nwell $well_x0 [expr {$bottom - 1.0}] $well_x1 [expr {$top + 1.0}]
 # lie 0.16 to 0.39 under it.
 set x [expr {$column_x + 2.0}]
 foreach {name w l nf nets} $row {
-    device nfet_g5v0d10v5 $name $x -0.44 w $w l $l nf $nf guard 0 topc 0 botc 1
+    kit_device nfet_g5v0d10v5 $name $x -0.44 w $w l $l nf $nf guard 0 topc 0 botc 1
     for {set k 0} {$k <= $nf} {incr k} {
         drop [lindex $nets $k] [strip_x $l $x $k] 0
     }
@@ -155,7 +122,7 @@ drop st $st_x -0.39
 
 set pnp_x  $x
 set pnp_x1 [expr {$pnp_x + 6.7}]
-device pnp_05v5_W3p40L3p40 qst $pnp_x $pnp_y
+kit_device pnp_05v5_W3p40L3p40 qst $pnp_x $pnp_y
 rect locali [expr {$pnp_x + 3.0}]  [expr {$pnp_y + 0.5}]  [expr {$pnp_x + 3.7}]  [expr {$pnp_y + 1.1}]
 rect locali [expr {$pnp_x + 0.13}] [expr {$pnp_y + 0.13}] [expr {$pnp_x1 - 0.13}] [expr {$pnp_y + 0.625}]
 rect viali  [expr {$pnp_x + 0.5}]  [expr {$pnp_y + 0.24}] [expr {$pnp_x1 - 0.5}]  [expr {$pnp_y + 0.53}]
@@ -172,17 +139,16 @@ set track_x0 [expr {$column_x - 1.0}]
 foreach net $tracks {
     set y [track_y $net]
     rect metal2 $track_x0 [expr {$y - 0.25}] [expr {$pnp_x + 3.85}] [expr {$y + 0.25}]
-    at $track_x0 [expr {$y - 0.1}] [expr {$track_x0 + 0.2}] [expr {$y + 0.1}]
-    label $net c metal2
+    pin $net metal2 $track_x0 [expr {$y - 0.1}]
     if {$net ni {st est}} {port make}
 }
 
 set sub_x0 [expr {$well_x0 - $well_gap}]
 set sub_x1 [expr {max($well_x1, $pnp_x1) + $well_gap}]
-set substrate {mvpsubdiff 0 mvpsubdiffcont 0.215 locali 0.05 viali 0.215 metal1 0.15}
-ring $substrate $sub_x0 $sub_y $sub_x1 $sub_top
-at $sub_x0 [expr {$sub_y - 0.4}] [expr {$sub_x0 + 0.2}] [expr {$sub_y - 0.2}]
-label vssa c metal1
+tap_ring mvpsubdiff mvpsubdiffcont $sub_x0 $sub_y $sub_x1 $sub_top 0.6
+frame viali  [expr {$sub_x0 - 0.385}] [expr {$sub_y - 0.385}] [expr {$sub_x1 + 0.385}] [expr {$sub_top + 0.385}] 0.17
+frame metal1 [expr {$sub_x0 - 0.45}] [expr {$sub_y - 0.45}] [expr {$sub_x1 + 0.45}] [expr {$sub_top + 0.45}] 0.3
+pin vssa metal1 $sub_x0 [expr {$sub_y - 0.4}]
 port make
 
 gds write $env(LAYOUT_GDS)

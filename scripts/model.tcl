@@ -68,11 +68,11 @@ set core_deck [header "tsense model: core current, legs and tilt against tempera
 append core_deck "
 vdda    vdda    0       {vdd}
 
-xmirror vdda 0 pg vbp na vbn vgn tsense_mirror
+xmirror vdda 0 pg vbp na vbn vgn ichg tsense_mirror
 xptat   0 na d8 vbn r8 e8 vrefh vhi tsense_ptat
 vcore   pg      d8      0
 xstart  vdda 0 na pg vbp vgn tsense_start
-xlegs   vdda 0 vgn vbn vbp ichg idis vhi icmp tsense_legs
+xlegs   vdda 0 vgn vbn vbp idis vhi icmp tsense_legs
 
 * Legs held at mid-swing, the comparator as the load of icmp
 vchg    ichg    0       $leg_volts

@@ -5,9 +5,9 @@
 .subckt tsense_core vdda vssa vrefh vhi ichg idis icmp
 
 * Leaf cells
-xmirror vdda vssa pg vbp na vbn vgn tsense_mirror
+xmirror vdda vssa pg vbp na vbn vgn ichg tsense_mirror
 xptat   vssa na pg vbn r8 e8 vrefh vhi tsense_ptat
 xstart  vdda vssa na pg vbp vgn tsense_start
-xlegs   vdda vssa vgn vbn vbp ichg idis vhi icmp tsense_legs
+xlegs   vdda vssa vgn vbn vbp idis vhi icmp tsense_legs
 
 .ends tsense_core

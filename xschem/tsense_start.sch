@@ -76,7 +76,7 @@ C {lab_pin.sym} 1460 270 0 1 {name=l41 lab=vssa}
 C {lab_pin.sym} 1420 240 0 0 {name=l42 lab=vssa}
 C {lab_pin.sym} 1460 210 0 1 {name=l43 lab=est}
 T {sense unit outside the matched array} 1500 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 240 0 0 {name=mst L=1 W=40 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 240 0 0 {name=mst L=1 W=40 nf=8 mult=1 ad=11.6 as=11.6 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 210 0 1 {name=l44 lab=st}
 C {lab_pin.sym} 1780 240 0 0 {name=l45 lab=na}
 C {lab_pin.sym} 1820 270 0 1 {name=l46 lab=est}
