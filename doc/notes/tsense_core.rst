@@ -496,65 +496,182 @@ law, not run), with 1,200 um² more gate on pg (2,500 um² in place of
 1,300 um²), which slows the core loop as in section 2.3. None of these
 changes was made.
 
+2.27 Charge current three mirror stages from the core
+-----------------------------------------------------
+
+The charge current passed through three mirror stages: the output leg
+against the 1x leg, the p2 sink against the NMOS diode, and the charge leg
+against the second PMOS diode. Each stage was sized for 0.25% at tt. At
+ss_cold the current is lower and each stage's spread grew about 1.43 times,
+so the three stages in quadrature gave a charge ratio sigma of 0.581% in 300
+samples on the schematic against the specification's 0.5%, and the trials of
+section 2.26 changed only sizes. The discharge ratio, two stages, stood at
+0.466%.
+
+The charge leg (mpch, four units of W 10.25 L 20 in series) now hangs on pg
+in tsense_mirror, at half the density of the 1x leg, with its cascode mpchc
+(W 20 L 2, two fingers) on vbp in a well of its own. Its ratio to the 1x leg
+is then a single mirror stage. The second PMOS diode, its cascode, the p2
+sink and its cascode are gone, and vgp2 with them, so the late turn-on of
+section 2.23 cannot recur. The NMOS diode and sinks are now stacks of six
+units of W 24 L 20, four times the gate area at the drawn overdrive, which
+halves the NMOS part of the discharge ratio. tsense_mirror gains the port
+ichg and tsense_legs loses it, and spice/tsense_core.spice, benches/loop.sp,
+benches/mirrors.sp and scripts/model.tcl connect the leaves that way.
+
+The next table gives the sigma/mean of each ratio before and after the
+change. The schematic figures come from `signoff sim signoff/tsense.toml
+mirrors --corner CORNER --samples N --schematic -j 2`, the extracted ones
+from the same command without --schematic (mirror, PTAT and legs extracted,
+start-up leaf a schematic). The figures before the change are those of
+sections 2.23 and 2.26.
+
+=========================  =======  =======  =========  ======  =====
+Ratio                      Corner   Samples  Netlist    Before  After
+=========================  =======  =======  =========  ======  =====
+charge                     ss_cold  300      schematic  0.581%  0.306%
+discharge                  ss_cold  300      schematic  0.466%  0.395%
+core                       ss_cold  300      schematic  \-      0.370%
+charge                     ss_cold  30       extracted  0.636%  0.232%
+discharge                  ss_cold  30       extracted  \-      0.428%
+core                       ss_cold  30       extracted  \-      0.410%
+charge                     tt       30       extracted  0.464%  0.169%
+discharge                  tt       30       extracted  \-      0.309%
+core                       tt       30       extracted  \-      0.301%
+charge                     ss_cold  300      extracted  \-      0.295%
+discharge                  ss_cold  300      extracted  \-      0.406%
+core                       ss_cold  300      extracted  \-      0.358%
+charge                     tt       300      extracted  \-      0.216%
+discharge                  tt       300      extracted  \-      0.296%
+core                       tt       300      extracted  \-      0.262%
+=========================  =======  =======  =========  ======  =====
+
+In the 300 schematic samples at ss_cold the output ratio is 0.357%, as
+before, so the NMOS part of the discharge ratio is now about 0.17% against
+0.32%. The output ratio is now the larger part of the discharge ratio. The
+mean ratios without mismatch (--samples 0, schematic) are 0.4988, 0.4983
+and 0.4996 for the charge current and 0.5001, 0.5003 and 0.5000 for the
+discharge current at tt, ss_cold and ff_hot.
+
+The cost is on pg, which now carries 2,120 um² of gate in place of 1,300 um²,
+and on vgn, which carries 14,400 um² in place of 4,320 um². The core leaves
+the injectors at ss_cold at 1.69 times its final current, as before, and
+then settles with a time constant of about 1.9 us. The time to 1% of the core
+alone (`signoff sim crossings/crossings.toml core_startup --corner CORNER
+-j 2`, schematic) rose from 14.36 to 16.95 us at tt, from 15.67 to 18.13 us
+at ss_cold and from 10.79 to 13.95 us at ff_hot. With the charge units cut
+to W 1 in a scratch copy of the mirror netlist, ss_cold gave 15.71 us, so the
+charge leg's gate on pg accounts for the change, and the load on vgn does
+not. The whole macro takes 18.12 us at ss_cold and 18.08 us at
+ss_hot_phigh, its slowest crossings (`signoff sim crossings/crossings.toml
+startup --corner CORNER -j 2`, schematic). A charge leg of three units of
+W 7.5 would carry about 450 um² (0.35% by the area law at ss_cold, not run),
+but its units would stand in the matched row beside the W 10 units with
+another width. The supply current at tt fell from 26.1 to 25.13 uA (`signoff
+sim signoff/tsense.toml current --corner tt -j 2`, mirror, PTAT and legs
+extracted), because the second PMOS diode's 1 uA is gone.
+
+The saturation margins are unchanged at the corners that need 100 mV
+(`signoff sim crossings/crossings.toml margins margins_core --corner CORNER
+-j 2`, schematic). The least margin of the legs is 152, 148, 133 and 165 mV
+at tt, ss_cold, ff_hot and ss_cold_plow, and that of the mirror and PTAT
+leaves 128, 105, 153 and 118 mV. At ss_hot_plow the discharge cascode keeps
+51 mV and mpc3 32 mV, both as before the change. At ff_cold_phigh the
+drain-end units of the six-unit stacks keep 98 mV (105 mV for the three-unit
+stacks before), and the NMOS pair keeps 97 mV as before.
+
+2.28 Four-unit stack short of half the current
+----------------------------------------------
+
+With units of W 10, the charge ratio without mismatch was 0.487 at tt,
+ss_cold and ff_hot against the 0.495 to 0.505 of crossings/crossings.toml.
+A four-unit stack carries less than half the current of a two-unit stack at
+the same gate voltage. In a single ngspice run of the kit's tt models with
+both stacks on one gate, the four-unit stack gave 0.480 to 0.481 times the
+current of the two-unit stack between 0.9 and 1.3 uA. The inner units stand
+further from vdda, and their body effect does not split evenly between
+series units. The charge units are W 10.25, which brings the ratio to 0.4988
+at tt, 0.4983 at ss_cold and 0.4996 at ff_hot (schematic, --samples 0).
+
+2.29 Tall NMOS rows beyond the latch-up distance
+------------------------------------------------
+
+The first drawing of the W 24 rows kept one tap strip at the foot of each
+channel, as for the W 12 rows. The middle of each row then stood about
+16 um from both strips, and Magic reported 60 LU.2 errors in tsense_legs.
+Channels 1 to 5 now take a second strip just under the next row.
+
+2.30 Cascode finger width taken for the total
+---------------------------------------------
+
+The first redraw of the mirror passed W 40 to the generator for the four-
+finger cascodes. The generator's w is the width of one finger, so each
+finger was drawn 40 um wide over the tracks and the neighbouring rings, and
+`signoff extract signoff/tsense_core.toml tsense_mirror` found five ports
+shorted to vssa. The script passes the finger width of 10 um again.
+
+2.31 Device lists with fewer fingers than the layout
+----------------------------------------------------
+
+mpc1, mpc2 and mpc4 were listed as W 40 with one finger and drawn as four of
+W 10, mndc as W 24 against two of W 12, and mst as W 40 L 1 against eight of
+W 5. netgen merges fingers, so LVS passed, but the kit bins its models by
+finger width, so the schematic simulated other devices than the drawn ones.
+Every device list now gives the fingers that its layout draws (nf in the
+netlist). In copies of the lists with one finger for these devices, built
+into a scratch folder and run through a copy of crossings/crossings.toml
+(schematic), the core alone started in 17.17, 18.28 and 14.74 us at tt,
+ss_cold and ff_hot, against 16.95, 18.13 and 13.95 us with the drawn fingers.
+The mirror ratios without mismatch moved by less than 3e-5 at the three
+corners.
+
 3 Drawn mirror
 ==============
 
 The mirror leaf is drawn by layout/tsense_mirror.tcl with the kit's
-pfet_g5v0d10v5 generator. Its eight stack units and two dummies stand in one
-row at a pitch of 22 um, in one n-well on vdda inside one n-tap ring. Each
-leg has its upper unit (source on vdda) in the left half and its lower unit
-in the mirrored slot of the right half, so that every leg has its centroid at
-the centre of the row, and sources face outwards in both halves. The 1x leg
-sits next to the centre, between the 8x and output legs that are compared
-with it. The dummies take both end slots and have gate, source and drain on
-vdda. The order of the row, from left to right, is given below.
+pfet_g5v0d10v5 generator and the primitives of layout/draw.tcl. The twelve
+stack units of the 1x, 8x, output and charge legs, two dummies and the two
+bias units stand in one row at a pitch of 22 um, in one n-well on vdda
+inside one n-tap ring. Each leg has its upper units (source side) in the
+left half and its lower units at the mirrored slots of the right half, so
+that every leg has its centroid at the centre of the row, and sources face
+outwards in both halves. The ten matched units stand between two W 10
+dummies, whose gate, source and drain are on vdda, so every matched unit has
+a unit of its own width on both sides. The quarter-width bias units mp31 and
+mp32 stand outside the dummies, each between the tap ring and a dummy. In
+the earlier row they stood beside the 8x units, which then faced a 2.5 um
+unit on one side and a 10 um unit on the other while the 1x and output
+units faced 10 um units on both sides. The order of the row, from left to
+right, is given below.
 
-====  =====  ====  ====  ====  ====  ====  ====  ====  ====  =====
-slot  1      2     3     4     5     6     7     8     9     10
-====  =====  ====  ====  ====  ====  ====  ====  ====  ====  =====
-unit  dummy  mp31  mp21  mp11  mp41  mp42  mp12  mp22  mp32  dummy
-====  =====  ====  ====  ====  ====  ====  ====  ====  ====  =====
+====  ====  =====  ====  =====  ====  =====  ====  ====  =====  ====  =====  ====  =====  ====
+slot  1     2      3     4      5     6      7     8     9      10    11     12    13     14
+====  ====  =====  ====  =====  ====  =====  ====  ====  =====  ====  =====  ====  =====  ====
+unit  mp31  dummy  mp21  mpch1  mp11  mpch2  mp41  mp42  mpch3  mp12  mpch4  mp22  dummy  mp32
+====  ====  =====  ====  =====  ====  =====  ====  ====  =====  ====  =====  ====  =====  ====
 
-Nine metal2 tracks above the row carry vdda, the four mid-stack nodes
-(mp1_1 to mp4_1) and the four cascode sources (sp1 to sp4). Every unit
-reaches its tracks through metal1 straps of the same width, and the gates
-share one metal1 bus (pg) under the row. The four cascodes stand above the
-tracks, each in an n-well and n-tap ring of its own tied to its source.
-mpc1, mpc2 and mpc4 are drawn as four fingers of W 10 and mpc3 as one. The
-drain of mpc2 drops to the gate bus at the centre of the row, so the diode
-connection stays inside the leaf. A p-tap ring on vssa surrounds the leaf.
-The mid-stack nodes and cascode sources are labelled on their tracks and
-keep their schematic names in the extraction.
+The charge units are W 10.25 (section 2.28) and the other matched units
+W 10, all L 20. Thirteen metal2 tracks above the row carry vdda, the
+mid-stack nodes and the five cascode sources (sp1 to sp4 and sch). Every
+unit reaches its tracks through metal1 straps of the same width, and the
+gates share one metal1 bus (pg) under the row. The five cascodes stand above
+the tracks, each in an n-well and n-tap ring of its own tied to its source.
+mpc1, mpc2 and mpc4 are drawn as four fingers of W 10, mpchc as two and mpc3
+as one, as their device lists give them. The drain of mpc2 drops to the gate
+bus at the centre of the row, so the diode connection stays inside the leaf.
+A p-tap ring on vssa surrounds the leaf. The mid-stack nodes and cascode
+sources are labelled on their tracks and keep their schematic names in the
+extraction.
 
-Magic reports a size of 225.12 by 41.33 um (9,304 um²). The leaf passes DRC
-and LVS (12 devices and 7 ports after the fingers are merged and the dummies
-dropped) in signoff run of signoff/tsense_core.toml with --only drc,lvs,pex,
-and its extraction holds 751 fF of wiring capacitance, 98 fF of it on pg.
+Magic reports a size of 313.12 by 45.33 um (14,194 um²,
+tsense_mirror.area_um2). The leaf passes DRC, LVS (25 devices on each side
+in netgen's count) and extraction with 1,151 fF of wiring capacitance, 141 fF
+of it on pg, in `signoff run signoff/tsense_core.toml --only drc,lvs,pex`.
+The earlier row of 10 slots covered 9,304 um² with 751 fF, 98 fF on pg.
 
-The extracted mirror was simulated with the other leaves as schematics, in
-copies of signoff/tsense_core.toml (startup) and signoff/tsense.toml
-(mirrors) that key only the mirror's layout. The results of these signoff sim
-runs are listed below beside the same runs on the schematic.
-
-===============================  =======  =========  ================
-figure                           corner   schematic  extracted mirror
-===============================  =======  =========  ================
-startup, time to 1% (us)         tt       15.12      15.45
-startup, time to 1% (us)         ss_cold  16.59      16.80
-startup, time to 1% (us)         ff_hot   10.50      11.68
-mirror_core, 30 samples          tt       0.297%     0.255%
-mirror_charge, 30 samples        tt       0.520%     0.324%
-mirror_discharge, 30 samples     tt       0.407%     0.346%
-mirror_core, 300 samples         tt       0.272%     0.278%
-mirror_charge, 300 samples       tt       0.482%     0.425%
-mirror_discharge, 300 samples    tt       0.365%     0.362%
-===============================  =======  =========  ================
-
-The start-up time at ff_hot rises by 1.2 us because the proxy there enters
-the 1% band on a slow tail, so a small change of the closing transient moves
-the crossing by much more than it moves the final value, which is the same
-to 1e-7 V in both runs. The core and output ratios stay within 1.1% of 1.0,
-and the charge and discharge ratios within 1.4% of 0.5, in every sample.
+The mirror ratios of the drawn mirror and legs are given in section 2.27.
+In every extracted sample the core and output ratios stay within 1.2% of 1.0,
+and the charge and discharge ratios within 1.8% of 0.5.
 
 4 Drawn PTAT leaf
 =================
@@ -616,7 +733,7 @@ at ff_hot, so the wiring capacitance accounts for the change.
 =====================
 
 The leaf tsense_start is drawn by layout/tsense_start.tcl with the kit's
-device generators and straps painted by hand. The ten pull-up devices
+device generators and the primitives of layout/draw.tcl. The ten pull-up devices
 (mstp1 to mstp10) form one column at a pitch of 1.6 um, with mstp1 on top.
 They run as a serpentine, so each drain meets the next source at the same
 end of the column and is joined to it by a short metal2 link. One metal1
@@ -639,13 +756,14 @@ n-tap ring, inside the 15 um of the latch-up rules. The ports are labelled
 at the left end of their tracks (vssa on the ring), and st and est are
 labelled as well, so they keep their names in the extraction.
 
-The leaf covers 1,477 um² (tsense_start.area_um2). It passes DRC, LVS (16
-devices and 6 ports after the fingers of mst are merged) and extraction with
-149 fF of wiring capacitance in `signoff run signoff/tsense_core.toml --only
-drc,lvs,pex`.
+The leaf covers 1,477 um² (tsense_start.area_um2). Its device list gives mst
+as W 40 with eight fingers, as drawn. It passes DRC, LVS (22 devices on each
+side in netgen's count) and extraction with 149 fF of wiring capacitance in
+`signoff run signoff/tsense_core.toml --only drc,lvs,pex`.
 
 The start-up row was run with `signoff sim signoff/tsense_core.toml startup
---corner CORNER` in three states of the core. The first column has every leaf
+--corner CORNER` in three states of the core, before the charge leg moved
+onto pg (section 2.27), which added about 2.5 us at every corner. The first column has every leaf
 as a schematic (with --schematic), the second has the mirror and PTAT leaves
 extracted and the start-up leaf as a schematic (a copy of the configuration
 that keeps its layout empty), and the third has all three drawn leaves
@@ -668,87 +786,80 @@ the crossing by far more than the final value.
 6 Drawn legs
 ============
 
-The leaf tsense_legs is drawn by layout/tsense_legs.tcl with the kit's device
-generators and straps and buses painted by hand. The NMOS diode and sinks
-fill three rows of W 12 L 20 units at a pitch of 22 um. Row k holds unit k
-of every three-unit stack (unit 1 on vssa), with dummies in both end slots
-and in the centre slot. The order below puts the centroid of every sink,
-and of the two diode units together, on the centre slot.
+The leaf tsense_legs is drawn by layout/tsense_legs.tcl with the kit's
+device generators and the primitives of layout/draw.tcl. The script holds
+its floor plan as literal tables: the units of each row, the devices of the
+bias row with their positions, and the tracks of each channel. It places no
+device by search and routes nothing by connectivity.
 
-=====  =====  =======  ========  ========  =====  ========  ========  ========  =====
-slot   1      2        3         4         5      6         7         8         9
-=====  =====  =======  ========  ========  =====  ========  ========  ========  =====
-row 1  dummy  mnda     mns_p2    mns_tilt  dummy  mns_cmp   mns_dis   mndb      dummy
-row 2  dummy  mns_dis  mns_tilt  mnda      dummy  mndb      mns_cmp   mns_p2    dummy
-row 3  dummy  mns_cmp  mnda      mns_p2    dummy  mns_dis   mndb      mns_tilt  dummy
-=====  =====  =======  ========  ========  =====  ========  ========  ========  =====
+The NMOS diode and sinks fill six rows of W 24 L 20 units at a pitch of
+22 um. Row k holds unit k of every six-unit stack (unit 1 on vssa), with a
+dummy in both end slots. Rows 2, 4 and 6 are rows 1, 3 and 5 reversed, so the
+centroid of every stack lies on the centre slot and every stack has one unit
+in every row. Every unit has a W 24 unit or dummy on both sides. The order of
+the rows is given below.
 
-A channel of metal2 tracks runs under row 1 and above every row. Each unit
-drops its source strip to the channel below and lifts its drain strip and
-gate to the channel above, so every unit of a stack is routed alike. Nets
-that reach more than one channel are joined by metal3 jumpers left of the
-block, and every channel holds a substrate tap strip on vssa.
+=====  =====  ========  ========  ========  ========  ========  =====
+slot   1      2         3         4         5         6         7
+=====  =====  ========  ========  ========  ========  ========  =====
+row 1  dummy  mnda      mns_dis   mns_tilt  mndb      mns_cmp   dummy
+row 2  dummy  mns_cmp   mndb      mns_tilt  mns_dis   mnda      dummy
+row 3  dummy  mns_dis   mndb      mns_cmp   mnda      mns_tilt  dummy
+row 4  dummy  mns_tilt  mnda      mns_cmp   mndb      mns_dis   dummy
+row 5  dummy  mndb      mns_cmp   mns_dis   mns_tilt  mnda      dummy
+row 6  dummy  mnda      mns_tilt  mns_dis   mns_cmp   mndb      dummy
+=====  =====  ========  ========  ========  ========  ========  =====
 
-The fourth row holds the bias devices and the cascodes. From the left it
+A channel of metal2 tracks runs above every row. Each unit drops its source
+strip to the channel below (row 1 to a substrate tap strip) and lifts its
+drain strip and gate to the channel above, so every unit of a stack is
+routed alike. The gate track vgn of every channel is joined by one metal1
+strap left of the rows. Every channel holds a substrate tap strip on vssa at
+its foot, and channels 1 to 5 a second one under the next row (section 2.29).
+
+The seventh row holds the bias devices and the cascodes. From the left it
 contains qbn and qbs, then mbn, mbs and mbc, then the sink cascodes as W 12
-L 2 units between two dummies (mnsc_p2, mnsc_dis, mndc as two units,
-mnsc_tilt and mnsc_cmp), all with their gates on vbc. mbp and mbcp share an
-n-well on vdda at the right end of the row, and mpdc and mpchc (one W 10 L 2
-device each) stand in n-wells of their own tied to their sources. The two
-pnps are bias devices and stand outside the matched rows. Each has its base
-tied to its collector ring, the upper side of that ring strapped to the tap
-strip above the row, and its emitter dropped to the channel below, where it
-meets the source of mbn (vbe) or mbs (vbs). Every strip that drops from this
-row into the channel below clears the risers of row 3 by at least 0.6 um.
-
-The second PMOS diode and the charge leg stand above the NMOS rows in two
-rows of W 14 L 20 fingers, two fingers for each W 28 unit, inside one n-well
-and n-tap ring on vdda. The upper row is the lower one turned by 180
-degrees and shifted 0.6 um to the right, so every unit has its centroid at
-the centre and the strips of the two rows pass each other in the channel
-between them. The order of both rows is given below, with dummies on vdda at
-both ends.
-
-=====  =====  =====  =====  =====  =====  =====  =====  =====
-slot   1      2      3      4      5      6      7      8
-=====  =====  =====  =====  =====  =====  =====  =====  =====
-lower  dummy  mpd1   mpch1  mpch2  mpd2   mpd3   mpch3  dummy
-upper  dummy  mpch3  mpd3   mpd2   mpch2  mpch1  mpd1   dummy
-=====  =====  =====  =====  =====  =====  =====  =====  =====
+L 2 units between two dummies (mnsc_dis, mndc as two units, mnsc_tilt and
+mnsc_cmp), all with their gates on vbc. mbp and mbcp share an n-well and
+n-tap ring on vdda at the right end of the row, tied where their sources
+fall through the ring. The two pnps have their bases tied to their collector
+rings, the upper side of each ring strapped to the tap strip above the row,
+and their emitters dropped to the channel below, where they meet the source
+of mbn (vbe) or mbs (vbs). Every strip that falls from this row into
+channel 6 stands at least 0.6 um from the strips that rise there from row 6,
+and the script stops with an error if a position in its table breaks that.
 
 A p-tap ring on vssa with metal1 on top surrounds the leaf. The inner nets
 are labelled on their tracks and keep their schematic names in the
-extraction. Magic reports a size of 208.38 by 143.77 um (29,958 um²,
-tsense_legs.area_um2). The leaf passes DRC, LVS (38 devices and 9 ports
-after the fingers are merged and the dummies dropped) and extraction with
-1,658 fF of wiring capacitance, 222 fF of it on vgn, 171 fF on vgp2 and
-43 fF on vbp, in `signoff run signoff/tsense_core.toml --only drc,lvs,pex`.
+extraction. Magic reports a size of 158.32 by 225.26 um (35,663 um²,
+tsense_legs.area_um2, against 29,958 um² with the second PMOS diode and
+three-unit stacks). The leaf passes DRC, LVS (49 devices on each side in
+netgen's count) and extraction with 1,166 fF of wiring capacitance, 487 fF
+of it on vgn and 45 fF on vbp, in `signoff run signoff/tsense_core.toml
+--only drc,lvs,pex`.
 
-The start-up row was run with `signoff sim signoff/tsense_core.toml startup
---corner CORNER -j 2` in three states of the core. The first column has
-every leaf as a schematic (with --schematic), the second has the mirror,
-PTAT and start-up leaves extracted and the legs as a schematic (a copy of the
-configuration that keeps the legs' layout empty), and the third has all four
-leaves extracted (the configuration as it stands). The table gives the time
-to 1% in us.
+The start-up and loop rows with every drawn leaf extracted are compared with
+the schematic in the next table. The start-up times come from `signoff sim
+signoff/tsense_core.toml startup --corner CORNER -j 2` (core alone) and
+`signoff sim signoff/tsense.toml startup --corner CORNER -j 2` (whole macro,
+start-up leaf and oscillator as schematics), with --schematic for the
+schematic column, and the loop gain from `signoff sim signoff/tsense.toml
+loop --corner CORNER -j 2`.
 
-=======  =========  ==================  ================
-Corner   Schematic  Legs as schematic   All drawn leaves
-=======  =========  ==================  ================
-tt       14.22      16.15               14.60
-ss_cold  18.99      19.23               15.86
-ff_hot   11.58      10.08               10.13
-=======  =========  ==================  ================
+=======  ===================  =========  =========
+Corner   Figure               Schematic  Extracted
+=======  ===================  =========  =========
+tt       core start-up (us)   16.95      17.59
+ss_cold  core start-up (us)   18.13      18.64
+ff_hot   core start-up (us)   13.95      15.14
+tt       macro start-up (us)  16.96      17.30
+ss_cold  macro start-up (us)  18.12      18.44
+ff_hot   macro start-up (us)  13.96      14.41
+tt       core_loop            \-         0.555
+ss_cold  core_loop            \-         0.551
+ff_hot   core_loop            \-         0.559
+=======  ===================  =========  =========
 
-The spread at tt and ss_cold comes from one late disturbance of vbp. At
-18.1 us at ss_cold vbp falls by 0.10 V and then overshoots by 0.18 V, with
-vbc moving the other way, and v(r8) - v(e8) dips 2.0% below its final value
-on the schematic. This happens while the second diode's gate vgp2, which
-only the 1 uA p2 sink pulls down from vdda, is still 0.15 V above its final
-1.69 V (ngspice on the deck of the schematic run at ss_cold, with vbp, vbc
-and vgp2 saved as well). The dip reaches 2.6% with only the legs as a schematic and
-0.67% with the legs extracted, where it stays inside the 1% band, so the
-time to 1% falls to the first entry into the band at 15.9 us. At tt the
-same disturbance comes near 16 us. The ss_cold figure thus keeps about 1 us
-of margin on the schematic, and the extracted figure holds only while the
-dip stays within 0.33% of the band's lower edge.
+The schematic macro figures are those of the crossings run in section 2.27.
+The extracted core at ss_cold keeps 1.36 us of the 20 us limit, against
+4.14 us before the charge leg moved onto pg (section 2.27).
