@@ -35,11 +35,10 @@ pfet   mpc1 na vbp sp1 sp1 W 40 L 2 nf 4 why "cascode, wide for low overdrive"
 pstack mp2 sp2 pg vdda 10 2 "8x leg, same unit as the 1x leg"
 pfet   mpc2 pg vbp sp2 sp2 W 40 L 2 nf 4 why "cascode of the loop diode"
 pstack mp3 sp3 pg vdda 2.5 2 "cascode bias leg, quarter current"
-pfet   mpc3 vbn vbp sp3 sp3 W 10 L 2 why "cascode, quarter width"
+pfet   mpc3 vbn vbp sp3 sp3 W 10 L 2 nf 1 why "cascode, quarter width"
 pstack mp4 sp4 pg vdda 10 2 "output leg, same unit as the core legs"
 pfet   mpc4 vgn vbp sp4 sp4 W 40 L 2 nf 4 why "cascode, as mpc1"
 
-# The charge leg takes its gate from pg itself, so the charge current is one
-# mirror stage away from the 1x leg instead of three.
+# The charge leg hangs on pg itself, one mirror stage from the 1x leg.
 pstack mpch sch pg vdda 10.25 4 "charge leg, four units at half the 1x density; W 10.25 makes up the 2.6% that a four-unit stack loses against a two-unit one"
 pfet   mpchc ichg vbp sch sch W 20 L 2 nf 2 why "cascode at the density of mpc1, keeps the charge current flat against vcap"

@@ -9,6 +9,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # -----------------------------------------------------------------------------
 
 set unit_l    20
+set unit_w    10.25  ;# tallest unit, the charge leg's
 set casc_l    2
 set casc_w    10     ;# cascode finger
 
@@ -98,7 +99,6 @@ set slots   [expr {[llength $row] / 4}]
 set length  [expr {$slot * $slots}]
 set row_x1  0.5
 set row_x2  [expr {$length - 0.5}]
-set unit_w  10.25
 set tracks_top [expr {$track_y0 + $track * [llength $tracks]}]
 set drain_y [expr {$tracks_top + 0.5}]
 set casc_y  [expr {$drain_y + 2.5}]
