@@ -520,31 +520,35 @@ ichg and tsense_legs loses it, and spice/tsense_core.spice, benches/loop.sp,
 benches/mirrors.sp and scripts/model.tcl connect the leaves that way.
 
 The next table gives the sigma/mean of each ratio before and after the
-change. The schematic figures come from `signoff sim signoff/tsense.toml
-mirrors --corner CORNER --samples N --schematic -j 2`, the extracted ones
-from the same command without --schematic (mirror, PTAT and legs extracted,
-start-up leaf a schematic). The figures before the change are those of
-sections 2.23 and 2.26.
+change. The extracted figures come from `signoff sim signoff/tsense.toml
+mirrors --corner CORNER --samples N -j 2` (mirror, PTAT and legs extracted,
+start-up leaf a schematic), before the change on a copy of the project as it
+stood then, and the schematic ones from the same command with --schematic.
+The schematic figures before the change are those of section 2.26.
 
-=========================  =======  =======  =========  ======  =====
-Ratio                      Corner   Samples  Netlist    Before  After
-=========================  =======  =======  =========  ======  =====
-charge                     ss_cold  300      schematic  0.581%  0.306%
-discharge                  ss_cold  300      schematic  0.466%  0.395%
-core                       ss_cold  300      schematic  \-      0.370%
-charge                     ss_cold  30       extracted  0.636%  0.232%
-discharge                  ss_cold  30       extracted  \-      0.428%
-core                       ss_cold  30       extracted  \-      0.410%
-charge                     tt       30       extracted  0.464%  0.169%
-discharge                  tt       30       extracted  \-      0.309%
-core                       tt       30       extracted  \-      0.301%
-charge                     ss_cold  300      extracted  \-      0.295%
-discharge                  ss_cold  300      extracted  \-      0.406%
-core                       ss_cold  300      extracted  \-      0.358%
-charge                     tt       300      extracted  \-      0.216%
-discharge                  tt       300      extracted  \-      0.296%
-core                       tt       300      extracted  \-      0.262%
-=========================  =======  =======  =========  ======  =====
+=========  =======  =======  =========  ======  ======
+Ratio      Corner   Samples  Netlist    Before  After
+=========  =======  =======  =========  ======  ======
+charge     ss_cold  300      schematic  0.581%  0.306%
+discharge  ss_cold  300      schematic  0.466%  0.395%
+core       ss_cold  300      schematic  \-      0.370%
+charge     ss_cold  300      extracted  0.579%  0.295%
+discharge  ss_cold  300      extracted  0.473%  0.406%
+core       ss_cold  300      extracted  0.379%  0.358%
+charge     ss_cold  30       extracted  0.636%  0.232%
+discharge  ss_cold  30       extracted  0.450%  0.428%
+core       ss_cold  30       extracted  0.349%  0.410%
+charge     tt       300      extracted  0.424%  0.216%
+discharge  tt       300      extracted  0.341%  0.296%
+core       tt       300      extracted  0.278%  0.262%
+charge     tt       30       extracted  0.464%  0.169%
+discharge  tt       30       extracted  0.322%  0.309%
+core       tt       30       extracted  0.255%  0.301%
+=========  =======  =======  =========  ======  ======
+
+The core's own units are unchanged, and its 30-sample figures move only
+because the fixed seeds fall on other devices once devices are added
+(section 2.23). Its 300-sample figures agree within 7%.
 
 In the 300 schematic samples at ss_cold the output ratio is 0.357%, as
 before, so the NMOS part of the discharge ratio is now about 0.17% against
@@ -570,6 +574,15 @@ but its units would stand in the matched row beside the W 10 units with
 another width. The supply current at tt fell from 26.1 to 25.13 uA (`signoff
 sim signoff/tsense.toml current --corner tt -j 2`, mirror, PTAT and legs
 extracted), because the second PMOS diode's 1 uA is gone.
+
+The macro still converts at tt with the leaves extracted. `signoff sim
+signoff/tsense.toml untrimmed --corner tt -j 2` gives a three-sigma spread
+of -6.82 to +6.70 C in its 30 samples (-9.00 to +8.58 C in the datasheet
+before the change), and -0.26 C without mismatch (--samples 0). The trim
+bench at tt gives 0.140 C after the two-point trim and 0.251 C after the
+one-point trim, which still uses the default gain of scripts/trim_default.tcl
+from before the change. The whole bench at tt gives 245.51 kHz and a count
+within 0.82 LSB of the frequency times the window.
 
 The saturation margins are unchanged at the corners that need 100 mV
 (`signoff sim crossings/crossings.toml margins margins_core --corner CORNER
