@@ -2,8 +2,8 @@
 # draw.tcl  Drawing primitives shared by the leaf layouts
 # =============================================================================
 
-# Every coordinate is in um. The scripts place and connect; these procedures
-# only paint.
+# Coordinates are in um. These procedures only paint, and each leaf script
+# places and connects its own devices.
 
 proc um {value} {format %.3f $value}
 
