@@ -44,7 +44,7 @@ build/netlist/%.spice: xschem/%.sch
 # generated device cells where it runs.
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout/$* build/gds
 	rm -f $@
 	cd build/layout/$* && LAYOUT_GDS=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) \
