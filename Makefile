@@ -51,7 +51,7 @@ build/netlist/loaded/%.spice: build/netlist/%.spice cells/%.tcl xschem/wires.tcl
 # generated device cells where it runs.
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout/$* build/gds
 	rm -f $@
 	cd build/layout/$* && LAYOUT_GDS=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) \
