@@ -2,39 +2,17 @@
 # tsense_ptat.tcl  Layout of the core's PNP array, NMOS pair and resistors
 # =============================================================================
 
+source [file join [file dirname [info script]] draw.tcl]
+
+units microns
+snap internal
 load tsense_ptat
 
-# -----------------------------------------------------------------------------
-# Drawing helpers, coordinates in um
-# -----------------------------------------------------------------------------
-
-proc at {x0 y0 x1 y1} {
-    box values {*}[lmap value [list $x0 $y0 $x1 $y1] {format %.3fum $value}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    at $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} { square via1 $x $y 0.32 }
-proc via2 {x y} { square via2 $x $y 0.40 }
-
-proc pin {name layer x0 y0 x1 y1} {
+# Port on a painted rectangle, labelled at its lower left corner
+proc port_rect {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
+    pin $name $layer [expr {min($x0, $x1)}] [expr {min($y0, $y1)}]
     port make
-}
-
-# Every device cell is placed by its lower-left corner.
-proc device {kind name x y args} {
-    at $x $y $x $y
-    magic::gencell sky130::sky130_fd_pr__$kind $name {*}$args
 }
 
 # -----------------------------------------------------------------------------
@@ -92,7 +70,7 @@ proc finger {name length x row left right gate} {
         set sign -1
         set contacts {topc 0 botc 1}
     }
-    device nfet_g5v0d10v5 $name [expr {$x - $half_x}] [expr {$y - 10.285}] \
+    kit_device nfet_g5v0d10v5 $name [expr {$x - $half_x}] [expr {$y - 10.285}] \
         w 20 l $length nf 1 guard 0 {*}$contacts
 
     foreach side {-1 1} net [list $left $right] {
@@ -158,10 +136,10 @@ rect metal2 [expr {$spine_x - 0.25}] [expr {$top_gate - 0.25}] $last_pair [expr 
 rect metal2 [expr {$spine_x - 0.25}] [expr {$bottom_gate - 0.25}] $last_pair [expr {$bottom_gate + 0.25}]
 set vbn_x0 [expr {$cascode_x + $cascode_pitch - 0.4}]
 set vbn_x1 [expr {$cascode_x + 2 * $cascode_pitch + 0.4}]
-pin vbn metal2 $vbn_x0 [expr {$top_gate - 0.25}] $vbn_x1 [expr {$top_gate + 0.25}]
+port_rect vbn metal2 $vbn_x0 [expr {$top_gate - 0.25}] $vbn_x1 [expr {$top_gate + 0.25}]
 
 # na spine joins both gate bars to the cascode drain
-pin na metal1 [expr {$spine_x - 0.15}] [expr {$bottom_gate - 0.25}] \
+port_rect na metal1 [expr {$spine_x - 0.15}] [expr {$bottom_gate - 0.25}] \
               [expr {$spine_x + 0.15}] [expr {$top_gate + 0.25}]
 via1 $spine_x $top_gate
 via1 $spine_x $bottom_gate
@@ -185,7 +163,7 @@ proc slot_x {slot} {
 }
 
 proc unit {name slot} {
-    device res_high_po_1p41 $name [expr {[slot_x $slot] - 0.705}] [expr {$::res_y - 6.78}] \
+    kit_device res_high_po_1p41 $name [expr {[slot_x $slot] - 0.705}] [expr {$::res_y - 6.78}] \
         l 9.4 guard 0
 }
 
@@ -264,8 +242,8 @@ for {set k 0} {$k < 10} {incr k} {
 
 # chain ends of R_t on the pads
 lassign [pad_y -1] low_pad0 low_pad1
-pin vrefh metal1 [expr {[slot_x 0] - $pad_half}] $low_pad0 [expr {[slot_x 0] + $pad_half}] $low_pad1
-pin vhi   metal1 [expr {[slot_x 44] - $pad_half}] $low_pad0 [expr {[slot_x 44] + $pad_half}] $low_pad1
+port_rect vrefh metal1 [expr {[slot_x 0] - $pad_half}] $low_pad0 [expr {[slot_x 0] + $pad_half}] $low_pad1
+port_rect vhi metal1 [expr {[slot_x 44] - $pad_half}] $low_pad0 [expr {[slot_x 44] + $pad_half}] $low_pad1
 
 # r8: a wide metal3 drop from the first R unit to the r8 bus, in the gap
 # beside the first pair finger and over the end dummy only
@@ -289,7 +267,7 @@ set e8_x0 [expr {$inner_x + 0.6}]
 rect metal3 [expr {[slot_x 42] - $stack_half}] $e8_y0 $e8_x1 $e8_y1
 rect metal2 $e8_x0 [expr {$e8_y0 - 0.9}] $e8_x1 $e8_y1
 rect via2   [expr {$e8_x0 + 0.2}] [expr {$e8_y0 + 0.2}] [expr {$e8_x1 - 0.2}] [expr {$e8_y1 - 0.2}]
-pin e8 metal2 $e8_x0 [expr {$e8_y0 - 0.9}] [expr {$e8_x0 + 1.0}] [expr {$e8_y0 - 0.4}]
+port_rect e8 metal2 $e8_x0 [expr {$e8_y0 - 0.9}] [expr {$e8_x0 + 1.0}] [expr {$e8_y0 - 0.4}]
 
 # dummies shorted to a substrate tap at each end
 foreach side {-1 1} {
@@ -319,12 +297,12 @@ for {set row 0} {$row < $pnp_count} {incr row} {
         set x [expr {$pnp_x + $column * $pnp_step}]
         set y [expr {$pnp_y + $row * $pnp_step}]
         if {$row in {0 4} || $column in {0 4}} {
-            device pnp_05v5_W3p40L3p40 qd_[incr dummies] $x $y
+            kit_device pnp_05v5_W3p40L3p40 qd_[incr dummies] $x $y
             rect metal1 [expr {$x + 0.15}] [expr {$y + 3.2}] [expr {$x + 2.0}] [expr {$y + 3.5}]
         } elseif {$row == 2 && $column == 2} {
-            device pnp_05v5_W3p40L3p40 q1 $x $y
+            kit_device pnp_05v5_W3p40L3p40 q1 $x $y
         } else {
-            device pnp_05v5_W3p40L3p40 q8_[incr number] $x $y
+            kit_device pnp_05v5_W3p40L3p40 q8_[incr number] $x $y
             square via1 [expr {$x + $emitter}] [expr {$y + $emitter}] 0.8
         }
         # base ring tied to the collector ring
@@ -420,14 +398,14 @@ foreach net $bus_nets {
     set x0 [expr {[lindex $xs 0] - 0.25}]
     set x1 [expr {[lindex $xs end] + 0.25}]
     if {$net in {vssa d8}} {
-        pin $net metal2 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+        port_rect $net metal2 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
     } else {
         rect metal2 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
     }
 }
 
 # r8 is labelled where the drop from R meets its bus
-pin r8 metal2 $r8_x0 [expr {$r8_bus - 0.25}] [expr {$r8_x0 + 1.0}] [expr {$r8_bus + 0.25}]
+port_rect r8 metal2 $r8_x0 [expr {$r8_bus - 0.25}] [expr {$r8_x0 + 1.0}] [expr {$r8_bus + 0.25}]
 
 select top cell
 gds write $env(LAYOUT_GDS)
