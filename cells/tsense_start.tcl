@@ -33,3 +33,13 @@ nfet mij1 pg  st   est  vssa W 2 L 2 nf 1 why "injector on the loop gate, L 2 so
 nfet mij2 vbp st   est  vssa W 2 L 1 nf 1 why "injector on the cascode bias, which is off at zero current"
 nfet mij3 vdda st  na   vssa W 4 L 1 nf 1 why "follower lifts the pair gate, whose 5 pF the mirror alone charges slowly"
 nfet mij4 vdda st  vgn  vssa W 2 L 1 nf 1 why "follower lifts the sinks' gate 0.3 V above its working level at ss_cold, and a wider one starts no faster"
+
+# -----------------------------------------------------------------------------
+# Estimated wire loads
+# -----------------------------------------------------------------------------
+
+wire st  3f "pull-up end and sense drain to four injector gates, 30 um"
+wire est 3f "sense and injector sources to the sense pnp, 30 um"
+for {set i 1} {$i < 10} {incr i} {
+    wire stp_$i 0.2f "link of the pull-up chain, 2 um"
+}

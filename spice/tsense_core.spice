@@ -13,6 +13,6 @@ xstart  vdda vssa na pg vbp vgn tsense_start
 xlegs   vdda vssa vgn vbn vbp idis vhi icmp tsense_legs
 
 * Estimated wire loads
-xwires  vssa pg na vbn vbp vgn vhi tsense_core_wires
+xwires  vssa pg na vbn vbp vgn vhi ichg tsense_core_wires
 
 .ends tsense_core

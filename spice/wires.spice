@@ -14,13 +14,14 @@
 
 * r8 and e8 join no other leaf, so they carry only the PTAT leaf's own
 * extracted capacitance.
-.subckt tsense_core_wires vssa pg na vbn vbp vgn vhi
+.subckt tsense_core_wires vssa pg na vbn vbp vgn vhi ichg
 cw_pg   pg    vssa  13f   ; mirror gate bus to the PTAT pair drain and the start-up injector, 130 um
 cw_na   na    vssa  13f   ; mirror 1x drain to the pair gates and the start-up sense gate, 130 um
 cw_vbn  vbn   vssa  20f   ; legs bias branch across the PTAT leaf to the mirror, 200 um
 cw_vbp  vbp   vssa  22f   ; legs bias branch to the mirror cascodes and the start-up injector, 220 um
 cw_vgn  vgn   vssa  22f   ; mirror output leg to the legs diode and the start-up follower, 220 um
 cw_vhi  vhi   vssa  12f   ; tilt resistor end to the tilt sink in the legs, 120 um
+cw_ichg ichg  vssa  20f   ; charge leg of the mirror past the PTAT leaf to the oscillator side, 200 um
 .ends tsense_core_wires
 
 * -----------------------------------------------------------------------------
