@@ -38,25 +38,24 @@ set num_threads=1
 * Covered by worst_v: the pair and every cascode, mirror and bias device.
 * With out low, the first stage has turned m5 off, so the pull-up half
 * carries only the standing current of mk1, and m6 holds int at vssa as a
-* switch. With out high, m9 and its cascode are off. Those devices are
-* judged in the other states only.
+* switch. Those devices are judged in the other states only.
 set nmos   = ( mbn1 mbd mb3 mg mk1 )
-set pmos   = ( mb0a mb0b mt1 mt2 mt3 mt4 mt5 mt6 mt7 mt8 mt9 mt10 mt11 mb1 mb2 mbp2 mbg1 mp1 mp2 mc1 mc2 m10 )
+set pmos   = ( mb0a mb0b mt1 mt2 mt3 mt4 mt5 mt6 mt7 mt8 mt9 mt10 mt11 mt12 mb1 mb2 mbp2 mbg1 mp1 mp2 mc1 mc2 )
 set nhigh  = ( m5 m5c m6 m6c )
 set phigh  = ( m7 m7c m8 m8c )
-set nlow   = ( m9 m9c )
 
 * Printed only: the lower halves of the bias stacks (mbn2, mbp1, mbg2),
 * which work in triode so that their drop sets the cascodes' margin; the
 * loads and the clamp, whose cross-coupled halves act as switches once the
-* first stage is steered; and the buffer and inverter (mi1n, mi1p, mo1,
-* mo2), which swing from rail to rail.
-set nshow  = ( mbn2 ml1 ml2 mx1 mx2 mcl mi1n mo1 )
-set pshow  = ( mbp1 mbg2 mi1p mo2 )
+* first stage is steered; the boost leg (m9, m9c, m9s, m10), which carries
+* current only during a falling edge; and the buffer, its keeper and the
+* inverter (mi1n, mi1p, mkp, mo1, mo2), which swing from rail to rail.
+set nshow  = ( mbn2 ml1 ml2 mx1 mx2 mcl m9 m9c m9s mi1n mo1 )
+set pshow  = ( mbp1 mbg2 m10 mi1p mkp mo2 )
 set nmodel = msky130_fd_pr__nfet_g5v0d10v5
 set pmodel = msky130_fd_pr__pfet_g5v0d10v5
 
-foreach dev $nmos $nhigh $nlow $nshow
+foreach dev $nmos $nhigh $nshow
   save @m.xdut.x{$dev}.{$nmodel}[vds] @m.xdut.x{$dev}.{$nmodel}[vdsat]
 end
 foreach dev $pmos $phigh $pshow
@@ -85,12 +84,6 @@ end
 foreach dev $nhigh
   let margin = abs(@m.xdut.x{$dev}.{$nmodel}[vds]) - abs(@m.xdut.x{$dev}.{$nmodel}[vdsat])
   let least = vecmin(margin + 10*(1 - high - equal))
-  echo "{$dev}_v = $&least"
-  let worst_v = worst_v + (least - worst_v)*(least lt worst_v)
-end
-foreach dev $nlow
-  let margin = abs(@m.xdut.x{$dev}.{$nmodel}[vds]) - abs(@m.xdut.x{$dev}.{$nmodel}[vdsat])
-  let least = vecmin(margin + 10*(1 - low - equal))
   echo "{$dev}_v = $&least"
   let worst_v = worst_v + (least - worst_v)*(least lt worst_v)
 end
