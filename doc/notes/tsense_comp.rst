@@ -11,35 +11,52 @@ comparator serves both thresholds, so its offset moves both crossings by the
 same voltage and drops out of the period. What must be held is the delay of
 each edge and its change with the supply.
 
-The first stage is a PMOS pair (W 24 um, L 1 um, 2.75 uA a side) in weak
-inversion. PMOS cascodes with their gates at vssa sit between the pair and
-the loads, so the large drain capacitance of the pair stays off the output
-nodes xp and xn. Each load is a diode-connected NMOS in parallel with a
-cross-coupled one of the same width (0.42 um) and a longer channel (1.0 um
-against 0.8 um), which carries about 0.8 of the diode current. Because the
+The first stage is a PMOS pair (W 24 um, L 1 um, 3 uA a side) in weak
+inversion, whose well is tied to vdda. The body effect lifts the tail about
+0.3 V above a pair with its well on the tail, which gives the cascodes room
+at vlo. PMOS cascodes (mc1, mc2) keep the pair's drain capacitance off the
+output nodes xp and xn. Each load is a diode-connected NMOS in parallel with
+a cross-coupled one of the same width (0.42 um) and a longer channel (0.9 um
+against 0.8 um), which carries about 0.9 of the diode current. Because the
 ratio is set by length alone, it does not move with the narrow-width effect
 between the sf and fs corners. Because the diodes limit the swing, xp and xn
 recover from the large overdrive that follows every threshold step.
 
 The second stage is a push-pull stage that integrates on the node int. The
-pull-down (m6) and pull-up (m5, mirrored by m7 and m8) legs have 4.8 times
-the W/L of the diodes. NMOS cascodes
-from vcn hold the m5 and m6 drains near 0.14 V, and a PMOS cascode from vcp
-holds the m8 drain at a fixed drop below vdda. The currents into int therefore
-do not follow vdda, which is what keeps the delay of each edge nearly
-independent of the supply. A long diode-connected NMOS (mcl) clamps int near
-1.7 V, so the falling edge starts from a level tied to vssa and not to vdda.
-The rising edge starts from vssa.
+pull-down leg (m6) and the pull-up leg (m5, mirrored by m7 and m8) copy the
+load diodes at 1.6 times their W/L. NMOS cascodes from vcn hold both legs in
+saturation, and low-voltage PMOS cascodes from vcp give m7 and m8 the same
+drain voltage. The currents into int therefore hardly follow vdda or the
+level of int. A diode-connected NMOS (mcl) clamps int near 1.5 V at tt, so
+the falling edge starts from a level tied to vssa. The rising edge starts
+from vssa. A standing current of about 0.25 uA (mk1) keeps m7 on while m5
+is off, so that the rising edge does not first pull mirc down from near
+vdda. Its copy in m8 is an intended offset of the second stage, which lets
+int rest near 0.93 V with the inputs equal, shortens the rising edge and
+lengthens the falling edge.
 
-The output buffer is an NMOS input stage (mi1n) whose trip sits near
-0.9 V on int, again tied to vssa. Its pull-up (mi1p) is a mirror of the
-int pull-down current (m9, m10), so it is weak when int rises and strong when
-int falls. A CMOS inverter then drives out with 2.2 ns edges.
+The output buffer is an NMOS input stage (mi1n) whose trip is a threshold
+above vssa. Its pull-up (mi1p) mirrors a copy of the pull-down current (m9,
+m10) while out is high, so it is weak when int rises and strong when int
+falls. The switch m9s cuts that copy once out is low, and a keeper of about
+0.05 uA (mkp) then holds outb, so the rising edge trips low on int and the
+copy draws no current between edges. A CMOS inverter drives out.
 
-All biases come from icmp, which the core pulls 1 uA out of. The icmp diode
-is two PMOS units (W 1 um, L 4 um) and the tail is eleven of the same units
-(5.5 uA). One unit feeds the NMOS cascode bias vcn (1.13 V at tt), and a
-copy of it feeds two stacked PMOS diodes that set vcp about 2.6 V below vdda.
+Every bias comes from icmp, which the core pulls 1 uA out of. The icmp diode
+is two PMOS units (W 1 um, L 4 um), and the tail is twelve of the same units
+(6 uA). Each cascode gate has a bias branch of its own that holds a replica
+of the cascode over a long device in triode, whose drop sets the margin of
+the device below the cascode:
+
+- vcn (1.46 V at tt): mbn1 over mbn2, fed 0.5 uA by mb1, for m5c, m6c and
+  m9c.
+- vcp (1.53 V below vdda at tt): mbp2 over mbp1, sunk 0.5 uA by mb3, for m7c
+  and m8c.
+- vcg: mbg1 over mbg2, hung from the tail and sunk 0.25 uA by mg, for mc1 and
+  mc2. The branch follows the tail, so the pair keeps the same drain margin at
+  both thresholds.
+
+The sinks mb3, mg and mk1 copy the diode mbd, which takes 0.5 uA from mb2.
 
 2 Ports
 =======
@@ -60,45 +77,51 @@ out   out       3.3 V CMOS output, high when inp is above inn
 3 Operating point
 =================
 
-The next table lists the operating point at tt, 27 C and 3.3 V with 1 uA on
-icmp, taken with inp and inn both at 1.0 V, and the supply current in the
-two states that the oscillator holds between its edges. The table was taken
-with the sizing before the repair of section 7.1 (seven tail units, loads of
-W 0.75 um). After that repair only the supply currents were measured again
-(comp bench at tt): 11.0 uA with out low and 19.2 uA with out high.
+The next table gives node voltages at tt, 27 C and 3.3 V with 1 uA on icmp
+and the inputs equal at vlo (0.80 V) and at vhi (1.21 V). They were read
+from the deck that `signoff sim crossings/crossings.toml margins_comp
+--corner tt` wrote, run again in ngspice with node prints added
+(schematic with estimated wire loads). The supply currents come from the
+comp bench at tt (`signoff sim crossings/crossings.toml comp --corner tt`)
+and exclude the 1 uA of icmp.
 
-=============================== ===================== ========
-Quantity                        Value                 Unit
-=============================== ===================== ========
-tail current                    3.5                   uA
-vcn                             1.13                  V
-vdda minus vcp                  2.60                  V
-xp, xn                          0.91                  V
-first-stage gain                8.1
-first-stage pole                67                    MHz
-m7 and m8 legs                  2.7 and 2.8           uA
-int clamp level (90 mV in)      1.67                  V
-buffer trip on int              0.91                  V
-current with out low            7.5                   uA
-current with out high           15.7                  uA
-=============================== ===================== ========
+=============================== ============= ============= ========
+Quantity                        At vlo        At vhi        Unit
+=============================== ============= ============= ========
+tail                            2.15          2.48          V
+vcg                             0.61          0.94          V
+pair drains (dp, dn)            1.77          2.09          V
+xp, xn                          0.99          0.99          V
+vcn                             1.46          1.46          V
+vdda minus vcp                  1.53          1.53          V
+leg drains (oc)                 0.46          0.46          V
+mirc                            2.27          2.27          V
+m7 and m8 drains                2.81, 2.77    2.80, 2.77    V
+int, inputs equal               0.93          0.93          V
+int, out high (clamp)           1.49          1.49          V
+current with out low            7.99                        uA
+current with out high           22.08                       uA
+=============================== ============= ============= ========
 
-The supply currents exclude the 1 uA of icmp. While the input sits within a
-few millivolts of the threshold, both output legs and the buffer conduct and
-the cell draws about 28 uA, for a few nanoseconds per edge.
+While the input sits within a few millivolts of the threshold, both legs and
+the buffer conduct, for a few nanoseconds per edge.
 
-4 Testbench
-===========
+4 Testbenches
+=============
+
+4.1 Edge delays
+---------------
 
 The testbench (bench comp, benches/comp.sp) drives inn from a DC source
 through 2 kOhm and makes inp with a cap_mim_m3_1 device of 49.35 um by
 49.35 um (4.90 pF at the typical corner, as in tsense_ramp) charged or
-discharged by a bench current source. The ramp current and the icmp sink are 1 uA times T/300.15 K
-times the ratio of the nominal res_high_po sheet resistance to that of the
-corner, so they stand in for the core's PTAT current (0.68 uA at ss_cold,
-1.40 uA at ff_hot) and give the real ramp slopes (0.124 and 0.32 V/us). The
-core's own resistor spread beyond the kit's sheet-resistance corner is not
-modelled. The output drives tsense_shift on vddl and 50 fF.
+discharged by a bench current source. The ramp current and the icmp sink
+are 1 uA times T/300.15 K times the ratio of the nominal res_high_po sheet
+resistance to that of the corner, so they stand in for the core's PTAT
+current (0.68 uA at ss_cold, 1.40 uA at ff_hot) and give the real ramp
+slopes (0.124 and 0.32 V/us). The core's own resistor spread beyond the
+kit's sheet-resistance corner is not modelled. The output drives
+tsense_shift on vddl and 50 fF.
 
 Each rising edge is taken at vhi (1.21 V) with vcap charging from vlo, and
 each falling edge at vlo (0.80 V) with vcap discharging from vhi, so the
@@ -116,6 +139,7 @@ slope_rise_v_us  ramp slope between 0.9 and 1.1 V, charging
 slope_fall_v_us  the same, discharging
 period_us        0.41 V over each slope, summed
 delay_max_pct    the larger delay as a share of period_us
+delay_supply_pct the largest delay at the three supplies as a share of period_us
 ilow_ua          supply current with out low, without icmp
 ihigh_ua         supply current with out high, without icmp
 ivdd_ua          mean of ilow_ua and ihigh_ua
@@ -125,78 +149,192 @@ ddelay_fall_ns   the same for the falling edge
 ddelay_sum_ns    change of the sum of both delays, which is what the period sees
 ================ ================================================================
 
+4.2 Saturation margins
+----------------------
+
+The margins bench (bench margins_comp, benches/margins_comp.sp) holds the
+comparator in the states that the oscillator holds it in between edges and
+prints \|VDS\| - VDSAT of every device from device probes, so it runs on the
+schematic only. The bias is the same PTAT sink as in the comp bench, and inn
+is driven through 2 kOhm. Six states are held for 2 us each: inn at vlo,
+then at vhi, each with inp 40 mV above inn (out high), equal to it and 40 mV
+below it (out low). At 40 mV the first stage is fully steered. Each device's
+figure is its least margin over the last 0.5 us before the inputs move.
+
+worst_v is the least figure of the pair and of every cascode, mirror, leg,
+tail and bias device. With out low, the pull-up half (m5, m5c, m7, m7c, m8,
+m8c) carries only the standing current of mk1 and m6 holds int at vssa as a
+switch, so those six and m6c are judged in the other states only. The bench
+prints, without judging them, the lower devices of the bias stacks (mbn2,
+mbp1, mbg2), which work in triode by design, the loads and the clamp, the
+boost leg (m9, m9c, m9s, m10), which carries current only during a falling
+edge, and the buffer, keeper and inverter.
+
 5 Results
 =========
 
-The figures at the three locked corners, from `signoff sim
-signoff/tsense.toml comp --corner tt,ss_cold,ff_hot --schematic`, are
-listed below with the block's goals. The delay goal is 0.5 % of the period
-at each corner, and the supply goal comes from the 0.25 C share of the
-supply sensitivity that the comparator is allowed.
+5.1 Locked corners
+------------------
 
-================ ======= ======= ======= =============================
-Figure           tt      ss_cold ff_hot  Goal
-================ ======= ======= ======= =============================
-delay_rise_ns    11.45   17.34   7.86    20, 33 and 12.8 ns
-delay_fall_ns    8.10    6.15    9.27    20, 33 and 12.8 ns
-delay_max_pct    0.28    0.26    0.36    0.5 %
-slope_rise_v_us  0.204   0.124   0.321
-ilow_ua          10.98   7.16    16.03
-ihigh_ua         19.24   12.28   28.32
-ivdd_ua          15.11   9.72    22.17
-ddelay_rise_ns   0.89    0.95    0.77    0.9 ns at 27 C
-ddelay_fall_ns   0.81    0.72    0.66    0.9 ns at 27 C
-ddelay_sum_ns    0.08    0.22    0.11
-================ ======= ======= ======= =============================
+The figures at the three locked corners come from `signoff sim
+signoff/tsense.toml comp --corner tt,ss_cold,ff_hot -j 2`, which simulates
+the cell's schematic with its estimated wire loads. The cell before this
+rework had no inner loads. The delay goal is 0.5 % of the period, and the
+supply goal is the 0.9 ns share of the supply sensitivity that each edge is
+allowed at 27 C.
 
-The supply shifts of the two edges have opposite signs, so their sum moves
-by only 0.08 ns at tt. The rising-edge shift at tt (0.89 ns) is close to
-its 0.9 ns share.
+================ ======= ======= ======= ======= ======= ======= ==============
+Figure           Before                  After                   Goal
+---------------- ----------------------- ----------------------- --------------
+\                tt      ss_cold ff_hot  tt      ss_cold ff_hot
+================ ======= ======= ======= ======= ======= ======= ==============
+delay_rise_ns    11.45   17.34   7.86    13.77   19.90   9.47
+delay_fall_ns    8.10    6.15    9.27    11.51   12.67   10.56
+delay_max_pct    0.28    0.26    0.36    0.34    0.30    0.41    0.5 %
+ilow_ua          10.99   7.16    16.03   7.99    5.40    11.44
+ihigh_ua         19.24   12.28   28.32   22.08   14.54   31.03
+ivdd_ua          15.11   9.72    22.17   15.03   9.97    21.23   15.11 at tt
+ddelay_rise_ns   0.89    0.95    0.77    0.25    0.37    0.24    0.9 ns at 27 C
+ddelay_fall_ns   0.81    0.72    0.66    0.13    0.17    0.15    0.9 ns at 27 C
+ddelay_sum_ns    0.08    0.22    0.11    0.12    0.20    0.09
+================ ======= ======= ======= ======= ======= ======= ==============
+
+The supply shift of each edge fell from 0.89 and 0.81 ns to 0.25 and
+0.13 ns at tt, because the legs are now saturated and m7 and m8 see the
+same drain voltage. The sum of both shifts moves a little more than before
+(0.12 against 0.08 ns), since the two edges no longer shift in opposite
+directions by nearly the same amount.
+
+The whole-macro current bench (`signoff sim signoff/tsense.toml current
+--corner tt -j 2`, mirror, PTAT and legs extracted) gave 26.16 uA before and
+25.65 uA after, against the specification's 30 uA. The following runs at tt
+were made once after the rework, with the same extraction: the whole bench
+(`signoff sim signoff/tsense.toml whole --corner tt -j 2`) counted within
+0.21 LSB at 244.78 kHz, the supply bench (`... supply --corner tt -j 2`)
+gave 0.089 C against 0.5 C, and the model bench (`... model --corner tt
+-j 2`) agreed with the transistors within 0.013 % against 0.2 %.
+
+5.2 Crossings
+-------------
 
 The same deck was run at every crossing of crossings/crossings.toml by
-`signoff sim crossings/crossings.toml comp --corner CORNER --schematic`, with
-the thirteen corners named in one run. That run gives the locked corners
-exactly the figures of the table above. The last column is the larger delay
-at 3.135, 3.3 and 3.465 V (delay_supply_pct). Every case stays under 0.5 %
-of its period but the slow, passives low, 85 C, 3.135 V crossing, whose
-cause is given in section 7.3 and which is listed as unmet in section 8.
+`signoff sim crossings/crossings.toml comp --corner CORNER -j 2` with the
+thirteen corners named in one run. Before the rework that configuration
+simulated the cell's plain schematic. It now lists tsense_comp with its
+loaded netlist, so the after columns include the estimated wire loads. The
+columns are the delay at the corner supply and at any of the three supplies
+as a share of the period, and the mean supply current.
 
-================================== ====== ====== ======== ==========
-Crossing                           Rise   Fall   Delay    Any supply
-                                   ns     ns     % period % period
-================================== ====== ====== ======== ==========
-sf, -40 C, 3.3 V                   14.76  4.59   0.28     0.29
-sf, 85 C, 3.3 V                    11.87  4.49   0.35     0.37
-fs, -40 C, 3.3 V                   14.36  15.21  0.29     0.30
-fs, 85 C, 3.3 V                    10.13  14.76  0.44     0.46
-ss, passives low, -40 C, 3.135 V   13.22  5.60   0.34     0.34
-ss, passives low, 85 C, 3.135 V    14.36  5.41   0.56     0.56
-ss, passives high, 85 C, 3.135 V   17.03  6.51   0.39     0.39
-ff, passives low, 85 C, 3.135 V    8.61   8.61   0.34     0.36
-ff, passives high, 85 C, 3.135 V   9.25   11.34  0.26     0.28
-ff, passives high, -40 C, 3.465 V  12.46  10.29  0.19     0.20
-================================== ====== ====== ======== ==========
+================================== ====== ====== ====== ====== ====== ======
+Crossing                           Before               After
+---------------------------------- -------------------- --------------------
+\                                  Delay  Supply ivdd   Delay  Supply ivdd
+                                   %      %      uA     %      %      uA
+================================== ====== ====== ====== ====== ====== ======
+tt, 27 C, 3.3 V                    0.283  0.295  15.11  0.341  0.344  15.03
+ss, passives high, -40 C, 3.135 V  0.262  0.262  9.72   0.300  0.300  9.97
+ff, passives low, 85 C, 3.465 V    0.362  0.362  22.17  0.412  0.412  21.23
+ss, passives low, -40 C, 3.135 V   0.336  0.336  13.09  0.387  0.387  13.48
+ss, passives low, 85 C, 3.135 V    0.561  0.561  20.08  0.454  0.454  21.30
+ss, passives high, 85 C, 3.135 V   0.395  0.395  15.20  0.338  0.338  16.08
+ff, passives low, 85 C, 3.135 V    0.336  0.363  21.45  0.407  0.413  20.96
+ff, passives high, 85 C, 3.135 V   0.263  0.284  16.44  0.317  0.323  15.81
+ff, passives high, -40 C, 3.465 V  0.188  0.198  11.26  0.255  0.257  9.89
+sf, -40 C, 3.3 V                   0.284  0.290  13.07  0.288  0.292  11.05
+sf, 85 C, 3.3 V                    0.351  0.366  19.25  0.324  0.326  17.97
+fs, -40 C, 3.3 V                   0.292  0.299  10.31  0.350  0.353  11.52
+fs, 85 C, 3.3 V                    0.436  0.458  16.64  0.389  0.392  18.37
+================================== ====== ====== ====== ====== ====== ======
+
+The edges after the rework are listed below in ns, with their supply shifts.
+
+================================== ====== ====== ======= =======
+Crossing                           Rise   Fall   dRise   dFall
+================================== ====== ====== ======= =======
+tt, 27 C, 3.3 V                    13.77  11.51  0.254   0.131
+ss, passives high, -40 C, 3.135 V  19.90  12.67  0.366   0.166
+ff, passives low, 85 C, 3.465 V    9.47   10.56  0.242   0.153
+ss, passives low, -40 C, 3.135 V   15.24  10.32  0.245   0.099
+ss, passives low, 85 C, 3.135 V    11.62  8.91   0.194   0.082
+ss, passives high, 85 C, 3.135 V   14.58  10.66  0.262   0.166
+ff, passives low, 85 C, 3.135 V    9.70   10.41  0.239   0.153
+ff, passives high, 85 C, 3.135 V   11.74  13.67  0.338   0.246
+ff, passives high, -40 C, 3.465 V  16.56  16.92  0.473   0.218
+sf, -40 C, 3.3 V                   15.01  13.18  0.315   0.216
+sf, 85 C, 3.3 V                    10.52  10.96  0.135   0.176
+fs, -40 C, 3.3 V                   18.21  14.86  0.281   0.027
+fs, 85 C, 3.3 V                    13.17  11.09  0.226   0.068
+================================== ====== ====== ======= =======
+
+Every crossing now stays under 0.5 % of its period. The worst is 0.454 % at
+ss, passives low, 85 C, 3.135 V, where the rising edge takes 11.62 ns of
+2.56 us (14.36 ns before).
+
+5.3 Saturation margins
+----------------------
+
+The margins bench ran at every crossing by `signoff sim
+crossings/crossings.toml margins_comp --corner CORNER -j 2` (schematic with
+estimated wire loads). The cell before the rework was run through the same
+deck in ngspice, with the device lists set to its own devices (mb2 and mb3
+for the bias, mb4 and mb5 for vcp, no cascode under m7) and its netlist from
+the comp run above. The table gives worst_v, the least figure of the input
+cascodes, and the least figure of the legs and mirror (m5, m6, m7 and m8
+with their cascodes).
+
+================================== ====== ====== ====== ====== ====== ======
+Crossing                           Before               After
+---------------------------------- -------------------- --------------------
+\                                  worst  mc1,2  legs   worst  mc1,2  legs
+                                   V      V      V      V      V      V
+================================== ====== ====== ====== ====== ====== ======
+tt, 27 C, 3.3 V                    -0.142 -0.124 -0.142 0.184  0.441  0.184
+ss, passives high, -40 C, 3.135 V  -0.103 -0.012 -0.103 0.105  0.674  0.105
+ff, passives low, 85 C, 3.465 V    -0.222 -0.222 -0.173 0.055  0.185  0.055
+ss, passives low, -40 C, 3.135 V   -0.121 -0.042 -0.121 0.118  0.580  0.118
+ss, passives low, 85 C, 3.135 V    -0.475 -0.273 -0.475 0.042  0.042  0.185
+ss, passives high, 85 C, 3.135 V   -0.259 -0.228 -0.259 0.160  0.200  0.160
+ff, passives low, 85 C, 3.135 V    -0.259 -0.221 -0.259 0.068  0.142  0.068
+ff, passives high, 85 C, 3.135 V   -0.180 -0.180 -0.150 0.134  0.285  0.134
+ff, passives high, -40 C, 3.465 V  -0.064 0.020  -0.064 0.163  0.772  0.186
+sf, -40 C, 3.3 V                   -0.061 0.210  -0.061 0.137  0.894  0.137
+sf, 85 C, 3.3 V                    -0.157 -0.025 -0.157 0.056  0.416  0.056
+fs, -40 C, 3.3 V                   -0.193 -0.193 -0.121 0.084  0.494  0.084
+fs, 85 C, 3.3 V                    -0.388 -0.388 -0.211 0.018  0.018  0.069
+================================== ====== ====== ====== ====== ====== ======
+
+Every covered device is now saturated at every crossing. The least figure is
+18 mV, on mc1 at fs, 85 C with out steered at vlo, where the slow NMOS loads
+sit highest and the fast pair lowest. At slow, -40 C and 3.135 V the least
+figures are 0.105 V (ss_cold, m5) and 0.118 V (ss_cold_plow), which meet the
+100 mV that the specification asks of NMOS-cascoded paths there.
 
 6 Offset and mismatch
 =====================
 
 A DC sweep of inp up and down around inn with the kit's mismatch switched on
-gave the input offset and any hysteresis. Over 200 samples at tt the offset
-mean was -1.3 mV and its sigma 8.9 mV (9.4 mV over 100 samples at ss_cold,
-9.7 mV at ff_hot). No sample showed hysteresis at the 0.2 mV step of the
-sweep, so the cross-coupled loads do not latch.
+gave the input offset and any hysteresis of the cell before section 7.1.
+Over 200 samples at tt the offset mean was -1.3 mV and its sigma 8.9 mV
+(9.4 mV over 100 samples at ss_cold, 9.7 mV at ff_hot). No sample showed
+hysteresis at the 0.2 mV step of the sweep, so the cross-coupled loads did
+not latch.
 
 The pair alone contributes 3.5 mV sigma. A sensitivity run that shifted the
 threshold of one device at a time, weighted by the kit's mismatch cards,
-attributes 8.2 mV to the four small load devices, 2.7 mV to the mirror diode
+attributed 8.2 mV to the four small load devices, 2.7 mV to the mirror diode
 m7 and less than 2 mV to anything else. Load devices of twice the area bring
-the total to about 7.3 mV, but they raise the supply shift of the delay at tt
-to 1.0 to 1.3 ns and push the worst delay past 0.5 % of the period at ff_hot
-or at the slow, passives low, 85 C crossing, so they were not taken. The offset moves both thresholds alike, about 9 mV one
-sigma, which the oscillator does not see.
+the total to about 7.3 mV, but they raised the supply shift of the delay at
+tt to 1.0 to 1.3 ns and pushed the worst delay past 0.5 % of the period at
+ff_hot or at the slow, passives low, 85 C crossing, so they were not taken.
+The offset moves both thresholds alike, which the oscillator does not see.
+None of these runs has been repeated on the present cell, whose
+cross-coupled ratio (0.9 against 0.8) and pair well differ.
 
 7 Design failures
 =================
+
+Sections 7.1 to 7.4 describe the cell before the rework of sections 7.5 to
+7.7, with its device names.
 
 7.1 Skewed corners
 ------------------
@@ -214,8 +352,8 @@ are 0.6 um long and mi1p is 1.2 um wide. The worst case of the sf and fs
 corners at -40 and 85 C is now 0.44 % (fs, 85 C), and the cell draws
 3.5 uA more at tt.
 
-7.2 Trials that were not taken
-------------------------------
+7.2 Trials on the skewed corners that were not taken
+----------------------------------------------------
 
 These trials ran the deck that `signoff sim` had written for each crossing,
 with the sizes edited in its copy of the cell netlist, in ngspice with the
@@ -286,7 +424,8 @@ the excess rises by 0.05 uA from 3.135 to 3.465 V and the offset falls by
 Each trial edited the cell, rebuilt the netlists and ran the comp bench by
 `signoff sim crossings/crossings.toml comp --corner CORNER --schematic`. The
 offsets and currents were taken by the DC sweep of section 7.3. None of the
-three was taken, and the cell is as described in sections 1 and 5.
+three was taken, and the cell then stayed as it was. Sections 7.5
+and 7.6 describe the rework that replaced it.
 
 In the first trial vcp came from two diodes of L 0.5 um, the second in the
 vdda well, so that their thresholds would shift like those of m7 and m8c.
@@ -341,20 +480,131 @@ fs, -40 C, 3.3 V                   16.84  10.69  0.33       14.38
 fs, 85 C, 3.3 V                    10.40  12.14  0.36       23.05
 ================================== ====== ====== ========== =======
 
+7.5 Cascodes out of saturation
+------------------------------
+
+In the cell of sections 7.1 to 7.4 the input cascodes mc1 and mc2 had their
+gates at vssa, so the pair's drains sat one VSG above vssa whatever the
+tail did, and the cascodes had only the difference between that and the
+load diodes' VGS. m5, m6 and m9 worked in triode because vcn came from one
+long diode and sat about 0.1 V above the cascodes' VGS. The margins bench of
+section 4.2, run on that cell in ngspice through the deck that signoff wrote
+(section 5.3), gives a worst figure of -0.475 V (m8c at ss, passives low,
+85 C, 3.135 V) and -0.388 V on the input cascodes (fs, 85 C).
+
+The fix gives every cascode gate a bias branch of its own, a replica of the
+cascode over a long device in triode, and saturates the legs:
+
+- vcg hangs from the tail (mbg1 over mbg2), so the pair's drain margin holds
+  at both thresholds.
+- vcn comes from mbn1 over mbn2 and sits 1.46 V above vssa at tt.
+- m7 has a cascode m7c matched to m8c, and vcp comes from mbp2 over mbp1, so
+  m7 and m8 see the same drain voltage.
+- The pair's well moved from the tail to vdda. With the well on the tail,
+  the pair and its cascode together had about 0.01 V to spare at fs, 85 C
+  with out steered at vlo (margins bench on that trial cell), against about
+  0.3 V now.
+
+Saturated legs carry their full current once the first stage is steered,
+which was what made the third trial of section 7.4 draw 20.6 uA. The legs
+now copy the load diodes at 1.6 times their W/L (0.67 by 0.8 um) instead of
+4.8 times in triode, so the second stage draws no more than before.
+
+7.6 Delay at the slow, passives low, 85 C crossing
+--------------------------------------------------
+
+The cell of section 7.3 gave 0.561 % of the period at ss, passives low,
+85 C, 3.135 V, from the static offset of its triode legs. Saturated legs
+alone did not close it. With the estimated wire loads of the device list
+and the bias of section 7.5 the same crossing gave 0.566 % and ff_hot
+0.54 % at 14.65 uA (trial T7). Three changes closed it within the current:
+
+- The boost copy m9 is cut by the switch m9s once out is low, and a keeper
+  of about 0.05 uA holds outb. The copy had drawn 2.2 uA at tt with out
+  low, which paid for a twelfth tail unit and a boost copy of one diode
+  unit (W 0.42, L 0.8 against L 1.6), lighter on xp. The keeper also lets
+  the rising edge trip low on int.
+- The standing current of mk1 (about 0.25 uA) keeps m7 on while m5 is off,
+  and its copy in m8 shortens the rising edge, the slower one at the slow
+  corners, and lengthens the falling edge. Widening mk1 from 1.5 to 2 um
+  took 0.73 ns off the rising edge and added 0.63 ns to the falling edge at
+  ss, passives low, 85 C.
+- The clamp mcl is shorter (L 2 against 2.75 um), so int stops near 1.5 V
+  at tt and the falling edge has less to travel.
+
+The comp bench then gives 0.454 % at that crossing with 11.62 ns rising and
+8.91 ns falling, and 15.03 uA at tt against 15.11 uA before.
+
+7.7 Trials of the rework that were not taken
+--------------------------------------------
+
+Each trial edited the device list, rebuilt the netlists and ran
+`signoff sim crossings/crossings.toml comp --corner CORNER -j 2` and the
+margins bench at the corners named, on the schematic. T1 to T6 ran before
+the estimated wire loads were added and T7 to T10 with them.
+
+=== ================================================ ==================================================
+ID  Change                                           Result
+=== ================================================ ==================================================
+T1  legs half the diode W/L (W 0.42, L 1.6), m8 and  21.47 and 13.12 ns at tt, 0.64 % at ff_hot, 0.68 %
+    m6 three units, vcn 1.16 V                       at ss, low, 85 C, 11.06 uA at tt.
+T2  legs 1.2 times the diode W/L at L 2 um           22.71 ns rising at tt, 0.72 % at ss, low, 85 C. At
+                                                     vcn 1.16 V the leg drains sat at 0.23 V, in
+                                                     triode, and the long legs loaded xp and xn.
+T3  legs 1.2 times the diode W/L at L 0.8 um, mi1n W 18.41 and 13.47 ns at tt, 0.52 % at ff_hot, 0.59 %
+    1.4                                              at ss, low, 85 C.
+T4  loads and legs twice as wide                     Input cascodes -0.099 V instead of -0.20 V at fs,
+                                                     85 C, but 0.55 % at ss, low, 85 C, 0.54 % at fs,
+                                                     -40 C and 15.44 uA at tt.
+T5  pair W 12 um, L 2 um (same area)                 Tail higher, but moderate inversion cut gm: 0.54 %
+                                                     at ff_hot, 0.52 % at ss, low, 85 C.
+T6  pull-down two units, m7 to m8 one to two         15.07 uA at tt, 0.56 % at ff_hot, 25.59 ns rising
+                                                     at fs, -40 C.
+T7  wire loads on the cell of section 7.5 before the 0.566 % at ss, low, 85 C, 0.54 % at ff_hot, 14.65
+    changes of section 7.6                           uA at tt.
+T8  cross-coupled ratio back to 0.8 (mx L 1) with    0.56 % at ss, low, 85 C.
+    loads
+T9  mo2 1.6 times as wide                            0.57 % at ss, low, 85 C. The heavier outb slowed
+                                                     both edges.
+T10 mi1n W 1.8 and mi1p W 2.4 with the keeper        0.53 % at ff_hot and ss, low, 85 C.
+=== ================================================ ==================================================
+
+7.8 A margin bench that read its own steps
+------------------------------------------
+
+The first version of the margins bench took each state's last 0.5 us up to
+the moment the inputs moved to the next state, so its windows held the 0.1 us
+input steps. It read -0.46 V on m6c at ff_hot where the held state gives
++0.19 V. The windows now end 0.1 us before each step.
+
+Running a deck that signoff wrote directly in ngspice gave a rising delay
+of 3.97 ns where signoff gave 21.47 ns for the same deck, because ngspice
+then ran without the HSPICE compatibility mode that signoff selects. Trials
+outside signoff need `set ngbehavior=hsa` in a .spiceinit beside the deck.
+
 8 Open points
 =============
 
-The slow, passives low, 85 C, 3.135 V crossing gives 14.4 ns on the rising
-edge, 0.56 % of its 2.56 us period, and is unmet. The fs, 85 C crossing
-gives 0.46 % on its falling edge. Both come from the static offset of
-section 7.3, and the third trial of section 7.4 shows that saturated legs
-and a cascoded mirror bring every crossing to 0.39 % or less. That circuit still
-needs its full-steering current held near the present one, for example by
-narrower legs with the width of m8 set again, and it has not been tried.
-It is not one of the locked corners. The offset and mismatch figures of
-section 6 and the operating point of section 3 were taken with the earlier
-sizing and have not been repeated. The total offset sigma was above the
-5 mV aimed at for the input pair, although the pair's own share met it. No
-extracted layout, no estimated wire load inside the cell and no noise run
-has been made. The mismatch runs and the DC sweeps of section 7 were made
-outside the sign-off flow and are not part of CI.
+The least saturation margin is 18 mV, on the input cascode mc1 at fs, 85 C
+with out steered at vlo, where the slow loads sit highest and the fast pair
+lowest. The pair keeps 0.28 V there. A longer mbg2 would move part of that
+to the cascode, at the cost of the pair's margin at ss_cold (0.135 V now,
+against the 0.1 V row there).
+
+The worst delay is 0.454 % at ss, passives low, 85 C, 3.135 V. The cell's
+mean current at tt is 15.03 uA, 0.08 uA below the cell it replaced, so
+little is left for more speed at that crossing. The intended offset of mk1
+and the keeper set the share of the rising and falling edges. They were
+sized on the comp bench, and no DC sweep of the new offset has been made.
+
+The offset and mismatch figures of section 6 were taken on the earlier
+cell and have not been repeated. No layout, no extracted netlist and no
+noise run of this cell exist, so its inner loads are estimates from a
+compact layout at about 0.1 fF per um of route. The margins bench reads
+device probes and runs on the schematic only. `signoff sim` judged the
+row margins_comp_100mv at every corner that it ran, although the row names
+only ss_cold and ss_cold_plow, so its verdict comes from a run at those two
+corners (`signoff sim crossings/crossings.toml margins_comp --corner
+ss_cold,ss_cold_plow -j 2`: 0.105 and 0.118 V). The mismatch runs and DC
+sweeps of section 7 were made outside the sign-off flow and are not part of
+CI.
