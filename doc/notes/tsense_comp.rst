@@ -26,7 +26,7 @@ The second stage is a push-pull stage that integrates on the node int. The
 pull-down leg (m6) and the pull-up leg (m5, mirrored by m7 and m8) copy the
 load diodes at 1.6 times their W/L. NMOS cascodes from vcn hold both legs in
 saturation, and low-voltage PMOS cascodes from vcp give m7 and m8 the same
-drain voltage. The currents into int therefore hardly follow vdda or the
+drain voltage within 40 mV at tt. The currents into int therefore hardly follow vdda or the
 level of int. A diode-connected NMOS (mcl) clamps int near 1.5 V at tt, so
 the falling edge starts from a level tied to vssa. The rising edge starts
 from vssa. A standing current of about 0.25 uA (mk1) keeps m7 on while m5
@@ -535,6 +535,25 @@ and the bias of section 7.5 the same crossing gave 0.566 % and ff_hot
 The comp bench then gives 0.454 % at that crossing with 11.62 ns rising and
 8.91 ns falling, and 15.03 uA at tt against 15.11 uA before.
 
+The static offset was read as inp less inn where out switches, with inp
+ramped at 1 mV/us through inn at vhi and at vlo, upward and then downward.
+The decks were those that `signoff sim crossings/crossings.toml margins_comp`
+wrote, with the held inputs replaced by the ramp and run in ngspice
+(schematic with estimated wire loads). They are listed below, with the
+figures of section 7.3 for the cell before.
+
+================================== ============ ============ ==========
+Crossing                           Upward, mV   Downward, mV Before, mV
+================================== ============ ============ ==========
+tt, 27 C, 3.3 V                    -0.06        -0.12        +0.08
+ff, passives low, 85 C, 3.465 V    -0.41        -0.46        -0.52
+ss, passives low, 85 C, 3.135 V    +0.26        +0.21        +1.16
+================================== ============ ============ ==========
+
+The figures agree within 0.01 mV at vhi and vlo. The upward and downward
+trips differ by about 0.05 mV, the hysteresis of the keeper against the
+boost.
+
 7.7 Trials of the rework that were not taken
 --------------------------------------------
 
@@ -595,7 +614,8 @@ The worst delay is 0.454 % at ss, passives low, 85 C, 3.135 V. The cell's
 mean current at tt is 15.03 uA, 0.08 uA below the cell it replaced, so
 little is left for more speed at that crossing. The intended offset of mk1
 and the keeper set the share of the rising and falling edges. They were
-sized on the comp bench, and no DC sweep of the new offset has been made.
+sized on the comp bench, and the static offset was read at three corners
+only (section 7.6).
 
 The offset and mismatch figures of section 6 were taken on the earlier
 cell and have not been repeated. No layout, no extracted netlist and no
