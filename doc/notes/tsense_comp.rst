@@ -550,7 +550,7 @@ ff, passives low, 85 C, 3.465 V    -0.41        -0.46        -0.52
 ss, passives low, 85 C, 3.135 V    +0.26        +0.21        +1.16
 ================================== ============ ============ ==========
 
-The figures agree within 0.01 mV at vhi and vlo. The upward and downward
+The figures agree within 0.02 mV at vhi and vlo. The upward and downward
 trips differ by about 0.05 mV, the hysteresis of the keeper against the
 boost.
 
