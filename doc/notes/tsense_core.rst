@@ -10,11 +10,11 @@ mirror flow into a 1x and an 8x pnp_05v5_W3p40L3p40 branch, and an NMOS pair
 in weak inversion forces the emitter of the 1x unit onto the top of R in the
 8x branch, so that I·R equals VT·ln8. The pair and the PMOS mirror are
 cascoded, and every cascode gate comes from its own bias branch. The loop gate
-(pg) carries the 1x, 8x, cascode bias and output legs only. The output leg
-feeds an NMOS diode whose sinks carry the discharge, tilt and comparator bias
-currents and the current of a second PMOS diode, which makes the charge
-current. The tilt resistor R_t is made of the same res_high_po units as R and
-carries one of the NMOS sinks from vrefh to vhi.
+(pg) carries the 1x, 8x, cascode bias and output legs and the charge leg,
+which makes the charge current one mirror stage away from the 1x leg. The
+output leg feeds an NMOS diode whose sinks carry the discharge, tilt and
+comparator bias currents. The tilt resistor R_t is made of the same
+res_high_po units as R and carries one of the NMOS sinks from vrefh to vhi.
 
 2 Design failures
 =================
