@@ -4,8 +4,8 @@
 
 namespace eval measure {
     namespace export read_table crossings period_means settled_frequency settle_time startup_time \
-        code_at_strobe sample osc_frequency two_point one_point reading \
-        trim_error worst_error figure polyfit polyval line_fit ramp_edges interpolate largest band_power window_variance harmonic_power read_text relaxation_period
+        code_at_strobe counter_windows window_errors sample osc_frequency two_point one_point reading \
+        trim_error worst_error reading_range default_drift figure polyfit polyval line_fit ramp_edges interpolate largest band_power window_variance harmonic_power read_text relaxation_period
 }
 
 proc measure::figure {name value} {
@@ -111,7 +111,7 @@ proc measure::period_means {times values marks} {
 # proxy (the voltage across the core resistor) is averaged over each period,
 # and settling is the first period from which every later average lies within
 # tolerance of the last one. Fails with fewer than min_periods whole periods
-# after that.
+# after that. The spread is the range of those periods over their mean, in %.
 proc measure::settled_frequency {table signal proxy level min_periods tolerance} {
     foreach name [list time $signal $proxy] {
         if {![dict exists $table $name]} {
@@ -142,8 +142,14 @@ proc measure::settled_frequency {table signal proxy level min_periods tolerance}
         error "only $periods whole periods after settling, at least $min_periods needed"
     }
     set span [expr {[lindex $used end] - [lindex $used 0]}]
+    set lengths {}
+    foreach start [lrange $used 0 end-1] stop [lrange $used 1 end] {
+        lappend lengths [expr {$stop - $start}]
+    }
+    set spread [expr {100.0 * ([tcl::mathfunc::max {*}$lengths] - [tcl::mathfunc::min {*}$lengths])
+        * $periods / $span}]
     return [dict create frequency [expr {$periods / $span}] \
-        settle_time [lindex $used 0] periods $periods]
+        settle_time [lindex $used 0] periods $periods spread_pct $spread]
 }
 
 # Time after which values stay within tolerance of final, measured from
@@ -180,14 +186,27 @@ proc measure::settle_time {times values final tolerance start} {
 }
 
 # Start-up time of a core whose drop across R should end near expected. The
-# final value is the mean over the last tenth of the run. A core that ends
-# below half of expected has not started, and the length of the run is
-# returned as a lower bound.
-proc measure::startup_time {times values expected tolerance} {
+# final value is the mean over the last tenth of the run, which must agree
+# with the tenth before it within flat and lie within band of expected (both
+# relative). A core that ends below half of expected has not started, and
+# the length of the run is returned as a lower bound.
+proc measure::startup_time {times values expected band flat tolerance} {
+    if {$expected <= 0} {
+        error "expected drop $expected is not positive"
+    }
     set stop [lindex $times end]
-    set final [lindex [period_means $times $values [list [expr {0.9 * $stop}] $stop]] 0]
+    lassign [period_means $times $values [list [expr {0.8 * $stop}] [expr {0.9 * $stop}] $stop]] \
+        before final
     if {$final < 0.5 * $expected} {
         return $stop
+    }
+    if {abs($final / $before - 1.0) > $flat} {
+        error [format "the drop moves by %.3g%% over the last tenth of the run, more than %.3g%%" \
+            [expr {100.0 * ($final / $before - 1.0)}] [expr {100.0 * $flat}]]
+    }
+    if {abs($final / $expected - 1.0) > $band} {
+        error [format "the drop settles at %.4g V, %.3g%% from the expected %.4g V, outside %.3g%%" \
+            $final [expr {100.0 * ($final / $expected - 1.0)}] $expected [expr {100.0 * $band}]]
     }
     return [settle_time $times $values $final $tolerance 0.0]
 }
@@ -227,6 +246,114 @@ proc measure::code_at_strobe {table bits strobe delay} {
     return [list $code [lindex $edges end]]
 }
 
+# Judged windows of the counter, each with its count and the rising
+# crossings of signal that fell inside it. Each clock edge counts a rise
+# that the synchroniser sampled two edges before, and the strobe rises
+# stall + 1 edges after a window's last edge, so the window of a strobe at
+# edge s samples from edge s - window - stall - 3 to edge s - stall - 3,
+# counted from the release of reset. The first window is left out, because
+# the synchroniser leaves reset at ones and that window can lose an edge.
+# Crossings within guard of either end may fall on either side, so each
+# window holds between low and high of them.
+proc measure::counter_windows {table bits strobe clock reset signal window stall guard} {
+    foreach name [concat time $bits $strobe $clock $reset $signal] {
+        if {![dict exists $table $name]} {
+            error "waveform has no column $name"
+        }
+    }
+    if {$window < 1 || $stall < 0} {
+        error "window $window or stall $stall is out of range"
+    }
+    set times [dict get $table time]
+    set high [tcl::mathfunc::max {*}[dict get $table $clock]]
+    if {$high <= 0} {
+        error "the clock $clock never rises"
+    }
+    set level [expr {0.5 * $high}]
+
+    set releases [crossings $times [dict get $table $reset] $level rise]
+    if {[llength $releases] != 1} {
+        error "reset $reset is released [llength $releases] times, not once"
+    }
+    set edges {}
+    foreach edge [crossings $times [dict get $table $clock] $level rise] {
+        if {$edge > [lindex $releases 0]} {
+            lappend edges $edge
+        }
+    }
+    if {[llength $edges] < 2} {
+        error "fewer than two clock edges after reset"
+    }
+    set half_period [expr {0.5 * ([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
+    set rises [crossings $times [dict get $table $signal] $level rise]
+
+    set result {}
+    foreach strobe_time [crossings $times [dict get $table $strobe] $level rise] {
+        # edge number s, from 1 at the first edge after reset
+        set s 0
+        foreach edge $edges {
+            if {$edge >= $strobe_time} {
+                break
+            }
+            incr s
+        }
+        if {$s <= $stall + 1 || ($s - $stall - 1) % $window != 0} {
+            error "the strobe at $strobe_time follows clock edge $s, which ends no window"
+        }
+        if {$s - $stall - 1 < 2 * $window} {
+            continue
+        }
+
+        set code 0
+        set when [expr {$strobe_time + $half_period}]
+        if {$when > [lindex $times end]} {
+            error "the run ends before the code at $strobe_time can be read"
+        }
+        foreach bit $bits {
+            set code [expr {2 * $code + ([sample $times [dict get $table $bit] $when] > $level)}]
+        }
+
+        set start [lindex $edges [expr {$s - $window - $stall - 4}]]
+        set stop [lindex $edges [expr {$s - $stall - 4}]]
+        set low 0
+        set high_count 0
+        foreach rise $rises {
+            if {$rise > $start + $guard && $rise <= $stop - $guard} {
+                incr low
+            }
+            if {$rise > $start - $guard && $rise <= $stop + $guard} {
+                incr high_count
+            }
+        }
+        lappend result [dict create count $code span [expr {$stop - $start}] \
+            low $low high $high_count strobe $strobe_time]
+    }
+    return $result
+}
+
+# Worst count error of the windows against freq times each span, and the
+# worst number of edges by which a count lies outside its crossings.
+proc measure::window_errors {windows freq} {
+    if {[llength $windows] == 0} {
+        error "no windows"
+    }
+    set worst_error -1.0
+    set worst_missed 0
+    foreach window $windows {
+        dict with window {
+            set expected [expr {$freq * $span}]
+            set error [expr {abs($count - $expected)}]
+            if {$error > $worst_error} {
+                set worst_error $error
+                set worst [dict create count $count expected $expected]
+            }
+            set missed [expr {$count < $low ? $low - $count : ($count > $high ? $count - $high : 0)}]
+            set worst_missed [expr {max($worst_missed, $missed)}]
+        }
+    }
+    return [dict merge $worst [dict create count_error $worst_error missed $worst_missed]]
+}
+
 # Value at time, interpolated linearly.
 proc measure::sample {times values time} {
     set previous_time [lindex $times 0]
@@ -246,14 +373,16 @@ proc measure::sample {times values time} {
 }
 
 # Oscillator frequency of a waveform table with osc and proxy columns: the
-# threshold is half of the highest osc level, settling is 0.03% of the proxy,
-# and at least four whole periods must follow it.
+# threshold is half of the highest osc level, settling is 0.001% of the
+# proxy, and at least four whole periods must follow it. The oscillator's
+# own nodes settle about ten times slower than the core, so a proxy settled
+# to 0.03% still left the first period 0.03% short at ff.
 proc measure::osc_frequency {table} {
     if {![dict exists $table osc]} {
         error "waveform has no column osc"
     }
     set level [expr {0.5 * [tcl::mathfunc::max {*}[dict get $table osc]]}]
-    return [settled_frequency $table osc proxy $level 4 3e-4]
+    return [settled_frequency $table osc proxy $level 4 1e-5]
 }
 
 # -----------------------------------------------------------------------------
@@ -282,6 +411,12 @@ proc measure::reading {freq gain offset} {
     return [expr {$offset + $gain * $freq}]
 }
 
+# Reading of freq with the default gain and offset less its reading on the
+# line of a two-point trim, in C.
+proc measure::default_drift {freq gain offset default_gain default_offset} {
+    return [expr {[reading $freq $default_gain $default_offset] - [reading $freq $gain $offset]}]
+}
+
 # Worst error over temperature of the frequencies read with gain and offset.
 proc measure::trim_error {temps freqs gain offset} {
     set readings {}
@@ -307,6 +442,22 @@ proc measure::worst_error {temps readings} {
         }
     }
     return [list $worst $where]
+}
+
+# Reading change over a set of frequencies, converted by slope.
+proc measure::reading_range {freqs slope} {
+    if {[llength $freqs] < 2} {
+        error "fewer than two frequencies"
+    }
+    if {![string is double -strict $slope] || $slope <= 0} {
+        error "the slope $slope is not positive"
+    }
+    foreach freq $freqs {
+        if {![string is double -strict $freq]} {
+            error "$freq is no number"
+        }
+    }
+    return [expr {([tcl::mathfunc::max {*}$freqs] - [tcl::mathfunc::min {*}$freqs]) / $slope}]
 }
 
 # -----------------------------------------------------------------------------
