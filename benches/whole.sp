@@ -1,14 +1,17 @@
-* tsense whole: macro with the counter in Icarus, short window
+* tsense whole: macro with the counter in Icarus, three short windows
 * =============================================================================
-* whole.sp  Macro and counter, short window
+* whole.sp  Macro and counter, three short windows
 * =============================================================================
 
+* Reset is released halfway between clock edges, and early enough that the
+* second and third windows, which are judged, start after the oscillator
+* has settled. The run ends just after the third window's strobe.
 .param tramp        = 1u
 .param fclk         = 10meg
 .param window       = 400
 .param stall_cycles = 64
-.param trst         = 24u
-.param tstop        = {trst + (window + stall_cycles + 20)/fclk}
+.param trst         = 4.05u
+.param tstop        = {trst + (3*window + stall_cycles + 4)/fclk}
 
 .include spice/tsense.spice
 .include benches/drive.spi
@@ -39,9 +42,9 @@ aout    [count15 count14 count13 count12 count11 count10 count9 count8
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save osc xdut.xcore.r8 xdut.xcore.e8 valid_a c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+save osc xdut.xcore.r8 xdut.xcore.e8 clk_a rst_a valid_a c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 tran 2n $&tstop
 let proxy = v(xdut.xcore.r8) - v(xdut.xcore.e8)
-wrdata whole.txt osc proxy valid_a c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+wrdata whole.txt osc proxy clk_a rst_a valid_a c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 .endc
 .end

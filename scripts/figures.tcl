@@ -29,15 +29,21 @@ proc default_trim {} {
 # Benches
 # -----------------------------------------------------------------------------
 
+# The drop across R must settle within 5% of VT ln 8. The corners move it
+# by less than 1.5%, through the pnp's base current and series resistance
+# at the current that the resistor corner sets, so the band still fails a
+# core that settles at a false operating point.
 proc startup {} {
     set table [measure::read_table [run_file startup.txt]]
     set times [dict get $table time]
     set proxy [dict get $table proxy]
     set expected [expr {8.617333e-5 * ($::env(SIGNOFF_TEMP) + 273.15) * log(8)}]
-    figure time_us [expr {1e6 * [measure::startup_time $times $proxy $expected 0.01]}]
+    figure time_us [expr {1e6 * [measure::startup_time $times $proxy $expected 0.05 1e-3 0.01]}]
 }
 
-proc whole {window} {
+# Counter windows after the first, against the frequency and against the
+# edges of osc in the waveform
+proc whole {window stall} {
     set table [measure::read_table [run_file whole.txt]]
     set result [measure::osc_frequency $table]
     set freq [dict get $result frequency]
@@ -45,13 +51,21 @@ proc whole {window} {
     for {set i 15} {$i >= 0} {incr i -1} {
         lappend bits c$i
     }
-    lassign [measure::code_at_strobe $table $bits valid_a 50e-9] count strobe
+    set windows [measure::counter_windows $table $bits valid_a clk_a rst_a osc $window $stall 5e-9]
+    if {[llength $windows] < 2} {
+        error "[llength $windows] windows judged, at least 2 needed"
+    }
+    set errors [measure::window_errors $windows $freq]
+
     figure freq_khz [expr {1e-3 * $freq}]
-    figure count $count
-    figure expected [expr {$freq * $window}]
-    figure count_error_lsb [expr {abs($count - $freq * $window)}]
+    figure period_spread_pct [dict get $result spread_pct]
     figure settle_us [expr {1e6 * [dict get $result settle_time]}]
     figure periods [dict get $result periods]
+    figure windows [llength $windows]
+    figure count [dict get $errors count]
+    figure expected [dict get $errors expected]
+    figure count_error_lsb [dict get $errors count_error]
+    figure edges_missed [dict get $errors missed]
     lassign [default_trim] gain offset
     figure reading_c [measure::reading $freq $gain $offset]
 }
@@ -75,20 +89,24 @@ proc current {} {
     figure freq_khz [expr {1e-3 * [dict get $result frequency]}]
 }
 
-# Reading change over the supply range, converted by the slope from 27 to
-# 37 C at the nominal supply.
+# Reading change over the supply range at 27 C, the highest frequency less
+# the lowest, converted by the slope from 27 to 37 C at the nominal supply
 proc supply {} {
-    foreach name {low nominal high warm} {
-        set table [measure::read_table [run_file supply_$name.txt]]
-        set freq($name) [dict get [measure::osc_frequency $table] frequency]
-        figure freq_${name}_khz [expr {1e-3 * $freq($name)}]
+    foreach vdd {3.135 3.2175 3.3 3.3825 3.465} {
+        set label [string map {. p} $vdd]
+        set table [measure::read_table [run_file supply_$label.txt]]
+        lappend freqs [dict get [measure::osc_frequency $table] frequency]
+        figure freq_${label}_khz [expr {1e-3 * [lindex $freqs end]}]
     }
-    set slope [expr {($freq(warm) - $freq(nominal)) / 10.0}]
+    set nominal [lindex $freqs 2]
+    set warm [dict get [measure::osc_frequency [measure::read_table [run_file supply_warm.txt]]] frequency]
+    figure freq_warm_khz [expr {1e-3 * $warm}]
+    set slope [expr {($warm - $nominal) / 10.0}]
     if {$slope <= 0} {
         error "the frequency does not rise from 27 to 37 C"
     }
     figure slope_hz_per_k $slope
-    figure sensitivity_c [expr {abs($freq(high) - $freq(low)) / $slope}]
+    figure sensitivity_c [measure::reading_range $freqs $slope]
 }
 
 # Estimate of one reading's noise from the .noise spectra of the deck: the
@@ -163,7 +181,7 @@ proc spectrum {name args} {
 
 set command [lindex $argv 0]
 if {$command ni {startup whole untrimmed current supply noise}} {
-    puts stderr "usage: figures.tcl startup|whole WINDOW|untrimmed|current|supply|noise"
+    puts stderr "usage: figures.tcl startup|whole WINDOW STALL|untrimmed|current|supply|noise"
     exit 2
 }
 if {[catch {$command {*}[lrange $argv 1 end]} message]} {
