@@ -1,4 +1,4 @@
-* tsense supply: frequency at both supply ends and the slope at 27 C
+* tsense supply: frequency at five supplies and the slope at 27 C
 * =============================================================================
 * supply.sp  Frequency over the supply and the local slope
 * =============================================================================
@@ -13,13 +13,21 @@ set wr_singlescale
 set wr_vecnames
 save osc xdut.xcore.r8 xdut.xcore.e8
 
-* Supply ends and nominal at 27 C, then nominal at 37 C for the slope
+* Five supplies at 27 C, then nominal at 37 C for the slope
 alterparam vdd=3.135
 reset
 option temp=27
 tran 2n 60u
 let proxy = v(xdut.xcore.r8) - v(xdut.xcore.e8)
-wrdata supply_low.txt osc proxy
+wrdata supply_3p135.txt osc proxy
+destroy all
+
+alterparam vdd=3.2175
+reset
+option temp=27
+tran 2n 60u
+let proxy = v(xdut.xcore.r8) - v(xdut.xcore.e8)
+wrdata supply_3p2175.txt osc proxy
 destroy all
 
 alterparam vdd=3.3
@@ -27,7 +35,15 @@ reset
 option temp=27
 tran 2n 60u
 let proxy = v(xdut.xcore.r8) - v(xdut.xcore.e8)
-wrdata supply_nominal.txt osc proxy
+wrdata supply_3p3.txt osc proxy
+destroy all
+
+alterparam vdd=3.3825
+reset
+option temp=27
+tran 2n 60u
+let proxy = v(xdut.xcore.r8) - v(xdut.xcore.e8)
+wrdata supply_3p3825.txt osc proxy
 destroy all
 
 alterparam vdd=3.465
@@ -35,7 +51,7 @@ reset
 option temp=27
 tran 2n 60u
 let proxy = v(xdut.xcore.r8) - v(xdut.xcore.e8)
-wrdata supply_high.txt osc proxy
+wrdata supply_3p465.txt osc proxy
 destroy all
 
 alterparam vdd=3.3
