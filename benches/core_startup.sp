@@ -30,7 +30,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xcore.r8 xcore.e8
-tran 10n 40u
+* The run lasts three times the start-up limit, so that the mean drop over
+* its last two tenths shows whether the core has settled, and where.
+tran 10n 60u
 let proxy = v(xcore.r8) - v(xcore.e8)
 wrdata startup.txt proxy
 .endc

@@ -14,8 +14,10 @@ set wr_vecnames
 save xdut.xcore.r8 xdut.xcore.e8
 * Steps of 1 ns at most, because the inner nodes of the stacked mirror units
 * float in the first nanoseconds of the ramp from zero, and longer steps lost
-* the time step there at fs, 85 C.
-tran 1n 40u uic
+* the time step there at fs, 85 C. The run lasts three times the start-up
+* limit, so that the mean drop over its last two tenths shows whether the
+* core has settled, and where.
+tran 1n 60u uic
 let proxy = v(xdut.xcore.r8) - v(xdut.xcore.e8)
 wrdata startup.txt proxy
 .endc
