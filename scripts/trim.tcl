@@ -45,9 +45,11 @@ namespace import measure::figure
 
 if {[catch {
     set freqs {}
+    set spreads {}
     foreach index [lsearch -all $all_temps *] {
-        set table [measure::read_table [file join $folder temp_$index.txt]]
-        lappend freqs [dict get [measure::osc_frequency $table] frequency]
+        set result [measure::osc_frequency [measure::read_table [file join $folder temp_$index.txt]]]
+        lappend freqs [dict get $result frequency]
+        lappend spreads [dict get $result spread_pct]
     }
     set nine [lrange $freqs 0 end-1]
     set at_trim [lindex $freqs end]
@@ -69,13 +71,17 @@ if {[catch {
 
 figure error2_c [expr {abs($error2)}]
 figure error2_at_c $where2
+figure period_spread_pct [tcl::mathfunc::max {*}$spreads]
 foreach temp $all_temps freq $freqs {
     figure [string map {- m . p} "freq_${temp}_khz"] [expr {1e-3 * $freq}]
 }
 
 # The one-point trim keeps the default offset, which the two-point trim at
-# tt makes (make trim-default). Without that file error1_c is not printed,
-# and its row stands as not measured.
+# tt makes (make trim-default). The default's drift is its reading at 27 C
+# less that of this run's two-point line, which stays small at tt only while
+# the default is renewed after every change to the design. Without that
+# file neither error1_c nor default_drift_c is printed, and their rows stand
+# as not measured.
 set default [file join $root scripts trim_default.tcl]
 if {![file readable $default]} {
     puts stderr "trim.tcl: no $default, so no one-point figure"
@@ -86,9 +92,11 @@ if {[catch {
     source $default
     lassign [measure::one_point $trim_point $at_trim $trim_offset] gain1 offset1
     lassign [measure::trim_error $temps $nine $gain1 $offset1] error1 where1
+    set drift [measure::default_drift $at_trim $gain $offset $trim_gain $trim_offset]
 } message]} {
     puts stderr "trim.tcl: $message"
     exit 1
 }
 figure error1_c [expr {abs($error1)}]
 figure error1_at_c $where1
+figure default_drift_c [expr {abs($drift)}]
