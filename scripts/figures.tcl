@@ -29,10 +29,9 @@ proc default_trim {} {
 # Benches
 # -----------------------------------------------------------------------------
 
-# The drop across R must settle within 5% of VT ln 8. The corners move it
-# by less than 1.5%, through the pnp's base current and series resistance
-# at the current that the resistor corner sets, so the band still fails a
-# core that settles at a false operating point.
+# The drop across R must settle within 5% of VT ln 8. The locked corners
+# put it 1.2% to 1.4% above, so the band leaves room for the resistor and
+# mirror spread and still fails a core that settles at a wrong point.
 proc startup {} {
     set table [measure::read_table [run_file startup.txt]]
     set times [dict get $table time]
