@@ -91,6 +91,7 @@ proc current {} {
 # Reading change over the supply range at 27 C, the highest frequency less
 # the lowest, converted by the slope from 27 to 37 C at the nominal supply
 proc supply {} {
+    set freqs {}
     foreach vdd {3.135 3.2175 3.3 3.3825 3.465} {
         set label [string map {. p} $vdd]
         set table [measure::read_table [run_file supply_$label.txt]]
