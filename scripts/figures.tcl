@@ -71,9 +71,11 @@ proc whole {window stall} {
 
 proc untrimmed {} {
     lassign [default_trim] gain offset
-    set freq [dict get [measure::osc_frequency [measure::read_table [run_file untrimmed.txt]]] frequency]
+    set result [measure::osc_frequency [measure::read_table [run_file untrimmed.txt]]]
+    set freq [dict get $result frequency]
     figure freq_khz [expr {1e-3 * $freq}]
     figure error_c [expr {[measure::reading $freq $gain $offset] - $::env(SIGNOFF_TEMP)}]
+    figure period_spread_pct [dict get $result spread_pct]
 }
 
 # Supply current averaged over the whole periods after settling.
