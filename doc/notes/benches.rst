@@ -258,8 +258,8 @@ Setting                tt, 27 C    ss_cold      ff_hot       ff, 22.5 C
 
 With reltol 1e-5 every case agrees with the tighter run within 0.0005%,
 against the goal of 0.01%. At the other end of the trim range of each corner
-the same pair of settings gave 187.47095 against 187.47094 kHz at tt and -40
-C, 234.76623 against 234.76627 kHz at ss_cold and 85 C, and 245.09850
+the same pair of settings gave 187.47095 against 187.47094 kHz at tt and
+-40 C, 234.76623 against 234.76627 kHz at ss_cold and 85 C, and 245.09850
 against 245.09824 kHz at ff_hot and -40 C, all within 0.0002%. The period
 spread with reltol 1e-5 is 0.0083%, 0.0042%, 0.0085% and 0.0013%, set by the
 first period after settling, which the tighter runs give alike (0.0081%,
