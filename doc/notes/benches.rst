@@ -315,6 +315,11 @@ against 243.57 kHz for the first sample). With reltol 1e-5 the same samples
 spread by 0.0088% and 0.0075%. At ss_cold the samples moved by 0.34 and
 -0.01 C, and at ff_hot by less than 0.01 C.
 
+The 30 fixed-seed samples of the untrimmed row at tt (`signoff sim
+signoff/tsense.toml untrimmed --corner tt -j 2`) give a three-sigma span of
+-8.83 to +8.46 C (mean -0.18 C, sigma 2.88 C) with reltol 1e-5, and the
+period spread of every sample is at most 0.0104%.
+
 The supply figure before took the two ends alone. With reltol 1e-5 the tt
 frequencies bow by 5.5 Hz over the five supplies (245.7586, 245.7625,
 245.7641, 245.7640 and 245.7599 kHz), which the range now counts, and at
