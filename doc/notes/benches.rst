@@ -327,7 +327,12 @@ ss_cold and ff_hot they rise with the supply. The default drift is judged at
 tt only, where the default comes from, and elsewhere it is the corner's
 offset before trim. The core-alone start-up comes from `signoff sim
 signoff/tsense_core.toml startup --corner CORNER -j 1` with all four leaves
-extracted.
+extracted. At four crossings of crossings/crossings.toml (`signoff sim
+crossings/crossings.toml startup core_startup --corner
+ff_hot_phigh,ss_cold_plow,sf_cold,fs_hot -j 1`, schematic) the start-up takes
+12.1 to 14.8 us and the settled drop lies 1.02% to 1.40% above VT·ln8, inside
+the band. With the planted start-up fault applied, the startup bench reads
+60 us, the run length, at tt and ss_cold.
 
 6 Run time
 ==========
