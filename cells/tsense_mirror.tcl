@@ -40,5 +40,5 @@ pstack mp4 sp4 pg vdda 10 2 "output leg, same unit as the core legs"
 pfet   mpc4 vgn vbp sp4 sp4 W 40 L 2 nf 4 why "cascode, as mpc1"
 
 # The charge leg hangs on pg itself, one mirror stage from the 1x leg.
-pstack mpch sch pg vdda 10.25 4 "charge leg, four units at half the 1x density; W 10.25 makes up the 2.6% that a four-unit stack loses against a two-unit one"
+pstack mpch sch pg vdda 7.6 3 "charge leg, three units at half the 1x density; W 7.6 makes up what a three-unit stack loses against a two-unit one"
 pfet   mpchc ichg vbp sch sch W 20 L 2 nf 2 why "cascode at the density of mpc1, keeps the charge current flat against vcap"

@@ -9,7 +9,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # -----------------------------------------------------------------------------
 
 set unit_l    20
-set unit_w    10.25  ;# tallest unit, the charge leg's
+set unit_w    10     ;# tallest unit
 set casc_l    2
 set casc_w    10     ;# cascode finger
 
@@ -22,35 +22,35 @@ set well_gap  1.0    ;# n-wells to the substrate ring
 
 # Mirror row, one entry a slot: device, W, source net, drain net. Each leg
 # has its upper units in the left half and its lower units at the mirrored
-# slots of the right half, and sources face outwards in both halves. The ten
-# matched units stand between two dummies of their own width, and the
-# quarter-width bias units stand outside those dummies, so every matched
-# unit has a W 10 neighbour on both sides.
+# slots of the right half, and sources face outwards in both halves. The
+# charge leg's middle unit takes the centre slot. The row is symmetric in
+# its widths: every charge unit stands between two W 10 units, and every
+# other matched unit between one W 10 unit and one charge unit. The
+# quarter-width bias units stand outside the dummies.
 set row {
     mp31   2.5    vdda    mp3_1
     dummy  10     vdda    vdda
     mp21   10     vdda    mp2_1
-    mpch1  10.25  vdda    mpch_1
+    mpch1  7.6    vdda    mpch_1
     mp11   10     vdda    mp1_1
-    mpch2  10.25  mpch_1  mpch_2
     mp41   10     vdda    mp4_1
+    mpch2  7.6    mpch_1  mpch_2
     mp42   10     mp4_1   sp4
-    mpch3  10.25  mpch_2  mpch_3
     mp12   10     mp1_1   sp1
-    mpch4  10.25  mpch_3  sch
+    mpch3  7.6    mpch_2  sch
     mp22   10     mp2_1   sp2
     dummy  10     vdda    vdda
     mp32   2.5    mp3_1   sp3
 }
-set tracks {vdda mp3_1 mp2_1 mpch_1 mp1_1 mpch_2 mp4_1 sp4 mpch_3 sp1 sch sp2 sp3}
+set tracks {vdda mp3_1 mp2_1 mpch_1 mp1_1 mpch_2 mp4_1 sp4 sp1 sch sp2 sp3}
 
 # Cascodes above the tracks: name, slot, fingers, source, drain
 set cascodes {
-    mpc1   3   4  sp1  na
-    mpchc  5   2  sch  ichg
-    mpc2   7   4  sp2  pg
-    mpc4   9   4  sp4  vgn
-    mpc3   11  1  sp3  vbn
+    mpc1   2   4  sp1  na
+    mpchc  4   2  sch  ichg
+    mpc2   6   4  sp2  pg
+    mpc4   8   4  sp4  vgn
+    mpc3   10  1  sp3  vbn
 }
 
 # -----------------------------------------------------------------------------
@@ -191,9 +191,10 @@ foreach {name index nf source drain} $cascodes {
     set bar_x1 [expr {[lindex $drains 0] - 0.3}]
     set bar_x2 [expr {[lindex $drains end] + 0.3}]
 
-    # loop diode, drain down to the gate bus at the centre of the row
+    # Loop diode, drain down to the gate bus in the gap right of the centre
+    # unit, so that no wire crosses a matched gate.
     if {$drain eq "pg"} {
-        set drop [expr {$length / 2}]
+        set drop [expr {$slot * ($slots / 2 + 1)}]
         set bar_x2 [expr {max($bar_x2, $drop + 0.3)}]
         set bar_x1 [expr {min($bar_x1, $drop - 0.3)}]
         strap $drop -1.5 [expr {$drain_y + 0.5}]

@@ -85,33 +85,27 @@ C {lab_pin.sym} 1780 240 0 0 {name=l46 lab=vbp}
 C {lab_pin.sym} 1820 210 0 1 {name=l47 lab=sp4}
 C {lab_pin.sym} 1820 240 0 1 {name=l48 lab=sp4}
 T {cascode, as mpc1} 1860 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 480 0 0 {name=mpch1 L=20 W=10.25 nf=1 mult=1 ad=2.972 as=2.972 pd=21.08 ps=21.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 480 0 0 {name=mpch1 L=20 W=7.6 nf=1 mult=1 ad=2.204 as=2.204 pd=15.78 ps=15.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 510 0 1 {name=l49 lab=mpch_1}
 C {lab_pin.sym} -20 480 0 0 {name=l50 lab=pg}
 C {lab_pin.sym} 20 450 0 1 {name=l51 lab=vdda}
 C {lab_pin.sym} 20 480 0 1 {name=l52 lab=vdda}
-T {charge leg, four units at half the 1x density; W 10.25 makes up the 2.6% that a four-unit stack loses against a two-unit one} 60 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 480 0 0 {name=mpch2 L=20 W=10.25 nf=1 mult=1 ad=2.972 as=2.972 pd=21.08 ps=21.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {charge leg, three units at half the 1x density; W 7.6 makes up what a three-unit stack loses against a two-unit one} 60 520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 480 0 0 {name=mpch2 L=20 W=7.6 nf=1 mult=1 ad=2.204 as=2.204 pd=15.78 ps=15.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 380 510 0 1 {name=l53 lab=mpch_2}
 C {lab_pin.sym} 340 480 0 0 {name=l54 lab=pg}
 C {lab_pin.sym} 380 450 0 1 {name=l55 lab=mpch_1}
 C {lab_pin.sym} 380 480 0 1 {name=l56 lab=vdda}
-T {charge leg, four units at half the 1x density; W 10.25 makes up the 2.6% that a four-unit stack loses against a two-unit one} 420 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 480 0 0 {name=mpch3 L=20 W=10.25 nf=1 mult=1 ad=2.972 as=2.972 pd=21.08 ps=21.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 740 510 0 1 {name=l57 lab=mpch_3}
+T {charge leg, three units at half the 1x density; W 7.6 makes up what a three-unit stack loses against a two-unit one} 420 520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 480 0 0 {name=mpch3 L=20 W=7.6 nf=1 mult=1 ad=2.204 as=2.204 pd=15.78 ps=15.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 740 510 0 1 {name=l57 lab=sch}
 C {lab_pin.sym} 700 480 0 0 {name=l58 lab=pg}
 C {lab_pin.sym} 740 450 0 1 {name=l59 lab=mpch_2}
 C {lab_pin.sym} 740 480 0 1 {name=l60 lab=vdda}
-T {charge leg, four units at half the 1x density; W 10.25 makes up the 2.6% that a four-unit stack loses against a two-unit one} 780 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 480 0 0 {name=mpch4 L=20 W=10.25 nf=1 mult=1 ad=2.972 as=2.972 pd=21.08 ps=21.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1100 510 0 1 {name=l61 lab=sch}
-C {lab_pin.sym} 1060 480 0 0 {name=l62 lab=pg}
-C {lab_pin.sym} 1100 450 0 1 {name=l63 lab=mpch_3}
-C {lab_pin.sym} 1100 480 0 1 {name=l64 lab=vdda}
-T {charge leg, four units at half the 1x density; W 10.25 makes up the 2.6% that a four-unit stack loses against a two-unit one} 1140 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 480 0 0 {name=mpchc L=2 W=20 nf=2 mult=1 ad=5.8 as=5.8 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1460 510 0 1 {name=l65 lab=ichg}
-C {lab_pin.sym} 1420 480 0 0 {name=l66 lab=vbp}
-C {lab_pin.sym} 1460 450 0 1 {name=l67 lab=sch}
-C {lab_pin.sym} 1460 480 0 1 {name=l68 lab=sch}
-T {cascode at the density of mpc1, keeps the charge current flat against vcap} 1500 520 0 0 0.15 0.15 {}
+T {charge leg, three units at half the 1x density; W 7.6 makes up what a three-unit stack loses against a two-unit one} 780 520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 480 0 0 {name=mpchc L=2 W=20 nf=2 mult=1 ad=5.8 as=5.8 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1100 510 0 1 {name=l61 lab=ichg}
+C {lab_pin.sym} 1060 480 0 0 {name=l62 lab=vbp}
+C {lab_pin.sym} 1100 450 0 1 {name=l63 lab=sch}
+C {lab_pin.sym} 1100 480 0 1 {name=l64 lab=sch}
+T {cascode at the density of mpc1, keeps the charge current flat against vcap} 1140 520 0 0 0.15 0.15 {}
