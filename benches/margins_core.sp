@@ -11,7 +11,7 @@
 set num_threads=1
 
 * Devices of the drawn leaves
-set pmos   = ( mp12 mp22 mp32 mp42 mpch4 mpc1 mpc2 mpc3 mpc4 mpchc )
+set pmos   = ( mp12 mp22 mp32 mp42 mpch3 mpc1 mpc2 mpc3 mpc4 mpchc )
 set nmos   = ( mn1 mn2 mnc1 mnc2 )
 set nmodel = msky130_fd_pr__nfet_g5v0d10v5
 set pmodel = msky130_fd_pr__pfet_g5v0d10v5
