@@ -10,10 +10,9 @@ mirror flow into a 1x and an 8x pnp_05v5_W3p40L3p40 branch, and an NMOS pair
 in weak inversion forces the emitter of the 1x unit onto the top of R in the
 8x branch, so that I·R equals VT·ln8. The pair and the PMOS mirror are
 cascoded, and every cascode gate comes from its own bias branch. The loop gate
-(pg) carries the 1x, 8x, cascode bias and output legs only. The output leg
+(pg) carries the 1x, 8x, cascode bias, output and charge legs. The output leg
 feeds an NMOS diode whose sinks carry the discharge, tilt and comparator bias
-currents and the current of a second PMOS diode, which makes the charge
-current. The tilt resistor R_t is made of the same res_high_po units as R and
+currents. The tilt resistor R_t is made of the same res_high_po units as R and
 carries one of the NMOS sinks from vrefh to vhi.
 
 2 Design failures
@@ -638,53 +637,170 @@ ss_cold and ff_hot, against 16.95, 18.13 and 13.95 us with the drawn fingers.
 The mirror ratios without mismatch moved by less than 3e-5 at the three
 corners.
 
+2.32 Charge leg's gate slowing the start-up
+-------------------------------------------
+
+With the charge leg on pg (section 2.27), the four charge units of W 10.25
+L 20 added 820 um² to the gate on pg, and the core loop slowed with it. With
+all four leaves extracted, `signoff sim signoff/tsense_core.toml startup
+--corner tt,ss_cold,ff_hot -j 2` gave 17.59, 18.64 and 15.14 us against the
+limit of 20 us, and the worst crossing on the schematic was 18.13 us at
+ss_cold.
+
+The tail after the release is the core loop settling with its own time
+constant, which is set by the gate on pg. In copies of the ss_cold, tt and
+ff_hot decks of the core_startup bench of crossings/crossings.toml, 0.5 pF
+added on pg made the start-up 0.77 to 1.43 us slower, and 0.5 pF added on
+vbp changed it by 0.04 us at most. No size of the start-up leaf shortened
+ss_cold by more than 0.04 us, as in section 2.24. The next table gives the time
+to 1% in us from those copies, with the charge leg of three units described
+below and the start-up leaf's netlist edited. The copies save more nodes
+than the bench, and the unchanged leaf gives 15.93, 17.07 and 13.31 us in
+them against the bench's 15.82, 16.99 and 12.62 us, so only the rows of the
+table compare with each other.
+
+========================  =====  =======  ======
+Change                    tt     ss_cold  ff_hot
+========================  =====  =======  ======
+none                      15.93  17.07    13.31
+mst W 60                  15.87  17.04    12.47
+mst W 80                  15.87  17.03    11.38
+mij1 W 4                  16.18  17.21    14.39
+mij1 L 1                  15.91  17.03    13.76
+mij1 L 4                  15.99  17.13    15.50
+mij1 W 1, L 8             19.52  18.79    22.93
+mij1 W 0.42, L 20         26.99  29.86    26.42
+mij2 W 4                  16.05  17.14    13.72
+mij2 W 1, L 8             16.16  17.23    13.94
+mij3 W 2                  15.94  17.07    13.46
+mij3 W 8                  16.02  17.13    13.50
+0.5 pF on pg              16.73  17.84    14.74
+0.5 pF on vbp             15.90  17.04    13.27
+========================  =====  =======  ======
+
+A weaker pg injector leaves pg closer to its final level, but the sense then
+releases later and vbp and pg overshoot upwards, so the core approaches its
+current from below and settles no sooner.
+
+The charge leg now has less gate at the same current density. A stack of n
+units of L 20 and width W has W/L = W/(20n), and the half current needs
+W/L = 1/8, so W is 2.5n um and the gate area is 50n² um²: 800 um² for four
+units, 450 um² for three and 200 um² for two. The charge ratio sigmas of
+0.306% at 820 um² and 0.340% at 456 um² (300 samples at ss_cold on the
+schematic) fit sigma² = 0.066 + 22.6/A (in %² and um²), which gives 0.42% for
+two units of W 5, too close to the 0.45% aimed at. The charge leg is now
+three units of W 7.6 L 20 (456 um²). W 7.6 makes up the current that a
+three-unit stack loses against a two-unit one (section 2.28), and the
+charge ratio without mismatch is 0.4985, 0.4991 and 0.5001 at ss_cold, tt
+and ff_hot, and 0.4975 to 0.5001 over the thirteen corners of
+crossings/crossings.toml. Two units of W 5 gave 16.16 us at ss_cold on the
+schematic (core_startup bench), and were not taken. The gate on pg is now
+1,756 um², and the mirror row of section 3 keeps every leg's centroid at the
+centre.
+
+The next table compares the figures before and after the change. The
+extracted start-up comes from `signoff sim signoff/tsense_core.toml startup
+--corner tt,ss_cold,ff_hot -j 2` (all four leaves extracted), the macro
+start-up from `signoff sim signoff/tsense.toml startup --corner
+tt,ss_cold,ff_hot -j 2` (mirror, PTAT and legs extracted, start-up leaf a
+schematic), the worst schematic crossings from `signoff sim
+crossings/crossings.toml startup core_startup --corner CORNER -j 2` at its
+thirteen corners, the ratio sigmas from `signoff sim signoff/tsense.toml
+mirrors --corner CORNER --samples N -j 2` (start-up leaf a schematic, the
+others extracted), the loop gain from `signoff sim signoff/tsense.toml loop
+--corner tt,ss_cold,ff_hot -j 2` and the supply current from `signoff sim
+signoff/tsense.toml current --corner tt -j 2`. The figures before the change
+are those of sections 2.27 and 6.
+
+==============================================  =======  ======  ======
+Figure                                          Corner   Before  After
+==============================================  =======  ======  ======
+core start-up, all leaves extracted (us)        tt       17.59   16.36
+core start-up, all leaves extracted (us)        ss_cold  18.64   17.43
+core start-up, all leaves extracted (us)        ff_hot   15.14   13.86
+macro start-up, extracted (us)                  tt       17.30   16.19
+macro start-up, extracted (us)                  ss_cold  18.44   17.28
+macro start-up, extracted (us)                  ff_hot   14.41   13.25
+core start-up, worst crossing, schematic (us)   ss_cold  18.13   16.99
+macro start-up, worst crossing, schematic (us)  ss_cold  18.12   16.99
+charge ratio sigma, 300 samples (%)             ss_cold  0.295   0.354
+discharge ratio sigma, 300 samples (%)          ss_cold  0.406   0.393
+core ratio sigma, 300 samples (%)               ss_cold  0.358   0.351
+charge ratio sigma, 30 samples (%)              tt       0.169   0.254
+discharge ratio sigma, 30 samples (%)           tt       0.309   0.293
+core ratio sigma, 30 samples (%)                tt       0.301   0.266
+core_loop                                       tt       0.555   0.555
+core_loop                                       ss_cold  0.551   0.551
+core_loop                                       ff_hot   0.559   0.559
+supply current (uA)                             tt       25.13   25.15
+==============================================  =======  ======  ======
+
+The extracted core at ss_cold keeps 2.57 us of the 20 us limit, against
+1.36 us before. The charge ratio sigma of 0.354% in 300 extracted samples at
+ss_cold agrees with the 0.340% of the schematic, and every extracted sample
+stays within 1.2% of 0.5. The discharge and core ratios have the same units
+as before, and their figures move because the fixed seeds fall on other
+devices once the device list changes (section 2.23).
+
+The worst crossings of the core alone on the schematic after the change are
+16.99 us at ss_cold, 16.84 us at ss_hot_phigh and 16.17 us at fs_hot, and
+those of the whole macro 16.99, 16.85 and 16.17 us at the same corners
+(before, 18.12 us at ss_cold and 18.08 us at ss_hot_phigh). At the thirteen
+corners the core and discharge ratios without mismatch stay within 0.05% of
+their targets, the loop gain is 0.551 to 0.560, and the saturation margins
+are those of section 2.27 (`signoff sim crossings/crossings.toml margins
+margins_core loop mirrors --corner CORNER -j 2`, schematic). The drain-end charge unit mpch3 keeps 142 mV at ss_cold
+and 131 mV at ff_cold_phigh. The 100 mV rows are still missed at
+ss_hot_plow (51 mV on the discharge cascode, 32 mV on mpc3) and
+ff_cold_phigh (98 and 97 mV), as in section 2.27.
+
 3 Drawn mirror
 ==============
 
 The mirror leaf is drawn by layout/tsense_mirror.tcl with the kit's
-pfet_g5v0d10v5 generator and the primitives of layout/draw.tcl. The twelve
+pfet_g5v0d10v5 generator and the primitives of layout/draw.tcl. The eleven
 stack units of the 1x, 8x, output and charge legs, two dummies and the two
 bias units stand in one row at a pitch of 22 um, in one n-well on vdda
 inside one n-tap ring. Each leg has its upper units (source side) in the
-left half and its lower units at the mirrored slots of the right half, so
-that every leg has its centroid at the centre of the row, and sources face
-outwards in both halves. The ten matched units stand between two W 10
-dummies, whose gate, source and drain are on vdda, so every matched unit has
-a unit of its own width on both sides. The quarter-width bias units mp31 and
-mp32 stand outside the dummies, each between the tap ring and a dummy. In
-the earlier row they stood beside the 8x units, which then faced a 2.5 um
-unit on one side and a 10 um unit on the other while the 1x and output
-units faced 10 um units on both sides. The order of the row, from left to
-right, is given below.
+left half and its lower units at the mirrored slots of the right half, and
+the middle unit of the charge leg takes the centre slot, so that every leg
+has its centroid at the centre of the row. Sources face outwards in both
+halves. The row is symmetric in its widths. Every charge unit (W 7.6) stands
+between two W 10 units, and every other matched unit between one W 10 unit
+and one charge unit, so the units of each leg see the same neighbours. The
+eight W 10 matched units and the three charge units stand between two W 10
+dummies, whose gate, source and drain are on vdda. The quarter-width bias
+units mp31 and mp32 stand outside the dummies, each between the tap ring and
+a dummy. The order of the row, from left to right, is given below.
 
-====  ====  =====  ====  =====  ====  =====  ====  ====  =====  ====  =====  ====  =====  ====
-slot  1     2      3     4      5     6      7     8     9      10    11     12    13     14
-====  ====  =====  ====  =====  ====  =====  ====  ====  =====  ====  =====  ====  =====  ====
-unit  mp31  dummy  mp21  mpch1  mp11  mpch2  mp41  mp42  mpch3  mp12  mpch4  mp22  dummy  mp32
-====  ====  =====  ====  =====  ====  =====  ====  ====  =====  ====  =====  ====  =====  ====
+====  ====  =====  ====  =====  ====  ====  =====  ====  ====  =====  ====  =====  ====
+slot  1     2      3     4      5     6     7      8     9     10     11    12     13
+====  ====  =====  ====  =====  ====  ====  =====  ====  ====  =====  ====  =====  ====
+unit  mp31  dummy  mp21  mpch1  mp11  mp41  mpch2  mp42  mp12  mpch3  mp22  dummy  mp32
+====  ====  =====  ====  =====  ====  ====  =====  ====  ====  =====  ====  =====  ====
 
-The charge units are W 10.25 (section 2.28) and the other matched units
-W 10, all L 20. Thirteen metal2 tracks above the row carry vdda, the
-mid-stack nodes and the five cascode sources (sp1 to sp4 and sch). Every
-unit reaches its tracks through metal1 straps of the same width, and the
-gates share one metal1 bus (pg) under the row. The five cascodes stand above
-the tracks, each in an n-well and n-tap ring of its own tied to its source.
+All matched units are L 20, and every unit stands at the same place in its
+slot, so the field-oxide gap between any two neighbours is the same. Twelve
+metal2 tracks above the row carry vdda, the mid-stack nodes and the five
+cascode sources (sp1 to sp4 and sch). Every unit reaches its tracks through
+metal1 straps of the same width, and the gates share one metal1 bus (pg)
+under the row. The five cascodes stand above the tracks over slots 3, 5, 7,
+9 and 11, each in an n-well and n-tap ring of its own tied to its source.
 mpc1, mpc2 and mpc4 are drawn as four fingers of W 10, mpchc as two and mpc3
 as one, as their device lists give them. The drain of mpc2 drops to the gate
-bus at the centre of the row, so the diode connection stays inside the leaf.
-A p-tap ring on vssa surrounds the leaf. The mid-stack nodes and cascode
-sources are labelled on their tracks and keep their schematic names in the
-extraction.
+bus in the gap between slots 7 and 8, so the diode connection stays inside
+the leaf and no wire crosses a matched gate. A p-tap ring on vssa surrounds
+the leaf. The mid-stack nodes and cascode sources are labelled on their
+tracks and keep their schematic names in the extraction.
 
-Magic reports a size of 313.12 by 45.33 um (14,194 um²,
-tsense_mirror.area_um2). The leaf passes DRC, LVS (25 devices on each side
-in netgen's count) and extraction with 1,151 fF of wiring capacitance, 141 fF
-of it on pg, in `signoff run signoff/tsense_core.toml --only drc,lvs,pex`.
-The earlier row of 10 slots covered 9,304 um² with 751 fF, 98 fF on pg.
+Magic reports a size of 291.12 by 44.33 um (12,905 um²,
+tsense_mirror.area_um2). The leaf passes DRC, LVS and extraction with
+1,041 fF of wiring capacitance, 127 fF of it on pg, in `signoff run
+signoff/tsense_core.toml --only drc,lvs,pex -j 2`. The row of 14 slots with
+four charge units of W 10.25 covered 14,194 um² with 1,151 fF, 141 fF on pg.
 
-The mirror ratios of the drawn mirror and legs are given in section 2.27.
-In every extracted sample the core and output ratios stay within 1.2% of 1.0,
-and the charge and discharge ratios within 1.8% of 0.5.
+The mirror ratios of the drawn mirror and legs are given in sections 2.27
+and 2.32.
 
 4 Drawn PTAT leaf
 =================
@@ -847,26 +963,28 @@ side in netgen's count) and extraction with 149 fF of wiring capacitance in
 `signoff run signoff/tsense_core.toml --only drc,lvs,pex`.
 
 The start-up row was run with `signoff sim signoff/tsense_core.toml startup
---corner CORNER` in three states of the core, before the charge leg moved
-onto pg (section 2.27), which added about 2.5 us at every corner. The first column has every leaf
-as a schematic (with --schematic), the second has the mirror and PTAT leaves
-extracted and the start-up leaf as a schematic (a copy of the configuration
-that keeps its layout empty), and the third has all three drawn leaves
-extracted (the configuration as it stands). The output legs are a schematic
-in all of them. The table gives the time to 1% in us.
+--corner tt,ss_cold,ff_hot -j 2` in three states of the core, with the
+charge leg of section 2.32. The first column has every leaf as a schematic
+(with --schematic, without the estimated wire loads), the second has the
+mirror, PTAT and legs leaves extracted and the start-up leaf as a schematic
+(a copy of the configuration that keeps its layout empty), and the third has
+all four drawn leaves extracted (the configuration as it stands). The table
+gives the time to 1% in us.
 
-=======  =========  ===============  ================
-Corner   Schematic  Mirror and PTAT  All drawn leaves
-=======  =========  ===============  ================
-tt       14.36      14.72            14.77
-ss_cold  15.67      15.96            16.00
-ff_hot   10.79      10.61            9.85
-=======  =========  ===============  ================
+=======  =========  =======================  ================
+Corner   Schematic  Start-up leaf schematic  All drawn leaves
+=======  =========  =======================  ================
+tt       15.69      16.07                    16.36
+ss_cold  16.92      17.24                    17.43
+ff_hot   11.85      12.69                    13.86
+=======  =========  =======================  ================
 
-The extracted start-up leaf adds less than 0.1 us at tt and ss_cold. At
-ff_hot it takes 0.76 us off, because the core there enters the 1% band on a
-slow tail (section 4), where a small change of the closing transient moves
-the crossing by far more than the final value.
+The extracted start-up leaf adds 0.29 us at tt and 0.19 us at ss_cold. At
+ff_hot it adds 1.17 us, because the core there enters the 1% band on a slow
+tail (section 4), where a small change of the closing transient moves the
+crossing by far more than the final value. Before the charge leg moved onto
+pg (section 2.27), with the legs as a schematic, the same leaf took 0.76 us
+off at ff_hot.
 
 6 Drawn legs
 ============
@@ -947,4 +1065,5 @@ ff_hot   core_loop            \-         0.559
 
 The schematic macro figures are those of the crossings run in section 2.27.
 The extracted core at ss_cold keeps 1.36 us of the 20 us limit, against
-4.14 us before the charge leg moved onto pg (section 2.27).
+4.14 us before the charge leg moved onto pg (section 2.27). Section 2.32
+gives these figures after the charge leg was made lighter.
