@@ -694,7 +694,9 @@ three-unit stack loses against a two-unit one (section 2.28), and the
 charge ratio without mismatch is 0.4985, 0.4991 and 0.5001 at ss_cold, tt
 and ff_hot, and 0.4975 to 0.5001 over the thirteen corners of
 crossings/crossings.toml. Two units of W 5 gave 16.16 us at ss_cold on the
-schematic (core_startup bench), and were not taken. The gate on pg is now
+schematic (core_startup bench) and a charge ratio sigma of 0.426% (`signoff
+sim signoff/tsense.toml mirrors --corner ss_cold --samples 300 --schematic
+-j 2`), as the fit predicts, and were not taken. The gate on pg is now
 1,756 um², and the mirror row of section 3 keeps every leg's centroid at the
 centre.
 
