@@ -9,7 +9,9 @@ The plan of tsense was reviewed by hand calculation before any circuit work,
 and a second reading of the plan and the specification added one case on the
 counter (cases 1 to 11). A reading of the whole circuit's netlists and
 waveforms gave cases 12 to 16, and the review of the partition of the core
-into drawn leaves gave cases 17 to 21. The table below gives each failing
+into drawn leaves gave cases 17 to 21. A second review of the netlists,
+benches, layouts and waveforms, with the benches run at more corners, gave
+cases 22 to 36. The table below gives each failing
 case, its severity, the fix and the run that covers it. Severity is high where
 a binding row fails, medium where a budget is used up and low where only
 margin is lost. Every run named here is a bench of signoff/tsense.toml run by
@@ -121,8 +123,8 @@ are in section 2.
      - high
      - Load devices of equal width with the ratio set by length, eleven tail
        units, longer m5 and m6, a wider mi1p (comparator notes, section
-       7.1). The ss, passives low, 85 C, 3.135 V crossing stays at 0.56 %
-       after three further trials, and is listed as unmet.
+       7.1). The ss, passives low, 85 C, 3.135 V crossing stayed at 0.56 %
+       after three further trials, and case 28 closes it.
      - comp at every case of crossings/crossings.toml (section 2.12)
    * - 14
      - The whole macro started in 18.1 us at ss_cold and 18.5 us at ss,
@@ -195,6 +197,130 @@ are in section 2.
      - r8 and e8 are ports of tsense_ptat and nets of the hand-written
        parent, so the probe paths stay.
      - every bench of the macro with tsense_ptat extracted (section 2.19)
+   * - 22
+     - With reltol 1e-4 and 2 ns steps the period of the macro wandered by up
+       to 0.28% within one run at ff, 3.135 V, passives high and 22.5 C, and
+       the frequency read 0.19% low, the size of the model row's limit. The
+       two-point error there read 0.58 C against 0.08 C.
+     - high
+     - reltol 1e-5 for every simulation of signoff/tsense.toml, settling of
+       the proxy to 0.001%, and the period spread of every frequency printed,
+       with rows of the project's own of at most 0.02% on the whole and trim
+       benches.
+     - trim and whole at every corner; comparison with reltol 1e-6 and
+       0.2 ns steps (section 2.22)
+   * - 23
+     - The whole bench judged the first counter window only, which may run
+       one edge short, so a lost edge gave 0.95 LSB at ss_cold and passed.
+     - high
+     - Three windows, the second and third judged, and whole.edges_missed
+       counts each judged window against the osc crossings in its sampling
+       span, with a row of the project's own of 0.
+     - whole at every corner; the test of a dropped edge (section 2.23)
+   * - 24
+     - The supply row used the two supply ends only, so a reading that bows
+       with the supply read near 0 C.
+     - medium
+     - Five supply points with the nominal among them, and the range over
+       the slope.
+     - supply at every corner; the test of a bowed case (section 2.23)
+   * - 25
+     - The start-up reference was the tail of the same 40 us run, so a core
+       still creeping, or one settled 20% off, reported a clean start-up.
+     - medium
+     - 60 us runs whose last two tenths agree within 0.1%, and a settled drop
+       within 5% of VT·ln8 at the run's temperature, or the run fails.
+     - startup of both configurations; the tests of a creeping and an offset
+       core (section 2.23)
+   * - 26
+     - The nets between the core's leaves carried no capacitance, and the
+       leaves simulated as schematics had none inside, against the
+       datasheet's word.
+     - medium
+     - spice/wires.spice holds the route loads between leaves, sized from the
+       floor plan, and each schematic leaf's wire lines go into a second
+       netlist for the models configuration, which LVS never sees.
+     - whole at tt (section 2.24)
+   * - 27
+     - The default gain and offset were never compared in CI, so after a
+       design change the untrimmed row was judged against an old constant.
+     - medium
+     - The trim bench prints the default reading's drift from its own
+       two-point line at 27 C, with a row of the project's own of 0.1 C at
+       tt, and the default was renewed after the repairs.
+     - trim at tt (section 2.24)
+   * - 28
+     - The comparator's first-stage cascodes had their gates on vssa with no
+       bias branch (-0.39 V of saturation margin at fs, 85 C), and its second
+       stage worked in triode (-0.48 V at ss, 85 C, 3.135 V, passives low),
+       which set a 1.16 mV offset and an edge delay of 0.561% there.
+     - high
+     - Bias branches for both cascode sets, a cascode under the mirror diode
+       matched to its copy, saturated second-stage legs, a boost leg switched
+       off with the output and a standing mirror current, at no more current
+       (comparator notes, sections 7.5 to 7.8).
+     - comp and margins_comp at every case of crossings/crossings.toml
+       (section 2.25)
+   * - 29
+     - The charge mirror ratio sigma was 0.64% at ss_cold (30 samples,
+       extracted) and 0.58% in 300 samples on the schematic, against 0.5%,
+       because the charge current passed three mirror stages.
+     - high
+     - The charge leg hangs on the loop gate, one stage from the 1x leg, in
+       three units of W 7.6 L 20, and the NMOS diode and sinks are stacks of
+       six W 24 units (core notes, sections 2.27 and 2.32).
+     - mirrors, 300 samples at ss_cold and 30 at tt, extracted; startup of
+       both configurations (section 2.26)
+   * - 30
+     - Device lists gave one finger where the layouts draw several (mpc1,
+       mpc2 and mpc4, mndc, mst), so the schematic runs simulated devices of
+       another model bin than the drawn ones.
+     - medium
+     - Every device list gives the nf that its layout draws.
+     - core_startup on the schematic (core notes, section 2.31)
+   * - 31
+     - The wiring in series with R and R_t, in no simulation, read 1.31% and
+       1.07% above the units in a resistance extraction.
+     - high
+     - Short and wide links (metal1 across neighbouring heads, via arrays,
+       metal3 for R), measured by `make rc`. Of the extraction's figure,
+       0.7% is the kit's own head resistance counted a second time.
+     - rseries of extract/ptat_rc.toml (section 2.27)
+   * - 32
+     - The 8x diode of the mirror had the quarter-width bias units beside
+       it, while the 1x and output legs saw full-width units.
+     - medium
+     - The row orders its units so that every matched unit has full-width
+       units or dummies on both sides (core notes, section 3).
+     - DRC and LVS of signoff/tsense_core.toml; mirrors (section 2.26)
+   * - 33
+     - A vssa metal3 drop crossed one finger of mn1 and no finger of mn2.
+     - medium
+     - The drop is gone, and vssa reaches the pnp collector rings along their
+       bottom strap. Only the r8 and e1 drops cross the pair rows, each over
+       an end dummy (core notes, section 4).
+     - DRC and LVS of signoff/tsense_core.toml
+   * - 34
+     - The pnp bases and collectors reached vssa along one edge of the array,
+       and every ring unit sat on the array's edge.
+     - low
+     - The collector rings are strapped on metal1 on every row and column,
+       and a ring of sixteen dummy units surrounds the 3x3 array.
+     - DRC and LVS of signoff/tsense_core.toml; the layout fault
+   * - 35
+     - The legs layout script had grown a channel router (tracks from
+       connectivity, recursive shifts, generated jumpers).
+     - medium
+     - The legs are drawn from literal tables of slots and tracks, and the
+       four leaf scripts share layout/draw.tcl, which only paints.
+     - DRC, LVS and extraction of signoff/tsense_core.toml
+   * - 36
+     - CI ran two configurations by name, and the crossings configuration
+       stood among them in signoff/ unrun.
+     - medium
+     - .ci/run runs every configuration in signoff/, and the crossings
+       configuration lives in crossings/, run by `make crossings`.
+     - .ci/run
 
 2 Runs
 ======
