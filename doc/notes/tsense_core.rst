@@ -933,6 +933,36 @@ resistance would add the double-counted heads, 0.7% of R, which is about
 wiring, 0.03% of R, is a gain error of about 0.1 C at 27 C, which no run of
 the sign-off includes.
 
+4.2 A vssa drop over one pair finger
+------------------------------------
+
+The collector rings of the pnp array reached the vssa bus through a metal3
+drop that ran over the full length of one mn1 finger (upper row, slot 9) and
+over no mn2 finger. Metal over a matched finger changes its stress and its
+gate's coupling, so the pair was no longer routed alike. The drop is gone.
+The collector rings are strapped on metal1 along every row and column of the
+array, and the bottom strap runs on to the vssa spine at the right end of
+the leaf.
+
+4.3 Ring units on the array's edge
+----------------------------------
+
+The eight q8 units stood on the edge of the 3x3 array, with the collector
+diffusion of the leaf's field beside them, while q1 had pnp units on every
+side. The array is now the centre of a 5x5 array whose outer sixteen units
+are dummies with emitter, base and collector on vssa. The leaf grew from
+14,028 to 16,492 um².
+
+4.4 Leaf script without its units
+---------------------------------
+
+When the PTAT script moved to the shared primitives of layout/draw.tcl, it
+wrote a leaf of 391 um². Its own box procedure had given every coordinate
+with a unit suffix, while the shared one gives plain numbers and relies on
+`units microns` and `snap internal`, which the script did not set. Magic then
+read every coordinate in its internal units. The script now sets both before
+it loads the cell, as the other leaf scripts do.
+
 5 Drawn start-up leaf
 =====================
 
