@@ -212,6 +212,17 @@ sign-off compared it with the design, so after a design change the untrimmed
 row was judged against an old conversion. The trim bench now prints the
 default's drift at 27 C, and a project row holds it within 0.1 C at tt.
 
+2.19 Default renewal stopped by its own row
+-------------------------------------------
+
+After the repairs of the core and the comparator, `make trim-default` ran the
+trim bench, which judged the old default with the drift row (1.27 C at tt),
+and the target stopped on signoff's exit status before it wrote the new
+default. The target now takes the coefficients whatever the run's verdict,
+and checks that the run wrote them, which it does only when every simulation
+of the run succeeded. signoff empties the run folder first, so an old file
+cannot be taken.
+
 3 Noise bench
 =============
 
