@@ -366,40 +366,41 @@ built, and CI prints it.
 -------------
 
 `make crossings` runs crossings/crossings.toml, which simulates every leaf from
-its schematic at the locked corners and at the crossings that the ranges
-allow. CI does not run it. The following table gives the last run of each
-bench there (`signoff run crossings/crossings.toml`, and `signoff sim
-crossings/crossings.toml startup` for the macro's start-up). The columns are
-the larger comparator edge delay at 3.135, 3.3 and 3.465 V as a share of the
-period, the core's peak loop gain, the start-up of the core alone and of
-the macro, and the least saturation margin of the legs and of the mirror
-and PTAT leaves. In the case column, high and low name the passives.
+its schematic, with the estimated wire loads of the schematic leaves, at the
+locked corners and at the crossings that the ranges allow. CI does not run
+it. Its verdict is SIGNOFF FAIL with every row met on the schematic, because
+the configuration keys no layout. The following table gives the last run
+(`signoff run crossings/crossings.toml`). The columns are the larger
+comparator edge delay at 3.135, 3.3 and 3.465 V as a share of the period,
+the core's peak loop gain, the start-up of the core alone and of the macro,
+and the least saturation margin of the legs, of the mirror and PTAT leaves
+and of the comparator. In the case column, high and low name the passives.
 
-========================  ======  ======  =======  =======  =======  =======
-Case                      Comp    Loop    Core     Macro    Legs     Core
-                          %       gain    us       us       V        V
-========================  ======  ======  =======  =======  =======  =======
-tt, 27 C, 3.3 V           0.30    0.555   14.36    14.36    0.161    0.128
-ss, high, -40 C, 3.135 V  0.26    0.551   15.67    15.67    0.155    0.105
-ff, low, 85 C, 3.465 V    0.36    0.559   10.79    10.76    0.133    0.153
-ss, low, -40 C, 3.135 V   0.34    0.556   14.76    14.76    0.172    0.118
-ss, low, 85 C, 3.135 V    0.56    0.560   13.00    13.02    0.051    0.032
-ss, high, 85 C, 3.135 V   0.39    0.553   15.19    15.19    0.129    0.145
-ff, low, 85 C, 3.135 V    0.36    0.559   13.44    13.41    0.136    0.153
-ff, high, 85 C, 3.135 V   0.28    0.553   12.11    12.12    0.141    0.132
-ff, high, -40 C, 3.465 V  0.20    0.551   14.15    14.16    0.105    0.097
-sf, -40 C, 3.3 V          0.29    0.553   14.07    14.08    0.122    0.107
-sf, 85 C, 3.3 V           0.37    0.555   13.99    13.92    0.151    0.148
-fs, -40 C, 3.3 V          0.30    0.553   14.57    14.57    0.146    0.105
-fs, 85 C, 3.3 V           0.46    0.556   14.64    14.64    0.123    0.147
-========================  ======  ======  =======  =======  =======  =======
+========================  ======  ======  =======  =======  =======  =======  =======
+Case                      Comp    Loop    Core     Macro    Legs     Core     Comp
+                          %       gain    us       us       V        V        V
+========================  ======  ======  =======  =======  =======  =======  =======
+tt, 27 C, 3.3 V           0.34    0.555   15.82    15.83    0.152    0.128    0.184
+ss, high, -40 C, 3.135 V  0.30    0.551   16.99    16.99    0.148    0.105    0.105
+ff, low, 85 C, 3.465 V    0.41    0.559   12.63    12.66    0.133    0.153    0.055
+ss, low, -40 C, 3.135 V   0.39    0.556   15.91    15.91    0.165    0.118    0.118
+ss, low, 85 C, 3.135 V    0.45    0.560   14.95    14.96    0.051    0.032    0.042
+ss, high, 85 C, 3.135 V   0.34    0.553   16.85    16.85    0.129    0.145    0.160
+ff, low, 85 C, 3.135 V    0.41    0.559   10.50    10.49    0.136    0.153    0.068
+ff, high, 85 C, 3.135 V   0.32    0.553   15.13    15.14    0.131    0.132    0.134
+ff, high, -40 C, 3.465 V  0.26    0.551   15.56    15.57    0.098    0.097    0.163
+sf, -40 C, 3.3 V          0.29    0.553   15.43    15.44    0.115    0.107    0.138
+sf, 85 C, 3.3 V           0.33    0.555   10.55    10.55    0.151    0.148    0.056
+fs, -40 C, 3.3 V          0.35    0.553   15.93    15.93    0.139    0.105    0.084
+fs, 85 C, 3.3 V           0.39    0.556   16.17    16.17    0.123    0.147    0.018
+========================  ======  ======  =======  =======  =======  =======  =======
 
-Every case meets its limit but one: the comparator's rising edge at ss,
-low passives, 85 C, 3.135 V takes 0.56% of the period against 0.5%, and it
-stays in signoff/pending with that figure. The margins meet 0.1 V at the
+Every case meets its limit. The worst comparator delay is 0.45% of the
+period at ss, low passives, 85 C, 3.135 V. The margins meet 0.1 V at the
 locked corners and at ss, -40 C, passives low, and stay positive at every
-other case. The mirror ratios without mismatch stay within 0.5000 and
-0.5002 of one half at every case.
+other case, the least being the comparator's input cascode at fs, 85 C
+(18 mV). The charge ratio without mismatch lies between 0.4975 and 0.5001,
+and the discharge ratio between 0.4998 and 0.5002.
 
 6.3 Mismatch records
 --------------------

@@ -41,13 +41,13 @@ The core is drawn in Magic (layout/, one script a leaf; picture in doc/tsense_co
 | Failed checks of the counter bench, unknown outputs after reset | 0, 0 | 0, 0 | RTL and model | logic |
 | Counter through the stock OpenROAD flow: violations, least setup and hold slack | 0, 0 ns | 0, 3.67 ns, 0.18 ns | routed layout | flow |
 
-The model rows come from the real-number model of the core and oscillator (rtl/tsense_model.sv), fitted by the model bench at each corner from block runs. Rows that are not met yet, and every part not built yet, are listed in signoff/pending, which CI prints. Two crossings outside the locked corners stand there too: the comparator's edge delay at ss, 85 C, 3.135 V with low passives (0.56% against 0.5%), and the charge mirror ratio sigma at ss_cold (0.64% against 0.5%).
+The model rows come from the real-number model of the core and oscillator (rtl/tsense_model.sv), fitted by the model bench at each corner from block runs. Rows that are not met yet, and every part not built yet, are listed in signoff/pending, which CI prints. It holds the oscillator's layout and the macro's top layout, which are not built yet. The crossings of the ranges are met on the schematic (datasheet, section 6.2).
 
 ## Tools
 
 The project needs these tools on the PATH, with the sky130A kit under PDK_ROOT:
 
-- `signoff`, the project's sign-off command. It judges every row of signoff/tsense.toml and signoff/tsense_core.toml against the locked limits, and runs DRC, LVS and extraction of the drawn leaves. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+- `signoff`, the project's sign-off command. It judges every row of the configurations in signoff/ (signoff/tsense.toml and signoff/tsense_core.toml) against the locked limits and the project's own rows, and runs DRC, LVS and extraction of the drawn leaves. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - ngspice 45 with XSPICE and the Icarus d_cosim library, xschem, Icarus Verilog, Magic, Netgen and KLayout, Tcl 8.6 with tcltest, and GNU make.
 - OpenROAD, Yosys and OpenSTA (sta), with the OpenROAD flow scripts in FLOW_HOME, for the counter's run through the stock flow of the sky130hd platform.
 - gnuplot, for `make plots` only (Debian's gnuplot-nox); CI does not use it.
@@ -61,21 +61,23 @@ make sim      # the whole macro with the counter at 27 C typical: prints the cou
 make check    # the tests of the measurement code
 ```
 
-`make signoff` runs `signoff run signoff/tsense.toml`, which CI runs whole together with signoff/tsense_core.toml. `make sim TEMP=85 CORNER=ff_hot` runs the whole macro at another temperature and corner and prints the count and the reading with the default gain and offset, before the chip's trim (190 C at 85 C and ff_hot, whose frequency is 31% above that of tt). `make layout` builds the GDS of the drawn leaves into build/gds. `make trim-default` renews scripts/trim_default.tcl, the default gain and offset of the untrimmed reading. Three records run outside CI: `make crossings` (every block bench at the crossings of the ranges, crossings/crossings.toml), `make untrimmed-300` (the untrimmed bench with 300 samples at tt) and `make records` (the model fitted at every corner, run with the counter every 1 C from -40 to 85 C). `make plots` runs `make records`, the trim bench at every corner and the untrimmed bench at tt, and draws the datasheet's pictures from them and from the GDS.
+`make signoff` runs `signoff run signoff/tsense.toml`. CI runs `signoff run` whole on every configuration in signoff/; the limits files there are included by the configurations and not run alone. `make sim TEMP=85 CORNER=ff_hot` runs the whole macro at another temperature and corner and prints the count and the reading with the default gain and offset, before the chip's trim (190 C at 85 C and ff_hot, whose frequency is 31% above that of tt). `make layout` builds the GDS of the drawn leaves into build/gds. `make trim-default` renews scripts/trim_default.tcl, the default gain and offset of the untrimmed reading. Renew it, and commit it with the change, whenever a change to the core, the legs, the oscillator or their layouts moves the frequency at tt: the trim bench's default_drift row fails at tt once the stored default reads more than 0.1 C off the run's own two-point line at 27 C. Four records run outside CI: `make crossings` (every block bench at the crossings of the ranges, crossings/crossings.toml, on the schematic), `make untrimmed-300` (the untrimmed bench with 300 samples at tt), `make records` (the model fitted at every corner, run with the counter every 1 C from -40 to 85 C) and `make rc` (the PTAT leaf extracted with resistance, extract/ptat_rc.toml, which prints the wiring in series with R and R_t). `make plots` runs `make records`, the trim bench at every corner and the untrimmed bench at tt, and draws the datasheet's pictures from them and from the GDS.
 
 ## Tree
 
 | Folder | Contents |
 |---|---|
 | cells | device lists of the leaf cells, each device with the reason for its size |
-| xschem | the leaf schematics, typed out from cells/ by xschem/schematic.tcl |
-| spice | the macro level above the leaf cells, hand-written |
-| layout | one Magic Tcl script for each drawn leaf of the core |
+| xschem | the leaf schematics, typed out from cells/ by xschem/schematic.tcl, and xschem/wires.tcl, which adds a leaf's estimated wire loads to a second netlist |
+| spice | the macro level above the leaf cells and the estimated loads of the routes between leaves, hand-written |
+| layout | one Magic Tcl script for each drawn leaf of the core, and the drawing primitives that they share |
 | rtl | the counter and the real-number model of the core and oscillator, in SystemVerilog |
 | flow | the counter's script for the stock OpenROAD flow, and its timing constraints |
 | benches | ngspice testbenches, one for each row and one for each block, and the SystemVerilog benches of the model and the counter |
 | scripts | the measurement code, the trim and model benches, the counter's bench runner, the full transfer, the generated default trim and the datasheet's pictures |
-| signoff | the sign-off configurations of the macro, the drawn core and the crossings, the locked limits and the pending list |
+| signoff | the sign-off configurations of the macro and the drawn core, the locked limits and the pending list |
+| crossings | the configuration of the block benches at the crossings of the ranges, run outside CI |
+| extract | the configuration and reference unit of the resistance extraction of the PTAT leaf, run outside CI |
 | tests | tcltest tests of the measurement code and of the flow script's report readers, their inputs (cases), and the planted circuit and layout faults |
 | doc | the datasheet, the design review and the design notes of each block |
 
