@@ -26,7 +26,9 @@ schematics. The figures of this datasheet come from ngspice runs in which
 the drawn mirror, PTAT and legs leaves are simulated from their extracted
 netlists (device and wiring capacitance, no wire resistance), and the
 start-up leaf, the ramp, the comparator and the level shifter from their
-schematic netlists with junction areas and estimated wire loads. Each table
+schematic netlists with junction areas and estimated loads on their inner
+nets. The routes between leaves carry the estimated loads of
+spice/wires.spice, sized from the floor plan's distances. Each table
 names the runs that made it and says which of the two it was. The figures of
 sections 5.2 and 5.3 come from the real-number model of the core and
 oscillator, and those of section 5.4 are estimates from .noise.
@@ -40,9 +42,8 @@ The macro holds four blocks, listed in the following table.
 Block           Contents
 ==============  ==============================================================
 tsense_core     3x3 pnp array (1:8), cascoded NMOS pair in weak inversion,
-                low-voltage cascoded PMOS mirror, R and R_t, cascode bias
-                branches, NMOS diode and sinks, second PMOS diode and charge
-                leg, start-up
+                low-voltage cascoded PMOS mirror with the charge leg, R and
+                R_t, cascode bias branches, NMOS diode and sinks, start-up
 tsense_ramp     charge and discharge steering, 4.9 pF cap_mim_m3_1, threshold
                 select, 4.0 pF decoupling of vhi
 tsense_comp     continuous-time two-stage comparator with a swing-limited
@@ -70,25 +71,33 @@ in netgen, wiring capacitance from Magic's extraction).
 ==============  ============================================  =========  =======
 Leaf            Contents and matching                         Area um²   Wiring
 ==============  ============================================  =========  =======
-tsense_mirror   1x, 8x (the loop diode), bias and output      9,304      751 fF
-                legs with their cascodes, one interdigitated
-                row with dummies at the ends
-tsense_ptat     3x3 pnp with the unit at the centre,          13,741     409 fF
-                common-centroid NMOS pair with cascodes, R
-                and R_t as interleaved unit segments with
-                dummies
+tsense_mirror   1x, 8x (the loop diode), bias, output and      12,905     1,041 fF
+                charge legs with their cascodes, one
+                common-centroid row with dummies
+tsense_ptat     3x3 pnp with the unit at the centre inside    16,492     464 fF
+                a ring of dummies, common-centroid NMOS pair
+                with cascodes, R and R_t as interleaved unit
+                segments with dummies
 tsense_start    injectors, sense device and followers         1,477      149 fF
-tsense_legs     common-centroid NMOS diode and sinks,         29,958     1,658 fF
-                interdigitated second PMOS diode and charge
-                leg, cascode bias row
+tsense_legs     common-centroid NMOS diode and sinks in       35,663     1,166 fF
+                stacks of six units, cascode bias row
 ==============  ============================================  =========  =======
 
-The four leaves take 54,480 um² and pass DRC and LVS. The picture below
+The four leaves take 66,537 um² and pass DRC and LVS. The picture below
 shows them side by side (doc/tsense_core.png, made by `make plots` from the
 built GDS).
 
 .. image:: tsense_core.png
    :width: 100%
+
+The sign-off extracts capacitance only. The wiring in series with R and R_t
+is measured apart by `make rc`, which extracts the PTAT leaf with resistance
+and compares R with R_t a unit, since both carry the same kit heads. R lies
+0.030% above R_t a unit at tt (0.028% at ss_cold, 0.033% at ff_hot), and the
+links of the extraction put about 8 Ohm of wiring in series with R (0.03%)
+and about 8 Ohm with R_t (0.01%). The extraction also counts the kit
+resistor's own head resistance a second time, about 0.7% of R, which the
+kit's model already holds (core notes, section 4.1).
 
 signoff/tsense.toml simulates the extracted mirror, PTAT and legs leaves in
 every row of the macro. It keeps tsense_start a schematic, so that the

@@ -10,7 +10,7 @@ The threshold gap of the oscillator carries a PTAT tilt: a copy of the core curr
         +-----+------------- tsense_core -------+       v
         | 3x3 pnp 1:8, cascoded NMOS pair,      | ichg  +------------------+
         | LV-cascoded PMOS mirror, R, start-up, | ----->| tsense_ramp      |
-        | second PMOS diode with output legs    | idis  | steering, MIM,   |
+        | charge leg on the mirror, NMOS sinks  | idis  | steering, MIM,   |
         +---------------------------------------+ <-----| threshold select |
                          | icmp                         +--------+---------+
                          v                        sel (3.3 V)    | vcap, vth
