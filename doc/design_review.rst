@@ -613,6 +613,104 @@ violation, and with setup and hold slacks of 3.67 and 0.62 ns at the slow
 corner and 4.61 and 0.18 ns at the fast one, with a 5% derate (the last
 `signoff run signoff/tsense.toml`, flow notes).
 
+2.22 Transient accuracy
+-----------------------
+
+Copies of the trim bench's decks were run in ngspice with signoff's header
+against a tenfold tighter run (reltol 1e-6, 0.2 ns steps). The frequency
+error of each setting against that run is given in the following table, at
+each locked corner's own temperature and at ff, 3.135 V, passives high and
+22.5 C, where the period had wandered (testbench notes, section 4).
+
+==================  ========  ========  ========  ==================
+Setting             tt        ss_cold   ff_hot    ff, 3.135 V, 22.5 C
+==================  ========  ========  ========  ==================
+reltol 1e-4, 2 ns   -0.0022%  -0.0039%  -0.0020%  -0.189%
+reltol 1e-5, 2 ns   -0.0005%  -0.0005%  -0.0004%  -0.0005%
+==================  ========  ========  ========  ==================
+
+Every simulation of signoff/tsense.toml now runs with reltol 1e-5, at about
+10% more time. The trim bench's worst period spread was 0.0100%, 0.0083% and
+0.0086% at tt, ss_cold and ff_hot after the change (`signoff sim
+signoff/tsense.toml trim --corner CORNER`), against the project's row of
+0.02%. The figures of the trim, untrimmed, supply and model benches before
+and after the change alone are in section 5 of the testbench notes, and those
+of the repaired design in section 5 of the datasheet.
+
+2.23 Benches that could miss a fault
+------------------------------------
+
+The whole bench now runs three counter windows and judges the second and
+third. The post's test of a dropped edge reads edges_missed = 1, and a
+garbled or missing table fails. The supply bench runs five supply points,
+and the post's test of a bowed case (both ends 0.3% below the middle) reads
+0.90 C, where the two ends alone read near 0 C. The start-up benches run for
+60 us, their last two tenths must agree within 0.1%, and the settled drop
+must lie within 5% of VT·ln8. The drop lay 1.16% to 1.38% above VT·ln8 at
+the locked corners, and the tests of a creeping core and of one settled 20%
+off both fail. The planted start-up fault reads 60 us, the length of the run
+(testbench notes, sections 2.15 to 2.17).
+
+2.24 Estimated loads and the default trim
+-----------------------------------------
+
+With the route loads of spice/wires.spice and the inner loads of the ramp,
+the whole bench at tt read 245.67 kHz against 245.79 kHz without them, before
+the other repairs (`signoff sim signoff/tsense.toml whole --corner tt`). After
+the repairs the trim bench's default_drift row read 1.27 C at tt against the
+old default, and `make trim-default` renewed it from the trim bench at tt
+(gain 0.00115134, offset -254.650).
+
+2.25 Comparator bias
+--------------------
+
+The comp and margins_comp benches at every case of crossings/crossings.toml
+(`make crossings`, schematic) give the figures of the datasheet's section
+6.2. The worst edge delay fell from 0.561% to 0.454% of the period at ss,
+passives low, 85 C, 3.135 V. The least saturation margin of the comparator's
+devices rose from -0.475 V (m8c at that case) to +0.018 V (the input cascode
+at fs, 85 C), with 0.105 V at ss_cold. The supply shifts of the edges at tt
+fell from 0.89 and 0.81 ns to 0.25 and 0.13 ns. The comparator draws
+15.03 uA at tt (15.11 uA before) and the macro's current bench fell from
+26.16 to 25.65 uA with it (`signoff sim signoff/tsense.toml comp current
+--corner tt`). Ten trials that were not taken are in section 7.7 of the
+comparator notes.
+
+2.26 Charge mirror
+------------------
+
+The mirror ratio sigmas with the mirror and legs extracted are given in the
+following table, before and after the charge leg moved onto the loop gate
+and was cut to three units (`signoff sim signoff/tsense.toml mirrors --corner
+CORNER --samples N`).
+
+==================================  ===================  ===================
+Ratio, corner and samples           Before               After
+==================================  ===================  ===================
+charge, ss_cold, 300                0.579%               0.354%
+discharge, ss_cold, 300             0.473%               0.393%
+core, ss_cold, 300                  0.379%               0.351%
+charge, discharge, core, tt, 30     0.464, 0.322, 0.255  0.254, 0.293, 0.266
+==================================  ===================  ===================
+
+The core's start-up of signoff/tsense_core.toml rose from 14.60, 15.86 and
+10.13 us to 16.36, 17.43 and 13.86 us at tt, ss_cold and ff_hot, because the
+charge leg adds gate to the loop node. A charge leg of four units gave
+0.295% but 18.64 us at ss_cold, and was cut to three (core notes, section
+2.32). The worst crossing is 16.99 us at ss_cold on the schematic.
+
+2.27 Wiring in series with R and R_t
+------------------------------------
+
+`make rc` extracts the PTAT leaf with resistance. Before the links were
+redrawn, R read 1.31% and R_t 1.07% above the kit's units, and R 0.24% above
+R_t a unit. After it, R reads 0.72% and R_t 0.69% above the units, and R
+0.030% above R_t a unit at tt (0.028% at ss_cold, 0.033% at ff_hot). Of the
+0.7%, the kit's own heads, counted by the extraction and already held in the
+kit's model, make all but about 0.03% of R and 0.01% of R_t (core notes,
+section 4.1). The untrimmed bench with 300 samples was run again after the
+change (datasheet, section 6.3).
+
 3 What the models configuration does not check
 ==============================================
 
