@@ -11,10 +11,11 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save osc xdut.xcore.r8 xdut.xcore.e8 i(vdda)
+save osc xdut.xcore.r8 xdut.xcore.e8 xdut.xcore.vgn i(vdda)
 tran 2n 60u
 let proxy = v(xdut.xcore.r8) - v(xdut.xcore.e8)
+let legs  = v(xdut.xcore.vgn)
 let ivdd = -i(vdda)
-wrdata current.txt osc proxy ivdd
+wrdata current.txt osc proxy legs ivdd
 .endc
 .end

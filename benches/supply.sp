@@ -11,7 +11,7 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save osc xdut.xcore.r8 xdut.xcore.e8
+save osc xdut.xcore.r8 xdut.xcore.e8 xdut.xcore.vgn
 
 * Five supplies at 27 C, then nominal at 37 C for the slope
 alterparam vdd=3.135
@@ -19,7 +19,8 @@ reset
 option temp=27
 tran 2n 60u
 let proxy = v(xdut.xcore.r8) - v(xdut.xcore.e8)
-wrdata supply_3p135.txt osc proxy
+let legs  = v(xdut.xcore.vgn)
+wrdata supply_3p135.txt osc proxy legs
 destroy all
 
 alterparam vdd=3.2175
@@ -27,7 +28,8 @@ reset
 option temp=27
 tran 2n 60u
 let proxy = v(xdut.xcore.r8) - v(xdut.xcore.e8)
-wrdata supply_3p2175.txt osc proxy
+let legs  = v(xdut.xcore.vgn)
+wrdata supply_3p2175.txt osc proxy legs
 destroy all
 
 alterparam vdd=3.3
@@ -35,7 +37,8 @@ reset
 option temp=27
 tran 2n 60u
 let proxy = v(xdut.xcore.r8) - v(xdut.xcore.e8)
-wrdata supply_3p3.txt osc proxy
+let legs  = v(xdut.xcore.vgn)
+wrdata supply_3p3.txt osc proxy legs
 destroy all
 
 alterparam vdd=3.3825
@@ -43,7 +46,8 @@ reset
 option temp=27
 tran 2n 60u
 let proxy = v(xdut.xcore.r8) - v(xdut.xcore.e8)
-wrdata supply_3p3825.txt osc proxy
+let legs  = v(xdut.xcore.vgn)
+wrdata supply_3p3825.txt osc proxy legs
 destroy all
 
 alterparam vdd=3.465
@@ -51,7 +55,8 @@ reset
 option temp=27
 tran 2n 60u
 let proxy = v(xdut.xcore.r8) - v(xdut.xcore.e8)
-wrdata supply_3p465.txt osc proxy
+let legs  = v(xdut.xcore.vgn)
+wrdata supply_3p465.txt osc proxy legs
 destroy all
 
 alterparam vdd=3.3
@@ -59,7 +64,8 @@ reset
 option temp=37
 tran 2n 60u
 let proxy = v(xdut.xcore.r8) - v(xdut.xcore.e8)
-wrdata supply_warm.txt osc proxy
+let legs  = v(xdut.xcore.vgn)
+wrdata supply_warm.txt osc proxy legs
 destroy all
 
 .endc

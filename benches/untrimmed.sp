@@ -11,9 +11,10 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save osc xdut.xcore.r8 xdut.xcore.e8
+save osc xdut.xcore.r8 xdut.xcore.e8 xdut.xcore.vgn
 tran 2n 60u
 let proxy = v(xdut.xcore.r8) - v(xdut.xcore.e8)
-wrdata untrimmed.txt osc proxy
+let legs  = v(xdut.xcore.vgn)
+wrdata untrimmed.txt osc proxy legs
 .endc
 .end

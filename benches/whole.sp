@@ -42,9 +42,10 @@ aout    [count15 count14 count13 count12 count11 count10 count9 count8
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save osc xdut.xcore.r8 xdut.xcore.e8 clk_a rst_a valid_a c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+save osc xdut.xcore.r8 xdut.xcore.e8 xdut.xcore.vgn clk_a rst_a valid_a c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 tran 2n $&tstop
 let proxy = v(xdut.xcore.r8) - v(xdut.xcore.e8)
-wrdata whole.txt osc proxy clk_a rst_a valid_a c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+let legs  = v(xdut.xcore.vgn)
+wrdata whole.txt osc proxy legs clk_a rst_a valid_a c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 .endc
 .end

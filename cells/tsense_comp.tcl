@@ -71,7 +71,7 @@ nfet mcl  int  int  vssa vssa W 0.42 L 2   nf 1 why "clamp, so the falling edge 
 # A standing current keeps the mirror on while m5 is off, so that the rising
 # edge does not first pull mirc down from near vdda. Its copy in m8 is an
 # intended offset that moves about 1 ns from the falling edge to the rising.
-nfet mk1  mirc vbn  vssa vssa W 2    L 4   nf 1 why "half copy of mbd, 0.25 uA"
+nfet mk1  mirc vbn  vssa vssa W 2.5  L 4   nf 1 why "0.31 uA, five eighths of mbd, which pays back the rising edge that the keeper slows"
 
 # -----------------------------------------------------------------------------
 # Output buffer: NMOS-input stage with a boosted pull-up, then an inverter
@@ -85,7 +85,7 @@ nfet m9c  bs    vcn   bc   vssa W 0.84 L 0.5 nf 1 why "cascode, as m5c"
 nfet m9s  boost out   bs   vssa W 0.42 L 0.5 nf 1 why "switch, boost on only while out is high"
 pfet m10  boost boost vdda vdda W 0.42 L 0.5 nf 1 why "diode of the boost mirror"
 pfet mi1p outb  boost vdda vdda W 1.2  L 0.5 nf 1 why "pull-up grows with the pull-down of int, so outb rises fast"
-pfet mkp  outb  icmp  vdda vdda W 0.42 L 16  nf 1 why "keeper, about 0.05 uA from the icmp diode"
+pfet mkp  outb  out   vdda vdda W 0.42 L 4   nf 1 why "keeper, on while out is low, so outb snaps high and holds against the threshold step"
 nfet mi1n outb  int   vssa vssa W 0.9  L 0.5 nf 1 why "trip a threshold above vssa, not tied to vdda"
 nfet mo1  out   outb  vssa vssa W 0.9  L 0.5 nf 1 why "edges of a few ns into 50 fF and the tsense_shift input"
 pfet mo2  out   outb  vdda vdda W 1.25 L 0.5 nf 1 why "about equal rise and fall on that load"

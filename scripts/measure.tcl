@@ -107,13 +107,16 @@ proc measure::period_means {times values marks} {
     return $means
 }
 
-# Frequency of signal over whole periods after the proxy has settled. The
-# proxy (the voltage across the core resistor) is averaged over each period,
-# and settling is the first period from which every later average lies within
-# tolerance of the last one. Fails with fewer than min_periods whole periods
-# after that. The spread is the range of those periods over their mean, in %.
-proc measure::settled_frequency {table signal proxy level min_periods tolerance} {
-    foreach name [list time $signal $proxy] {
+# Frequency of signal over whole periods after every proxy has settled. Each
+# proxy is averaged over each period, and it has settled from the first
+# period from which every later average lies within tolerance of its last
+# one. Fails with fewer than min_periods whole periods after the latest of
+# them. The spread is the range of those periods over their mean, in %.
+proc measure::settled_frequency {table signal proxies level min_periods tolerance} {
+    if {[llength $proxies] == 0} {
+        error "no settling proxy given"
+    }
+    foreach name [concat time $signal $proxies] {
         if {![dict exists $table $name]} {
             error "waveform has no column $name"
         }
@@ -123,18 +126,22 @@ proc measure::settled_frequency {table signal proxy level min_periods tolerance}
     if {[llength $marks] < 3} {
         error "only [llength $marks] rising crossings of $signal"
     }
-    set means [period_means $times [dict get $table $proxy] $marks]
-    set final [lindex $means end]
-    if {$final == 0} {
-        error "the proxy $proxy ends at zero"
-    }
 
-    set first [expr {[llength $means] - 1}]
-    for {set i [expr {[llength $means] - 1}]} {$i >= 0} {incr i -1} {
-        if {abs([lindex $means $i] / $final - 1.0) > $tolerance} {
-            break
+    set first 0
+    foreach proxy $proxies {
+        set means [period_means $times [dict get $table $proxy] $marks]
+        set final [lindex $means end]
+        if {$final == 0} {
+            error "the proxy $proxy ends at zero"
         }
-        set first $i
+        set settled [expr {[llength $means] - 1}]
+        for {set i [expr {[llength $means] - 1}]} {$i >= 0} {incr i -1} {
+            if {abs([lindex $means $i] / $final - 1.0) > $tolerance} {
+                break
+            }
+            set settled $i
+        }
+        set first [expr {max($first, $settled)}]
     }
     set used [lrange $marks $first end]
     set periods [expr {[llength $used] - 1}]
@@ -372,17 +379,20 @@ proc measure::sample {times values time} {
     error "time $time lies beyond the waveform"
 }
 
-# Oscillator frequency of a waveform table with osc and proxy columns: the
-# threshold is half of the highest osc level, settling is 0.001% of the
-# proxy, and at least four whole periods must follow it. The oscillator's
-# own nodes settle about ten times slower than the core, so a proxy settled
-# to 0.03% still left the first period 0.03% short at ff.
+# Oscillator frequency of a waveform table with osc, proxy and legs columns:
+# the threshold is half of the highest osc level, settling is 0.001% of both
+# the drop across the core resistor (proxy) and the gate of the legs' NMOS
+# diode (legs), and at least four whole periods must follow it. The
+# oscillator's own nodes settle about ten times slower than the core, so a
+# proxy settled to 0.03% still left the first period 0.03% short at ff. The
+# legs' diode gate carries about 30 pF and settles after the core, and with
+# the core alone the first periods taken were still 0.03% short at tt.
 proc measure::osc_frequency {table} {
     if {![dict exists $table osc]} {
         error "waveform has no column osc"
     }
     set level [expr {0.5 * [tcl::mathfunc::max {*}[dict get $table osc]]}]
-    return [settled_frequency $table osc proxy $level 4 1e-5]
+    return [settled_frequency $table osc {proxy legs} $level 4 1e-5]
 }
 
 # -----------------------------------------------------------------------------

@@ -74,8 +74,8 @@ proc ngspice::finish {index channel} {
 }
 
 # Deck of the whole macro at one temperature, as the benches drive it. It
-# writes osc and the drop across the core resistor (the settling proxy) to a
-# table beside the deck.
+# writes osc, the drop across the core resistor and the gate of the legs'
+# NMOS diode (the settling proxies) to a table beside the deck.
 proc ngspice::whole_deck {path title temp stop_time} {
     variable root
     set table [file rootname [file tail $path]].txt
@@ -91,10 +91,11 @@ proc ngspice::whole_deck {path title temp stop_time} {
     puts $channel "set num_threads=1"
     puts $channel "set wr_singlescale"
     puts $channel "set wr_vecnames"
-    puts $channel "save osc xdut.xcore.r8 xdut.xcore.e8"
+    puts $channel "save osc xdut.xcore.r8 xdut.xcore.e8 xdut.xcore.vgn"
     puts $channel "tran 2n $stop_time"
     puts $channel "let proxy = v(xdut.xcore.r8) - v(xdut.xcore.e8)"
-    puts $channel "wrdata $table osc proxy"
+    puts $channel "let legs  = v(xdut.xcore.vgn)"
+    puts $channel "wrdata $table osc proxy legs"
     puts $channel ".endc"
     puts $channel ".end"
     close $channel

@@ -127,6 +127,36 @@ test settled-spread-wander {a period that steps by 0.3% reads a spread of 0.3%} 
     expr {abs([dict get $result spread_pct] - 0.3) < 0.003}
 } -result 1
 
+# Table of a 250 kHz sine with two proxies, each stepping by 1% at its own
+# time, as a core that settles before or after the legs.
+proc two_proxies {stop proxy_step legs_step} {
+    lassign [sine 250e3 $stop 10e-9] times values
+    set proxy {}
+    set legs {}
+    foreach time $times {
+        lappend proxy [expr {$time < $proxy_step ? 0.0545 : 0.0540}]
+        lappend legs [expr {$time < $legs_step ? 1.150 : 1.139}]
+    }
+    return [dict create time $times osc $values proxy $proxy legs $legs]
+}
+
+test settled-later-proxy {the later of two settling proxies decides, in either order} -body {
+    set legs_late [measure::settled_frequency [two_proxies 60e-6 10e-6 22e-6] osc {proxy legs} 0.9 4 1e-5]
+    set core_late [measure::settled_frequency [two_proxies 60e-6 22e-6 10e-6] osc {proxy legs} 0.9 4 1e-5]
+    set core_only [measure::settled_frequency [two_proxies 60e-6 10e-6 22e-6] osc proxy 0.9 4 1e-5]
+    list [expr {[dict get $legs_late settle_time] > 22e-6}] [expr {[dict get $core_late settle_time] > 22e-6}] \
+        [expr {[dict get $core_only settle_time] < 22e-6}]
+} -result {1 1 1}
+
+test settled-no-proxy {an empty list of proxies fails} -body {
+    measure::settled_frequency [table 40e-6] osc {} 0.9 4 3e-4
+} -returnCodes error -result {no settling proxy given}
+
+test osc-frequency-needs-legs {a table without the legs' proxy fails} -body {
+    set table [table 40e-6]
+    measure::osc_frequency $table
+} -returnCodes error -result {waveform has no column legs}
+
 test settled-missing-column {a missing proxy column fails} -body {
     measure::settled_frequency [dict create time {0 1} osc {0 1}] osc proxy 0.9 4 3e-4
 } -returnCodes error -result {waveform has no column proxy}
@@ -238,7 +268,7 @@ test code-late {a strobe too close to the end fails} -body {
 # (75 ns past a 100 ns step, between clock edges), and each lasts 50 ns.
 # Window k samples osc from 40000 k - 39175 to 40000 k + 825 ns.
 proc counter_run {rises counts bits} {
-    set columns {time clk_a rst_a valid_a osc proxy}
+    set columns {time clk_a rst_a valid_a osc proxy legs}
     for {set i [expr {$bits - 1}]} {$i >= 0} {incr i -1} {
         lappend columns c$i
     }
@@ -273,6 +303,7 @@ proc counter_run {rises counts bits} {
         dict lappend table valid_a $strobe
         dict lappend table osc [expr {$t in $highs ? 1.8 : 0.0}]
         dict lappend table proxy 0.054
+        dict lappend table legs 1.14
         for {set i [expr {$bits - 1}]} {$i >= 0} {incr i -1} {
             dict lappend table c$i [expr {($code >> $i) & 1 ? 1.8 : 0.0}]
         }

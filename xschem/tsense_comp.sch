@@ -263,12 +263,12 @@ C {lab_pin.sym} 1780 1440 0 0 {name=l166 lab=int}
 C {lab_pin.sym} 1820 1470 0 1 {name=l167 lab=vssa}
 C {lab_pin.sym} 1820 1440 0 1 {name=l168 lab=vssa}
 T {clamp, so the falling edge starts from a level tied to vssa} 1860 1480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1680 0 0 {name=mk1 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1680 0 0 {name=mk1 L=4 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1650 0 1 {name=l169 lab=mirc}
 C {lab_pin.sym} -20 1680 0 0 {name=l170 lab=vbn}
 C {lab_pin.sym} 20 1710 0 1 {name=l171 lab=vssa}
 C {lab_pin.sym} 20 1680 0 1 {name=l172 lab=vssa}
-T {half copy of mbd, 0.25 uA} 60 1720 0 0 0.15 0.15 {}
+T {0.31 uA, five eighths of mbd, which pays back the rising edge that the keeper slows} 60 1720 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 1680 0 0 {name=m9 L=0.8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 380 1650 0 1 {name=l173 lab=bc}
 C {lab_pin.sym} 340 1680 0 0 {name=l174 lab=xp}
@@ -299,12 +299,12 @@ C {lab_pin.sym} 1780 1680 0 0 {name=l190 lab=boost}
 C {lab_pin.sym} 1820 1650 0 1 {name=l191 lab=vdda}
 C {lab_pin.sym} 1820 1680 0 1 {name=l192 lab=vdda}
 T {pull-up grows with the pull-down of int, so outb rises fast} 1860 1720 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1920 0 0 {name=mkp L=16 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1920 0 0 {name=mkp L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1950 0 1 {name=l193 lab=outb}
-C {lab_pin.sym} -20 1920 0 0 {name=l194 lab=icmp}
+C {lab_pin.sym} -20 1920 0 0 {name=l194 lab=out}
 C {lab_pin.sym} 20 1890 0 1 {name=l195 lab=vdda}
 C {lab_pin.sym} 20 1920 0 1 {name=l196 lab=vdda}
-T {keeper, about 0.05 uA from the icmp diode} 60 1960 0 0 0.15 0.15 {}
+T {keeper, on while out is low, so outb snaps high and holds against the threshold step} 60 1960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 1920 0 0 {name=mi1n L=0.5 W=0.9 nf=1 mult=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 380 1890 0 1 {name=l197 lab=outb}
 C {lab_pin.sym} 340 1920 0 0 {name=l198 lab=int}

@@ -13,9 +13,10 @@ of scripts/measure.tcl, which tests/measure.test covers. The trim bench is a
 command (scripts/trim.tcl) that runs ten transients of the macro, three at a
 time, at the nine temperatures and at 27 C.
 
-Every frequency is taken over the whole periods of osc after the drop across
-the core resistor (the proxy) has settled to 0.001%, and at least four such
-periods must follow. The range of those periods over their mean is the
+Every frequency is taken over the whole periods of osc after both the drop
+across the core resistor (proxy) and the gate of the legs' NMOS diode (legs,
+the net vgn) have settled to 0.001%, and at least four such periods must
+follow. The range of those periods over their mean is the
 period spread, which the whole and trim benches print. All simulations of
 signoff/tsense.toml run with reltol 1e-5 (section 4).
 
@@ -222,6 +223,19 @@ default. The target now takes the coefficients whatever the run's verdict,
 and checks that the run wrote them, which it does only when every simulation
 of the run succeeded. signoff empties the run folder first, so an old file
 cannot be taken.
+
+2.20 Legs settling after the core
+---------------------------------
+
+After the NMOS diode and sinks became stacks of six W 24 units, the whole
+bench at tt read a period spread of 0.031% and ff_hot 0.036%, against the
+row's 0.02%. Averaged over each period, the drop across R had settled to
+0.001% by 21 us, but the period still rose from 4093.01 to 4094.29 ns until
+33 us, following vgn (1.138884 to 1.138800 V), icmp and vhi. The diode's
+gate carries about 30 pF, which its 2 uA settle with a time constant near
+2.6 us, well after the core. The benches now write vgn as a second settling
+proxy (legs), and a frequency is taken only after both have settled. A test
+steps each proxy in turn and requires the later one to decide.
 
 3 Noise bench
 =============

@@ -38,9 +38,9 @@ lengthens the falling edge.
 The output buffer is an NMOS input stage (mi1n) whose trip is a threshold
 above vssa. Its pull-up (mi1p) mirrors a copy of the pull-down current (m9,
 m10) while out is high, so it is weak when int rises and strong when int
-falls. The switch m9s cuts that copy once out is low, and a keeper of about
-0.05 uA (mkp) then holds outb, so the rising edge trips low on int and the
-copy draws no current between edges. A CMOS inverter drives out.
+falls. The switch m9s cuts that copy once out is low, and a keeper (mkp),
+gated by out, then holds outb high, so the copy draws no current between
+edges. A CMOS inverter drives out.
 
 Every bias comes from icmp, which the core pulls 1 uA out of. The icmp diode
 is two PMOS units (W 1 um, L 4 um), and the tail is twelve of the same units
@@ -601,6 +601,29 @@ of 3.97 ns where signoff gave 21.47 ns for the same deck, because ngspice
 then ran without the HSPICE compatibility mode that signoff selects. Trials
 outside signoff need `set ngbehavior=hsa` in a .spiceinit beside the deck.
 
+7.9 Second edge after the falling edge at ss, -40 C
+---------------------------------------------------
+
+The model bench failed at ss_cold, because sel in its oscillator runs at
+-40 and -8.75 C rose again 2.4 ns after every falling edge and fell 0.5 ns
+later. The keeper of section 7.6 was a 0.05 uA device on the icmp bias. At
+that corner the falling edge is slow, so out had only fallen halfway when
+m9s began to cut the boost copy, and outb stalled near 1.5 V. The step of
+the threshold from vlo to vhi then kicked int up by 0.14 V through the pair,
+and with outb held by 0.05 uA alone, mi1n pulled it back down and out rose
+again. The keeper now has its gate on out (W 0.42, L 4), so it turns on as
+out falls, snaps outb to vdda and holds it against the kick. At L 8 the
+second edge remained, and at L 5 it was gone.
+
+The keeper slows the rising edge, because mi1n must now overcome it, by
+1.1 ns at ss, passives low, 85 C, 3.135 V (0.496 % of the period). mk1 was
+widened from 2 to 2.5 um (0.31 uA), which moves part of that back to the
+falling edge. The comp bench at every case of crossings/crossings.toml then
+gives 0.468 % at that case, the worst, and the comparator draws 15.14 uA at
+tt against 15.03 uA. The oscillator runs of the model bench at ss_cold show
+one edge each way per period (a copy of the model bench's -40 C deck run in
+ngspice, schematic), and the model row reads 0.035 % there.
+
 8 Open points
 =============
 
@@ -610,8 +633,8 @@ lowest. The pair keeps 0.28 V there. A longer mbg2 would move part of that
 to the cascode, at the cost of the pair's margin at ss_cold (0.135 V now,
 against the 0.1 V row there).
 
-The worst delay is 0.454 % at ss, passives low, 85 C, 3.135 V. The cell's
-mean current at tt is 15.03 uA, 0.08 uA below the cell it replaced, so
+The worst delay is 0.468 % at ss, passives low, 85 C, 3.135 V. The cell's
+mean current at tt is 15.14 uA, 0.03 uA above the cell it replaced, so
 little is left for more speed at that crossing. The intended offset of mk1
 and the keeper set the share of the rising and falling edges. They were
 sized on the comp bench, and the static offset was read at three corners
