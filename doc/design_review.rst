@@ -633,7 +633,11 @@ Every simulation of signoff/tsense.toml now runs with reltol 1e-5, at about
 10% more time. The trim bench's worst period spread was 0.0100%, 0.0083% and
 0.0086% at tt, ss_cold and ff_hot after the change (`signoff sim
 signoff/tsense.toml trim --corner CORNER`), against the project's row of
-0.02%. The figures of the trim, untrimmed, supply and model benches before
+0.02%. After the legs' NMOS stacks grew (case 29), the whole bench read
+0.031% at tt, because the diode gate vgn settled after the core, so every
+frequency now waits for vgn as well (testbench notes, section 2.20). The
+whole bench then reads 0.0014% at tt, 0.0012% at ss_cold and 0.0017% at
+ff_hot, and the trim bench 0.0031% at tt. The figures of the trim, untrimmed, supply and model benches before
 and after the change alone are in section 5 of the testbench notes, and those
 of the repaired design in section 5 of the datasheet.
 
@@ -667,12 +671,15 @@ old default, and `make trim-default` renewed it from the trim bench at tt
 The comp and margins_comp benches at every case of crossings/crossings.toml
 (`make crossings`, schematic) give the figures of the datasheet's section
 6.2. The worst edge delay fell from 0.561% to 0.454% of the period at ss,
-passives low, 85 C, 3.135 V. The least saturation margin of the comparator's
+passives low, 85 C, 3.135 V. The model bench then found a second edge 2.4 ns
+after every falling edge at ss_cold, which a keeper gated by out removed at
+the cost of 0.014% of the period there, 0.468% in all (comparator notes,
+section 7.9). The least saturation margin of the comparator's
 devices rose from -0.475 V (m8c at that case) to +0.018 V (the input cascode
 at fs, 85 C), with 0.105 V at ss_cold. The supply shifts of the edges at tt
-fell from 0.89 and 0.81 ns to 0.25 and 0.13 ns. The comparator draws
-15.03 uA at tt (15.11 uA before) and the macro's current bench fell from
-26.16 to 25.65 uA with it (`signoff sim signoff/tsense.toml comp current
+fell from 0.89 and 0.81 ns to 0.25 and 0.13 ns. The comparator drew
+15.03 uA at tt (15.11 uA before), and 15.14 uA with the keeper, and the
+macro's current bench fell from 26.16 to 25.65 uA with the first cell (`signoff sim signoff/tsense.toml comp current
 --corner tt`). Ten trials that were not taken are in section 7.7 of the
 comparator notes.
 
