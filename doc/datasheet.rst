@@ -389,22 +389,22 @@ and of the comparator. In the case column, high and low name the passives.
 Case                      Comp    Loop    Core     Macro    Legs     Core     Comp
                           %       gain    us       us       V        V        V
 ========================  ======  ======  =======  =======  =======  =======  =======
-tt, 27 C, 3.3 V           0.34    0.555   15.82    15.83    0.152    0.128    0.184
-ss, high, -40 C, 3.135 V  0.30    0.551   16.99    16.99    0.148    0.105    0.105
-ff, low, 85 C, 3.465 V    0.41    0.559   12.63    12.66    0.133    0.153    0.055
-ss, low, -40 C, 3.135 V   0.39    0.556   15.91    15.91    0.165    0.118    0.118
-ss, low, 85 C, 3.135 V    0.45    0.560   14.95    14.96    0.051    0.032    0.042
-ss, high, 85 C, 3.135 V   0.34    0.553   16.85    16.85    0.129    0.145    0.160
-ff, low, 85 C, 3.135 V    0.41    0.559   10.50    10.49    0.136    0.153    0.068
-ff, high, 85 C, 3.135 V   0.32    0.553   15.13    15.14    0.131    0.132    0.134
-ff, high, -40 C, 3.465 V  0.26    0.551   15.56    15.57    0.098    0.097    0.163
-sf, -40 C, 3.3 V          0.29    0.553   15.43    15.44    0.115    0.107    0.138
-sf, 85 C, 3.3 V           0.33    0.555   10.55    10.55    0.151    0.148    0.056
-fs, -40 C, 3.3 V          0.35    0.553   15.93    15.93    0.139    0.105    0.084
-fs, 85 C, 3.3 V           0.39    0.556   16.17    16.17    0.123    0.147    0.018
+tt, 27 C, 3.3 V           0.37    0.555   15.82    15.83    0.152    0.128    0.184
+ss, high, -40 C, 3.135 V  0.36    0.551   16.99    16.99    0.148    0.105    0.105
+ff, low, 85 C, 3.465 V    0.45    0.559   12.63    12.65    0.133    0.153    0.059
+ss, low, -40 C, 3.135 V   0.42    0.556   15.91    15.90    0.165    0.118    0.118
+ss, low, 85 C, 3.135 V    0.47    0.560   14.95    14.96    0.051    0.032    0.042
+ss, high, 85 C, 3.135 V   0.37    0.553   16.85    16.85    0.129    0.145    0.160
+ff, low, 85 C, 3.135 V    0.45    0.559   10.50    10.49    0.136    0.153    0.072
+ff, high, 85 C, 3.135 V   0.36    0.553   15.13    15.14    0.131    0.132    0.138
+ff, high, -40 C, 3.465 V  0.31    0.551   15.56    15.57    0.098    0.097    0.163
+sf, -40 C, 3.3 V          0.32    0.553   15.43    15.45    0.115    0.107    0.135
+sf, 85 C, 3.3 V           0.36    0.555   10.55    10.54    0.151    0.148    0.078
+fs, -40 C, 3.3 V          0.40    0.553   15.93    15.93    0.139    0.105    0.084
+fs, 85 C, 3.3 V           0.42    0.556   16.17    16.17    0.123    0.147    0.018
 ========================  ======  ======  =======  =======  =======  =======  =======
 
-Every case meets its limit. The worst comparator delay is 0.45% of the
+Every case meets its limit. The worst comparator delay is 0.47% of the
 period at ss, low passives, 85 C, 3.135 V. The margins meet 0.1 V at the
 locked corners and at ss, -40 C, passives low, and stay positive at every
 other case, the least being the comparator's input cascode at fs, 85 C

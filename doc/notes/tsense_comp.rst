@@ -624,6 +624,30 @@ tt against 15.03 uA. The oscillator runs of the model bench at ss_cold show
 one edge each way per period (a copy of the model bench's -40 C deck run in
 ngspice, schematic), and the model row reads 0.035 % there.
 
+The comp bench with the keeper at every case of crossings/crossings.toml
+(`make crossings`, schematic with estimated wire loads) gives the figures
+below, which replace the after columns of section 5.2. The supply shifts at
+tt are 0.266 ns rising and 0.136 ns falling.
+
+================================== ====== ====== ====== ====== ======
+Crossing                           Delay  Supply ivdd   Rise   Fall
+                                   %      %      uA     ns     ns
+================================== ====== ====== ====== ====== ======
+tt, 27 C, 3.3 V                    0.369  0.373  15.14  14.91  12.56
+ss, passives high, -40 C, 3.135 V  0.340  0.359  10.04  22.50  13.90
+ff, passives low, 85 C, 3.465 V    0.448  0.448  21.39  10.32  11.46
+ss, passives low, -40 C, 3.135 V   0.409  0.415  13.58  16.08  11.07
+ss, passives low, 85 C, 3.135 V    0.468  0.470  21.46  11.99  9.72
+ss, passives high, 85 C, 3.135 V   0.362  0.368  16.20  15.59  11.96
+ff, passives low, 85 C, 3.135 V    0.441  0.448  21.10  10.28  11.30
+ff, passives high, 85 C, 3.135 V   0.350  0.356  15.92  13.07  15.11
+ff, passives high, -40 C, 3.465 V  0.313  0.313  9.96   20.73  18.43
+sf, -40 C, 3.3 V                   0.317  0.323  11.12  16.47  14.43
+sf, 85 C, 3.3 V                    0.358  0.360  18.09  11.63  12.11
+fs, -40 C, 3.3 V                   0.390  0.396  11.61  20.29  15.64
+fs, 85 C, 3.3 V                    0.420  0.423  18.50  14.21  12.09
+================================== ====== ====== ====== ====== ======
+
 8 Open points
 =============
 
