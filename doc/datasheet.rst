@@ -414,15 +414,20 @@ and the discharge ratio between 0.4998 and 0.5002.
 6.3 Mismatch records
 --------------------
 
-The mirrors bench with 30 samples at ss_cold (`signoff sim
-signoff/tsense.toml mirrors --corner ss_cold --samples 30`, extracted)
-gives a core ratio sigma of 0.349%, a charge ratio sigma of 0.636% and a
-discharge ratio sigma of 0.450%. The charge ratio misses 0.5% there and
-stands in signoff/pending. The specification's row is judged at tt, where
-it is 0.464%. On the schematic, 300 samples at ss_cold give 0.581%, and
-three recorded trials on the legs' units found no size that meets 0.5%
-there without missing the start-up or the saturation margins (core notes,
-section 2.26).
+The mirror ratio sigmas with the mirror and legs leaves extracted are given
+in the following table (`signoff sim signoff/tsense.toml mirrors --corner
+CORNER --samples N`). The specification's rows are judged at tt with 30
+samples, and the records at ss_cold hold the charge and discharge ratios to
+0.45%.
+
+=======================  ========  ========  =========
+Corner and samples       Core      Charge    Discharge
+=======================  ========  ========  =========
+tt, 30 (the rows)        0.266%    0.254%    0.293%
+tt, 300                  0.257%    0.259%    0.286%
+ss_cold, 30              0.363%    0.347%    0.404%
+ss_cold, 300             0.351%    0.354%    0.393%
+=======================  ========  ========  =========
 
 The untrimmed bench with 300 fixed-seed samples at tt (`make untrimmed-300`,
 which runs `signoff sim signoff/tsense.toml untrimmed --corner tt --samples
@@ -436,7 +441,12 @@ disjoint sets of 30 samples from that run give three-sigma ends from 5.0 to
 
 The noise figures are estimates from .noise, and no transient run checks
 them. The noise bench feeds no row, so CI does not run it, and its figures
-come from `signoff sim`. The ramp, the comparator and the level shifter are not drawn. Antenna
+come from `signoff sim`, and they were not run again after the repairs of
+the core and the comparator. The ramp, the comparator and the level shifter
+are not drawn, so their inner loads are estimates. The sign-off extracts
+capacitance only, and the wiring in series with R and R_t comes from `make
+rc`, outside CI. The comparator's offset and mismatch runs (comparator
+notes, section 6) were made on an earlier cell and not repeated. Antenna
 and density rules were not run on the analog leaves. The flow's own KLayout
 DRC and LVS of the counter were not run. The full transfer of section 5.3
 comes from the model, not from transistors.
