@@ -76,9 +76,13 @@ build/gds/rc_unit.gds: extract/rc_unit.tcl
 # and of the untrimmed bench at tt. gnuplot is not part of CI.
 PLOTS := build/plots
 
+# --corner holds every row of a bench to the corners named, so the trim
+# bench's default_drift row, which belongs to tt, reads as missed at the
+# others. The verdicts are not the target's. A run that wrote nothing makes
+# plots.tcl fail.
 plots: doc/tsense_core.png records
-	signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --out $(PLOTS)/trim
-	signoff sim $(CONFIG) untrimmed --corner tt --out $(PLOTS)/untrimmed
+	-signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --out $(PLOTS)/trim
+	-signoff sim $(CONFIG) untrimmed --corner tt --out $(PLOTS)/untrimmed
 	tclsh scripts/plots.tcl $(RECORDS) $(PLOTS)/trim $(PLOTS)/untrimmed doc
 
 doc/tsense_core.png: $(LAYOUTS:%=build/gds/%.gds) scripts/plot_layout.tcl

@@ -222,7 +222,10 @@ and the target stopped on signoff's exit status before it wrote the new
 default. The target now takes the coefficients whatever the run's verdict,
 and checks that the run wrote them, which it does only when every simulation
 of the run succeeded. signoff empties the run folder first, so an old file
-cannot be taken.
+cannot be taken. `make plots` stopped the same way: with --corner naming every
+corner, the trim bench's default_drift row, which belongs to tt, read as
+missed at ss_cold and ff_hot. Its runs now ignore the verdict, and
+scripts/plots.tcl fails on any run that wrote no figures.
 
 2.20 Legs settling after the core
 ---------------------------------
