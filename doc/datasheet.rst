@@ -167,42 +167,49 @@ ff_hot     ff       low        85 C    3.465 V  1.95 V
 5 Characteristics
 =================
 
-The figures of the following table come from `signoff sim
-signoff/tsense.toml BENCH --corner CORNER`, with the mirror, PTAT and legs
-leaves extracted and the other leaves on their schematics, except where the
-source column says otherwise. The limits are those of the specification.
+The figures of the following table come from the last `signoff run
+signoff/tsense.toml` before release, with the mirror, PTAT and legs leaves
+extracted and the other leaves on their schematics with their estimated
+loads, except where the source column says otherwise. The limits of the
+first part are the specification's, and those of the second part the
+project's own.
 
 =======================================  ===========  =============  ========  ========  =========  =========
 Row                                      Limit        tt             ss_cold   ff_hot    Source     Bench
 =======================================  ===========  =============  ========  ========  =========  =========
-Error after a two-point trim             2.0 C        0.083 C        0.074 C   0.057 C   extracted  trim
-Error after a one-point trim (stretch)   3.0 C        0.093 C        0.14 C    0.14 C    extracted  trim
-Error before trim, 27 C, 3 sigma         10 C         -9.00/+8.58 C  no row    no row    extracted  untrimmed
-Core mirror ratio sigma                  0.5%         0.255%         no row    no row    extracted  mirrors
-Charge mirror ratio sigma                0.5%         0.464%         no row    no row    extracted  mirrors
-Discharge mirror ratio sigma             0.5%         0.322%         no row    no row    extracted  mirrors
-Supply sensitivity at 27 C               0.5 C        0.029 C        0.031 C   0.007 C   extracted  supply
-Analog supply current at 27 C            30 uA        26.1 uA        no row    no row    extracted  current
-Start-up after a 10 us ramp, macro       20 us        14.70 us       15.92 us  10.63 us  extracted  startup
-Start-up after a 10 us ramp, core alone  20 us        14.75 us       15.96 us  9.85 us   extracted  startup
+Error after a two-point trim             2.0 C        0.160 C        0.152 C   0.173 C   extracted  trim
+Error after a one-point trim (stretch)   3.0 C        0.152 C        0.170 C   0.267 C   extracted  trim
+Error before trim, 27 C, 3 sigma         10 C         -9.30/+7.29 C  no row    no row    extracted  untrimmed
+Core mirror ratio sigma                  0.5%         0.266%         no row    no row    extracted  mirrors
+Charge mirror ratio sigma                0.5%         0.254%         no row    no row    extracted  mirrors
+Discharge mirror ratio sigma             0.5%         0.293%         no row    no row    extracted  mirrors
+Supply sensitivity at 27 C               0.5 C        0.028 C        0.040 C   0.013 C   extracted  supply
+Analog supply current at 27 C            30 uA        24.7 uA        no row    no row    extracted  current
+Start-up after a 10 us ramp, macro       20 us        16.20 us       17.28 us  13.26 us  extracted  startup
+Start-up after a 10 us ramp, core alone  20 us        16.37 us       17.44 us  13.87 us  extracted  startup
 Core loop gain, peak                     0.8          0.555          0.551     0.559     extracted  loop
-Oscillator frequency at 27 C             200-300 kHz  245.8 kHz      no row    no row    extracted  whole
-Count against frequency times window     1 LSB        0.17 LSB       0.05 LSB  0.50 LSB  extracted  whole
-Model frequency against transistors      0.2%         0.022%         0.041%    0.040%    extracted  model
+Oscillator frequency at 27 C             200-300 kHz  244.2 kHz      no row    no row    extracted  whole
+Count against frequency times window     1 LSB        0.23 LSB       0.91 LSB  0.57 LSB  extracted  whole
+Model frequency against transistors      0.2%         0.045%         0.039%    0.081%    extracted  model
+Period spread, whole bench               0.02%        0.0014%        0.0012%   0.0017%   extracted  whole
+Period spread, trim bench                0.02%        0.0031%        0.0044%   0.0042%   extracted  trim
+Counted edges against osc crossings      0            0              0         0         extracted  whole
+Default reading's drift at 27 C          0.1 C        0.00 C         no row    no row    extracted  trim
 =======================================  ===========  =============  ========  ========  =========  =========
 
-The one-point figure at tt comes from the last `signoff run
-signoff/tsense.toml`, because the one-point trim uses the default gain, and
-the run of `make trim-default` that wrote the present default still used the
-earlier one. The start-up of the core alone comes from `signoff sim
-signoff/tsense_core.toml startup --corner CORNER`, with all four leaves of the
-core extracted. The error before trim uses the default gain and offset in
-scripts/trim_default.tcl, which are the two-point coefficients of the
-transistors at tt, and its row takes 30 fixed-seed samples (mean -0.21 C and
-sigma 2.93 C, while the 300-sample record of section 6.3 gives a sigma of 2.49
-C). The count row compares the counter's result in a 400-cycle window with the
-oscillator frequency times that window, so any result is within 1 LSB unless
-an edge is lost or counted twice.
+The start-up of the core alone comes from `signoff sim
+signoff/tsense_core.toml startup --corner CORNER`, with all four leaves of
+the core extracted. The error before trim uses the default gain and offset
+in scripts/trim_default.tcl, which are the two-point coefficients of the
+transistors at tt, and its row takes 30 fixed-seed samples (mean -1.00 C and
+sigma 2.77 C, while the 300-sample record of section 6.3 gives the
+distribution). The count row compares the counter's result in the second
+and third 400-cycle windows of the run with the oscillator frequency times
+that window. Any result is then within 1 LSB unless an edge is lost or
+counted twice, which the row of counted edges checks directly against the
+crossings of osc in the waveform. Every frequency is taken over whole
+periods after the core and the legs have settled, and the period spread is
+the range of those periods over their mean.
 
 The oscillator frequency of the trim bench at the nine temperatures is
 given in the following table, in kHz (`signoff sim signoff/tsense.toml trim
@@ -211,14 +218,14 @@ given in the following table, in kHz (`signoff sim signoff/tsense.toml trim
 =========  =======  =======  =======  =======  =======  =======  =======  =======  =======
 Corner     -40 C    -24.4    -8.75    6.88     22.5     38.1     53.8     69.4     85 C
 =========  =======  =======  =======  =======  =======  =======  =======  =======  =======
-tt         187.47   201.02   214.63   228.24   241.86   255.48   269.07   282.64   296.17
-ss_cold    148.69   159.42   170.19   180.97   191.76   202.54   213.30   224.05   234.77
-ff_hot     245.09   262.83   280.62   298.45   316.29   334.11   351.92   369.70   387.45
+tt         186.24   199.70   213.21   226.76   240.33   253.92   267.51   281.09   294.66
+ss_cold    147.69   158.35   169.04   179.77   190.52   201.27   212.03   222.78   233.52
+ff_hot     243.54   261.17   278.87   296.62   314.41   332.22   350.03   367.84   385.63
 =========  =======  =======  =======  =======  =======  =======  =======  =======  =======
 
 With the default window of 15 ms, the slope between -40 and -24.4 C at
-ss_cold gives 10.3 counts per kelvin, 0.097 C a count, the coarsest step of
-the three corners. At tt and 27 C the step is 0.077 C a count. This is a
+ss_cold gives 10.2 counts per kelvin, 0.098 C a count, the coarsest step of
+the three corners. At tt and 27 C the step is 0.078 C a count. This is a
 calculation on the trim bench's frequencies, and section 5.3 gives the same
 step from the model at every degree.
 
@@ -277,15 +284,15 @@ leaves extracted), in kHz.
 Corner     -40 C             27 C              85 C              Worst
            model / trans.    model / trans.    model / trans.
 =========  ================  ================  ================  ========
-tt         187.50 / 187.47   245.75 / 245.79   296.11 / 296.17   0.022%
-ss_cold    148.70 / 148.69   194.83 / 194.87   234.68 / 234.77   0.041%
-ff_hot     245.19 / 245.09   321.51 / 321.42   387.51 / 387.45   0.040%
+tt         186.32 / 186.24   244.30 / 244.24   294.65 / 294.66   0.045%
+ss_cold    147.71 / 147.69   193.60 / 193.62   233.43 / 233.52   0.039%
+ff_hot     243.73 / 243.54   319.75 / 319.54   385.76 / 385.63   0.081%
 =========  ================  ================  ================  ========
 
 At 27 C the fits give a core current of 2.026, 1.796 and 2.353 uA, a
-capacitor of 4.947, 5.531 and 4.391 pF and a gap of 413.8, 414.1 and
+capacitor of 4.951, 5.535 and 4.395 pF and a gap of 413.8, 414.1 and
 413.5 mV at tt, ss_cold and ff_hot. The delays and edge charges measured on
-the oscillator's own waveforms add up to its period within 0.003%.
+the oscillator's own waveforms add up to its period within 0.0001%.
 
 5.3 Full transfer
 -----------------
@@ -300,9 +307,9 @@ failed the specification's 2.0 C.
 =========  =============  ===========  ===============  ============
 Corner     Worst error    Where        Largest step     Counts
 =========  =============  ===========  ===============  ============
-tt         0.180 C        43 C         0.077 C a count  2812 - 4441
-ss_cold    0.192 C        53 C         0.098 C a count  2231 - 3520
-ff_hot     0.143 C        65 C         0.059 C a count  3678 - 5812
+tt         -0.231 C       -6 C         0.078 C a count  2795 - 4420
+ss_cold    -0.232 C       3 C          0.098 C a count  2216 - 3502
+ff_hot     -0.183 C       -12 C        0.059 C a count  3656 - 5786
 =========  =============  ===========  ===============  ============
 
 The plots below come from `make plots`. The first gives the error after a
