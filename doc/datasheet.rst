@@ -357,8 +357,10 @@ noise is about the step of one count.
 6.1 Sign-off
 ------------
 
-CI runs `signoff run` on signoff/tsense.toml (every row of the macro, the
-model, the counter's benches and flow, three planted faults) and on
+CI runs `signoff run` on every configuration in signoff/. These are
+signoff/tsense.toml (every row of the macro, the project's own rows on the
+period spread, the counted edges and the default's drift, the model, the
+counter's benches and flow, three planted faults) and
 signoff/tsense_core.toml (DRC, LVS and extraction of the four leaves, the
 core's start-up row and the layout fault). The four planted faults are given
 in the following table.
