@@ -342,9 +342,16 @@ signoff/tsense.toml noise --corner CORNER`, mirror, PTAT and legs extracted).
 ===========================================  ========  ========  ========
 Estimate, rms                                tt        ss_cold   ff_hot
 ===========================================  ========  ========  ========
-Relative frequency noise of one window       200 ppm   252 ppm   173 ppm
-One reading                                  0.056 C   0.054 C   0.058 C
+Relative frequency noise of one window       201 ppm   243 ppm   173 ppm
+One reading                                  0.056 C   0.053 C   0.058 C
 ===========================================  ========  ========  ========
+
+At ss_cold the bench's DC sweep of temperature about the held operating
+point gave a falling frequency, from an operating point in a wrong state at
+one end of the sweep, and its post now fails on such a slope. The reading
+there divides the bench's frequency noise by the slope of the trim bench's
+frequencies between -40 and -24.4 C at ss_cold (4,620 ppm/K), which is a
+calculation, not a run of the noise bench.
 
 The flicker noise of the pnp array sets nearly all of it, so the estimate
 grows with every decade by which its lower frequency bound (0.1 Hz) is
@@ -450,8 +457,7 @@ disjoint sets of 30 samples from that run give three-sigma ends from 5.0 to
 
 The noise figures are estimates from .noise, and no transient run checks
 them. The noise bench feeds no row, so CI does not run it, and its figures
-come from `signoff sim`, and they were not run again after the repairs of
-the core and the comparator. The ramp, the comparator and the level shifter
+come from `signoff sim`. The ramp, the comparator and the level shifter
 are not drawn, so their inner loads are estimates. The sign-off extracts
 capacitance only, and the wiring in series with R and R_t comes from `make
 rc`, outside CI. The comparator's offset and mismatch runs (comparator

@@ -123,6 +123,9 @@ proc noise {} {
         }
         set $name $value
     }
+    if {$slope <= 0} {
+        error "the frequency does not rise with temperature in the operating points (slope $slope)"
+    }
 
     set core [spectrum noise_core.txt]
     set core_var [measure::window_variance {*}$core $window mean]

@@ -81,4 +81,16 @@ test harmonic-power-missing {a harmonic beyond the spectrum fails} -body {
     measure::harmonic_power {1e3 2e3} {1 1} 250e3 {1 1.0}
 } -returnCodes error -match glob -result {*no point*}
 
+# The post of the noise bench reads the slope of the operating points, and a
+# slope that does not rise, from an operating point in a wrong state, fails.
+test post-falling-slope {a frequency that falls with temperature fails the post} -body {
+    set folder [makeDirectory falling]
+    set channel [open [file join $folder noise_terms.txt] w]
+    puts $channel "gap = 0.41\nfosc = 250000\nslope = -0.0021"
+    close $channel
+    set figures [file join [file dirname [file normalize [info script]]] .. scripts figures.tcl]
+    set code [catch {exec env SIGNOFF_DIR=$folder tclsh $figures noise 2>@1} output]
+    list $code [string match "*does not rise with temperature*" $output]
+} -result {1 1}
+
 cleanupTests

@@ -37,7 +37,7 @@ The core is drawn in Magic (layout/, one script a leaf; picture in doc/tsense_co
 | Model frequency against the transistors at -40, 27 and 85 C, worst corner | 0.2% | 0.041% (ss_cold) | model against extracted | model |
 | Error after a two-point trim every 1 C from -40 to 85 C, one 15 ms window each, worst corner | 2.0 C | 0.19 C (ss_cold) | model with the counter | `make records` |
 | Step of one count, worst corner | | 0.098 C (ss_cold) | model | `make records` |
-| Noise of one reading, estimate from .noise | | 0.054 to 0.058 C rms | extracted | noise |
+| Noise of one reading, estimate from .noise | | 0.053 to 0.058 C rms | extracted | noise (ss_cold with the trim bench's slope) |
 | Failed checks of the counter bench, unknown outputs after reset | 0, 0 | 0, 0 | RTL and model | logic |
 | Counter through the stock OpenROAD flow: violations, least setup and hold slack | 0, 0 ns | 0, 3.67 ns, 0.18 ns | routed layout | flow |
 
