@@ -128,3 +128,20 @@ ff_hot are fully on, and the kit gives such an nfet_g5v0d10v5 a negative
 thermal noise. Their lines in contributions.txt read nan. Their transfer to
 y and to the first stage is nil, and the figures are integrated from the
 summed spectra, which stay finite.
+
+5 Design failures
+=================
+
+5.1 Falling slope at ss_cold
+----------------------------
+
+After the charge leg moved onto the loop gate and the legs' NMOS stacks
+grew, the bench at ss_cold printed a slope of -2,126 ppm/K and a reading of
+-0.114 C. Its operating point needed gmin stepping there, and the DC sweep
+of temperature about it, which starts each end afresh, settled at one end in
+a state that gives a falling frequency. The relative frequency noise comes
+from the held operating point, whose charge current of 0.713 uA is the
+core's own, so it stands. The post now fails on a slope that does not rise,
+and the reading at ss_cold in the datasheet uses the slope of the trim
+bench's frequencies instead. The bench's own slope at ss_cold is not
+repaired.
