@@ -447,10 +447,11 @@ ss_cold, 300             0.351%    0.354%    0.393%
 
 The untrimmed bench with 300 fixed-seed samples at tt (`make untrimmed-300`,
 which runs `signoff sim signoff/tsense.toml untrimmed --corner tt --samples
-300`, extracted) gives a mean of -0.36 C and a sigma of 2.49 C, so -7.81 and
-+7.10 C at three sigma against 10 C. The samples span -7.47 to +6.60 C. Ten
-disjoint sets of 30 samples from that run give three-sigma ends from 5.0 to
-9.2 C, which is the sampling scatter of the 30-sample row.
+300`, extracted, after the PTAT links were redrawn) gives a mean of -0.62 C
+and a sigma of 2.30 C, so -7.50 and +6.27 C at three sigma against 10 C. The
+samples span -6.99 to +6.13 C. Ten disjoint sets of 30 samples from that
+run give worst three-sigma ends from 5.7 to 9.3 C, which is the sampling
+scatter of the 30-sample row. The row's own 30 samples are the first set.
 
 6.4 Not run
 -----------

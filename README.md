@@ -21,22 +21,24 @@ The threshold gap of the oscillator carries a PTAT tilt: a copy of the core curr
 
 ## Results
 
-The core is drawn in Magic (layout/, one script a leaf; picture in doc/tsense_core.png). The figures below come from `signoff sim signoff/tsense.toml BENCH --corner CORNER` with the drawn mirror, PTAT and legs leaves extracted and the start-up leaf, ramp, comparator and level shifter on their schematics; the core-alone start-up comes from `signoff sim signoff/tsense_core.toml startup`, with all four core leaves extracted. The datasheet (doc/datasheet.rst) gives every figure at every corner, the crossings and the mismatch records.
+The core is drawn in Magic (layout/, one script a leaf; picture in doc/tsense_core.png). The figures below come from the last `signoff run signoff/tsense.toml`, with the drawn mirror, PTAT and legs leaves extracted and the start-up leaf, ramp, comparator and level shifter on their schematics with their estimated loads; the core-alone start-up comes from `signoff sim signoff/tsense_core.toml startup`, with all four core leaves extracted. The datasheet (doc/datasheet.rst) gives every figure at every corner, the crossings and the mismatch records.
 
 | Row | Limit | Figure | Source | Bench |
 |---|---|---|---|---|
-| Oscillator frequency at 27 C, tt | 200 to 300 kHz | 245.8 kHz | extracted | whole |
-| Counter result against frequency times window | 1 LSB | 0.50 LSB at worst (ff_hot) | extracted | whole |
-| Error after a two-point trim, worst corner | 2.0 C | 0.083 C (tt) | extracted | trim |
-| Error before trim at 27 C, mean and three sigma, tt | 10 C | -9.00 to +8.58 C (30 samples), -7.81 to +7.10 C (300 samples, `make untrimmed-300`) | extracted | untrimmed |
-| Charge mirror ratio sigma, tt | 0.5% | 0.464% | extracted | mirrors |
-| Analog supply current at 27 C, tt | 30 uA | 26.1 uA | extracted | current |
-| Supply sensitivity at 27 C, worst corner | 0.5 C | 0.031 C (ss_cold) | extracted | supply |
-| Start-up after a 10 us supply ramp, worst corner | 20 us | 15.92 us (ss_cold) | extracted | startup |
-| Start-up of the core alone, worst corner | 20 us | 15.96 us (ss_cold) | extracted, all four core leaves | startup of tsense_core.toml |
-| Model frequency against the transistors at -40, 27 and 85 C, worst corner | 0.2% | 0.041% (ss_cold) | model against extracted | model |
-| Error after a two-point trim every 1 C from -40 to 85 C, one 15 ms window each, worst corner | 2.0 C | 0.19 C (ss_cold) | model with the counter | `make records` |
+| Oscillator frequency at 27 C, tt | 200 to 300 kHz | 244.2 kHz | extracted | whole |
+| Counter result against frequency times window | 1 LSB | 0.91 LSB at worst (ss_cold), no edge lost or added | extracted | whole |
+| Error after a two-point trim, worst corner | 2.0 C | 0.173 C (ff_hot) | extracted | trim |
+| Error before trim at 27 C, mean and three sigma, tt | 10 C | -9.30 to +7.29 C (30 samples), -7.50 to +6.27 C (300 samples, `make untrimmed-300`) | extracted | untrimmed |
+| Core, charge and discharge mirror ratio sigma, tt | 0.5% | 0.266%, 0.254%, 0.293% | extracted | mirrors |
+| Analog supply current at 27 C, tt | 30 uA | 24.7 uA | extracted | current |
+| Supply sensitivity at 27 C, worst corner | 0.5 C | 0.040 C (ss_cold) | extracted | supply |
+| Start-up after a 10 us supply ramp, worst corner | 20 us | 17.28 us (ss_cold) | extracted | startup |
+| Start-up of the core alone, worst corner | 20 us | 17.44 us (ss_cold) | extracted, all four core leaves | startup of tsense_core.toml |
+| Model frequency against the transistors at -40, 27 and 85 C, worst corner | 0.2% | 0.081% (ff_hot) | model against extracted | model |
+| Period spread of the frequency figures, worst corner (the project's row) | 0.02% | 0.0044% (trim, ss_cold) | extracted | whole, trim |
+| Error after a two-point trim every 1 C from -40 to 85 C, one 15 ms window each, worst corner | 2.0 C | 0.23 C (ss_cold) | model with the counter | `make records` |
 | Step of one count, worst corner | | 0.098 C (ss_cold) | model | `make records` |
+| Wiring in series with R and R_t (the project's aim) | 0.05% | about 0.03% and 0.01% | extracted with resistance | `make rc` |
 | Noise of one reading, estimate from .noise | | 0.053 to 0.058 C rms | extracted | noise (ss_cold with the trim bench's slope) |
 | Failed checks of the counter bench, unknown outputs after reset | 0, 0 | 0, 0 | RTL and model | logic |
 | Counter through the stock OpenROAD flow: violations, least setup and hold slack | 0, 0 ns | 0, 3.67 ns, 0.18 ns | routed layout | flow |
