@@ -728,8 +728,10 @@ ss_cold and ff_hot, and it includes the kit's fet, resistor and capacitor
 corner files of the corner's name, its temperature and its supplies. The
 cells are transistors: signoff/tsense.toml lists the seven leaf netlists
 that xschem makes from xschem/, which hold only kit devices. Three of them
-are simulated from the extraction of their layout, and the macro level adds
-estimated wire capacitors between the leaves only. The run.sp of the whole
+are simulated from the extraction of their layout. The other four are
+simulated from the same netlists with estimated wire capacitors on their
+inner nets added by xschem/wires.tcl, and the levels above add estimated
+wire capacitors on the routes between the leaves (spice/wires.spice). The run.sp of the whole
 bench at ss_cold in the last runs was read again, and it includes the ss,
 res_high and cap_high corner files. The trim figures come from simulations:
 scripts/trim.tcl writes one deck for each temperature into the run folder,
