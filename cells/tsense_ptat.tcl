@@ -47,5 +47,5 @@ for {set i 1} {$i <= 34} {incr i} {
 
 nfet mn1  sn1 na e1 vssa W 160 L 16 nf 8 why "weak inversion, W/L 10 and 2560 um2 for 0.23 mV pair offset"
 nfet mn2  sn2 na r8 vssa W 160 L 16 nf 8 why "matches mn1"
-nfet mnc1 na  vbn sn1 vssa W 20 L 2 why "cascode holds the pair drains equal"
-nfet mnc2 d8  vbn sn2 vssa W 20 L 2 why "matches mnc1"
+nfet mnc1 na  vbn sn1 vssa W 20 L 2 nf 1 why "cascode holds the pair drains equal"
+nfet mnc2 d8  vbn sn2 vssa W 20 L 2 nf 1 why "matches mnc1"

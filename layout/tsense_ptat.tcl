@@ -361,21 +361,16 @@ rect metal1 [expr {$pnp_x + $ring_end - 0.3}] [expr {$strap_y - 0.15}] [expr {$r
 # Taps below row 2, in the channel and above row 1 keep every n-diffusion
 # within 15 um of a tap. Above row 1 the collector rings of the PNP array
 # serve instead.
-proc tap {x0 x1 y} {
-    rect mvpsubdiff $x0 [expr {$y - 0.3}]  $x1 [expr {$y + 0.3}]
-    rect mvpsc      [expr {$x0 + 0.1}] [expr {$y - 0.15}] [expr {$x1 - 0.1}] [expr {$y + 0.15}]
-    rect li         [expr {$x0 + 0.05}] [expr {$y - 0.2}]  [expr {$x1 - 0.05}] [expr {$y + 0.2}]
-}
 
 set bottom_tap  [expr {$row2_y - 11.2}]
 set channel_tap [bus_y na]
 set top_tap     [expr {$row1_y + 11.0}]
 set tap_x0      2.0
 set tap_x1      [expr {$right_x + 0.4}]
-tap $tap_x0 $tap_x1 $bottom_tap
-tap $tap_x0 $tap_x1 $channel_tap
-tap $tap_x0 [expr {$pnp_x - 0.8}] $top_tap
-tap [expr {$pnp_x + $pnp_width + 0.8}] $tap_x1 $top_tap
+tap_strip mvpsubdiff mvpsc $tap_x0 $tap_x1 $bottom_tap
+tap_strip mvpsubdiff mvpsc $tap_x0 $tap_x1 $channel_tap
+tap_strip mvpsubdiff mvpsc $tap_x0 [expr {$pnp_x - 0.8}] $top_tap
+tap_strip mvpsubdiff mvpsc [expr {$pnp_x + $pnp_width + 0.8}] $tap_x1 $top_tap
 
 # vssa spine at the right end, and the left top tap to the collector strip
 rect metal1 [expr {$right_x - 0.15}] [expr {$bottom_tap - 0.2}] \
