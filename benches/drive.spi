@@ -2,8 +2,7 @@
 * drive.spi  Supplies, references and loads around the macro
 * =============================================================================
 
-* Supplies, with a real edge on the analog rail
-vdda    vdda    0       pwl(0 0 {tramp} {vdd})
+* Logic supply, with vdda ramped by each bench
 vddl    vddl    0       {vddl}
 
 * References through the 2 kOhm source impedance of the chip's reference

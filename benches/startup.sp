@@ -7,6 +7,8 @@
 .include spice/tsense.spice
 .include benches/drive.spi
 
+vdda    vdda    0       pwl(0 0 {tramp} {vdd})
+
 .control
 set num_threads=1
 set wr_singlescale

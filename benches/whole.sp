@@ -16,6 +16,8 @@
 .include spice/tsense.spice
 .include benches/drive.spi
 
+vdda    vdda    0       pwl(0 0 {tramp} {vdd})
+
 * Chip clock and reset, 1.8 V logic with real edges
 vclk    clk_s   0       pulse(0 {vddl} 0 1n 1n {0.5/fclk - 1n} {1/fclk})
 rclk    clk_s   clk_a   50

@@ -34,10 +34,20 @@ proc default_trim {} {
 # mirror spread and still fails a core that settles at a wrong point.
 proc startup {} {
     set table [measure::read_table [run_file startup.txt]]
-    set times [dict get $table time]
-    set proxy [dict get $table proxy]
+    figure time_us [expr {1e6 * [core_start $table 0.0]}]
+}
+
+# Restart after a supply interruption, timed from the start of the return
+proc restart {} {
+    set table [measure::read_table [run_file restart.txt]]
+    set start [measure::supply_return [dict get $table time] [dict get $table supply]]
+    figure return_us [expr {1e6 * $start}]
+    figure time_us [expr {1e6 * [core_start $table $start]}]
+}
+
+proc core_start {table start} {
     set expected [expr {8.617333e-5 * ($::env(SIGNOFF_TEMP) + 273.15) * log(8)}]
-    figure time_us [expr {1e6 * [measure::startup_time $times $proxy $expected 0.05 1e-3 0.01]}]
+    measure::startup_time [dict get $table time] [dict get $table proxy] $expected 0.05 1e-3 0.01 $start
 }
 
 # Counter windows after the first, against the frequency and against the
@@ -185,8 +195,8 @@ proc spectrum {name args} {
 # -----------------------------------------------------------------------------
 
 set command [lindex $argv 0]
-if {$command ni {startup whole untrimmed current supply noise}} {
-    puts stderr "usage: figures.tcl startup|whole WINDOW STALL|untrimmed|current|supply|noise"
+if {$command ni {startup restart whole untrimmed current supply noise}} {
+    puts stderr "usage: figures.tcl startup|restart|whole WINDOW STALL|untrimmed|current|supply|noise"
     exit 2
 }
 if {[catch {$command {*}[lrange $argv 1 end]} message]} {

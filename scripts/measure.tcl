@@ -3,7 +3,7 @@
 # =============================================================================
 
 namespace eval measure {
-    namespace export read_table crossings period_means settled_frequency settle_time startup_time \
+    namespace export read_table crossings period_means settled_frequency settle_time startup_time supply_return \
         code_at_strobe counter_windows window_errors sample osc_frequency two_point one_point reading \
         trim_error worst_error reading_range default_drift figure polyfit polyval line_fit ramp_edges interpolate largest band_power window_variance harmonic_power read_text relaxation_period
 }
@@ -192,20 +192,25 @@ proc measure::settle_time {times values final tolerance start} {
     return [expr {$settled - $start}]
 }
 
-# Start-up time of a core whose drop across R should end near expected. The
-# final value is the mean over the last tenth of the run, which must agree
-# with the tenth before it within flat and lie within band of expected (both
-# relative). A core that ends below half of expected has not started, and
-# the length of the run is returned as a lower bound.
-proc measure::startup_time {times values expected band flat tolerance} {
+# Start-up time, counted from start, of a core whose drop across R should
+# end near expected. The final value is the mean over the last tenth of the
+# span from start to the end of the run, which must agree with the tenth
+# before it within flat and lie within band of expected (both relative). A
+# core that ends below half of expected has not started, and the span is
+# returned as a lower bound.
+proc measure::startup_time {times values expected band flat tolerance start} {
     if {$expected <= 0} {
         error "expected drop $expected is not positive"
     }
     set stop [lindex $times end]
-    lassign [period_means $times $values [list [expr {0.8 * $stop}] [expr {0.9 * $stop}] $stop]] \
-        before final
+    set span [expr {$stop - $start}]
+    if {$span <= 0} {
+        error "the run ends before the start at $start"
+    }
+    lassign [period_means $times $values \
+        [list [expr {$stop - 0.2 * $span}] [expr {$stop - 0.1 * $span}] $stop]] before final
     if {$final < 0.5 * $expected} {
-        return $stop
+        return $span
     }
     if {abs($final / $before - 1.0) > $flat} {
         error [format "the drop moves by %.3g%% over the last tenth of the run, more than %.3g%%" \
@@ -215,7 +220,26 @@ proc measure::startup_time {times values expected band flat tolerance} {
         error [format "the drop settles at %.4g V, %.3g%% from the expected %.4g V, outside %.3g%%" \
             $final [expr {100.0 * ($final / $expected - 1.0)}] $expected [expr {100.0 * $band}]]
     }
-    return [settle_time $times $values $final $tolerance 0.0]
+    set time [settle_time $times $values $final $tolerance $start]
+    if {$time < 0} {
+        error "the drop settles before the start at $start"
+    }
+    return $time
+}
+
+# Start of the last return of a supply from zero, taken where it last rises
+# through a thousandth of its highest value. The supply must have risen
+# once before, so that the run holds an interruption.
+proc measure::supply_return {times values} {
+    set high [tcl::mathfunc::max {*}$values]
+    if {$high <= 0} {
+        error "the supply never rises"
+    }
+    set rises [crossings $times $values [expr {1e-3 * $high}] rise]
+    if {[llength $rises] < 2} {
+        error "the supply rises [llength $rises] times, at least twice needed"
+    }
+    return [lindex $rises end]
 }
 
 # -----------------------------------------------------------------------------

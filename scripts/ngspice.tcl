@@ -87,6 +87,7 @@ proc ngspice::whole_deck {path title temp stop_time} {
     puts $channel ".temp $temp"
     puts $channel ".param tramp = 1u"
     puts $channel ".include [file join $root benches drive.spi]"
+    puts $channel "vdda vdda 0 pwl(0 0 {tramp} {vdd})"
     puts $channel ".control"
     puts $channel "set num_threads=1"
     puts $channel "set wr_singlescale"

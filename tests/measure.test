@@ -196,7 +196,7 @@ test settle-overshoot {a late excursion above the band restarts the count} -body
 
 test startup-rise {a core that starts gives its settling time} -body {
     lassign [rise 40e-6 10e-9] times values
-    set time [measure::startup_time $times $values 2.05e-6 0.05 1e-3 0.01]
+    set time [measure::startup_time $times $values 2.05e-6 0.05 1e-3 0.01 0.0]
     expr {abs($time - (5e-6 + 2e-6 * log(100))) < 1e-9}
 } -result 1
 
@@ -206,7 +206,7 @@ test startup-dead {a core that never starts gives the run length} -body {
     foreach value $values {
         lappend dead [expr {1e-3 * $value}]
     }
-    expr {abs([measure::startup_time $times $dead 2.05e-6 0.05 1e-3 0.01] - 40e-6) < 1e-12}
+    expr {abs([measure::startup_time $times $dead 2.05e-6 0.05 1e-3 0.01 0.0] - 40e-6) < 1e-12}
 } -result 1
 
 test startup-creeping {a core still creeping at the end of the run fails} -body {
@@ -215,18 +215,73 @@ test startup-creeping {a core still creeping at the end of the run fails} -body 
     foreach time $times value $values {
         lappend creeping [expr {$value * (1 + 0.05 * (1 - exp(-$time / 30e-6)))}]
     }
-    measure::startup_time $times $creeping 2.05e-6 0.05 1e-3 0.01
+    measure::startup_time $times $creeping 2.05e-6 0.05 1e-3 0.01 0.0
 } -returnCodes error -match glob -result {the drop moves by * over the last tenth*}
 
 test startup-off {a core that settles 20% off the expected drop fails} -body {
     lassign [rise 40e-6 10e-9] times values
-    measure::startup_time $times $values 2.5e-6 0.05 1e-3 0.01
+    measure::startup_time $times $values 2.5e-6 0.05 1e-3 0.01 0.0
 } -returnCodes error -match glob -result {the drop settles at * -20% from the expected*}
 
 test startup-off-high {a core that settles 20% above the expected drop fails} -body {
     lassign [rise 40e-6 10e-9] times values
-    measure::startup_time $times $values [expr {2e-6 / 1.2}] 0.05 1e-3 0.01
+    measure::startup_time $times $values [expr {2e-6 / 1.2}] 0.05 1e-3 0.01 0.0
 } -returnCodes error -match glob -result {the drop settles at * 20% from the expected*}
+
+test startup-late {the time counts from a later start, and a dead core gives the span after it} -body {
+    lassign [rise 40e-6 10e-9] times values
+    set time [measure::startup_time $times $values 2.05e-6 0.05 1e-3 0.01 3e-6]
+    set dead {}
+    foreach value $values {
+        lappend dead [expr {1e-3 * $value}]
+    }
+    set span [measure::startup_time $times $dead 2.05e-6 0.05 1e-3 0.01 3e-6]
+    list [expr {abs($time - (2e-6 + 2e-6 * log(100))) < 1e-9}] [expr {abs($span - 37e-6) < 1e-12}]
+} -result {1 1}
+
+test startup-before {a drop that settles before the start fails} -body {
+    lassign [rise 40e-6 10e-9] times values
+    measure::startup_time $times $values 2.05e-6 0.05 1e-3 0.01 20e-6
+} -returnCodes error -match glob -result {the drop settles before the start*}
+
+# Supply up in a 10 us ramp, down from 40 to 41 us, back from 51 us
+proc interrupted {stop step} {
+    set times {}
+    set values {}
+    for {set i 0} {$i * $step <= $stop} {incr i} {
+        set time [expr {$i * $step}]
+        lappend times $time
+        if {$time < 10e-6} {
+            set value [expr {3.3 * $time / 10e-6}]
+        } elseif {$time < 40e-6} {
+            set value 3.3
+        } elseif {$time < 41e-6} {
+            set value [expr {3.3 * (41e-6 - $time) / 1e-6}]
+        } elseif {$time < 51e-6} {
+            set value 0.0
+        } elseif {$time < 61e-6} {
+            set value [expr {3.3 * ($time - 51e-6) / 10e-6}]
+        } else {
+            set value 3.3
+        }
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+test return-known {the return starts where the supply last leaves zero} -body {
+    lassign [interrupted 80e-6 1e-9] times values
+    expr {abs([measure::supply_return $times $values] - 51.01e-6) < 1e-9}
+} -result 1
+
+test return-uninterrupted {a supply that rises only once fails} -body {
+    lassign [rise 40e-6 10e-9] times values
+    measure::supply_return $times $values
+} -returnCodes error -result {the supply rises 1 times, at least twice needed}
+
+test return-dead {a supply that never rises fails} -body {
+    measure::supply_return {0 1 2} {0.0 0.0 0.0}
+} -returnCodes error -result {the supply never rises}
 
 test settle-never {values that end outside the band fail} -body {
     measure::settle_time {0 1 2} {0.0 0.5 0.9} 1.0 0.01 0

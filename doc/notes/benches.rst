@@ -6,8 +6,8 @@ Testbench design notes
 ========
 
 Every row of the specification has one bench in signoff/tsense.toml. The
-benches of the whole macro share benches/drive.spi, which ramps vdda with a
-real edge and drives vrefl and vrefh through 2 kOhm. They write waveform
+benches of the whole macro share benches/drive.spi, which drives vrefl and
+vrefh through 2 kOhm, and each gives vdda its own profile with real edges. They write waveform
 files, and scripts/figures.tcl turns these into figures with the procedures
 of scripts/measure.tcl, which tests/measure.test covers. The trim bench is a
 command (scripts/trim.tcl) that runs ten transients of the macro, three at a
@@ -44,6 +44,15 @@ at the three locked corners (both start-up benches, section 5), and the band
 of 5% leaves room for the resistor and mirror spread beyond them while it
 still fails a core that settles 20% off. A core whose drop ends below half of
 VT·ln8 has not started, and the run length is printed as a lower bound.
+
+Two benches start the macro from states that a first power-up does not
+reach. The restart bench lets the macro settle for 40 us after a first ramp,
+drops vdda to 0 V in 1 us, holds it there for toff (2, 10 and 20 us, the
+row's at key) and ramps it back in 10 us. Its start is where vdda last rises
+through a thousandth of its highest value, and the flat tail and the band
+are taken over the 60 us after that start. The charged bench holds vdda up
+from the first step, with pg and vbp at vdda, na at 1.2, 1.6 or 2.0 V and
+every other node at 0 V. Both are timed to 1% as the start-up row is.
 
 The trim bench prints the drift of the default conversion
 (scripts/trim_default.tcl) at 27 C: the default gain and offset applied to
