@@ -12,9 +12,11 @@ rrefh   vref   vrefh  2k
 * held by vhold, which also reads the current that the pair returns, and
 * iinj draws the pair's current out of the mirror diode instead. The diode
 * stays inside the loop, so its gate node keeps its real load.
+* The start-up leaf is left out. Released, it adds only leakage and a few
+* femtofarads, and its partly-on states give the operating point further
+* solutions, one of which the steps below reached at ff_hot.
 xmirror vdda 0 pg vbp na vbn vgn ichg tsense_mirror
 xptat   0 na d8 vbn r8 e8 vrefh vhi tsense_ptat
-xstart  vdda 0 na pg vbp vgn tsense_start
 xlegs   vdda 0 vgn vbn vbp idis vhi icmp tsense_legs
 vhold   d8     0      dc {vdd-1.5}
 iinj    pg     0      dc 1.5u ac 1
@@ -43,11 +45,18 @@ let closure_uv  = 1e6*abs(v(pg) - v(d8))
 let closure_ppm = 1e6*abs(-i(vhold)/@iinj[dc] - 1)
 let current_ua  = -1e6*i(vhold)
 print closure_uv closure_ppm current_ua
-ac dec 20 1 100meg
-let gain = mag(i(vhold))
-let dc_gain = gain[0]
-meas ac gain_peak max gain
-print dc_gain
-echo "gain_peak = $&gain_peak"
+
+* A loop closed on a dead core reads a gain near zero, so no figure is
+* printed unless the core carries at least half a microampere.
+if current_ua < 0.5
+  echo "the core carries $&current_ua uA, so it has not started"
+else
+  ac dec 20 1 100meg
+  let gain = mag(i(vhold))
+  let dc_gain = gain[0]
+  meas ac gain_peak max gain
+  print dc_gain
+  echo "gain_peak = $&gain_peak"
+end
 .endc
 .end

@@ -17,7 +17,7 @@ rrefh   vref   vrefh  2k
 * carries exactly its leg's current.
 xmirror vdda 0 pgm vbp nam vbn vgnm ichg tsense_mirror
 xptat   0 na pg vbn r8 e8 vrefh vhi tsense_ptat
-xstart  vdda 0 na pg vbp vgn tsense_start
+xstart  vdda 0 na pg vbp vgn vbn tsense_start
 xlegs   vdda 0 vgn vbn vbp idis vhi icmp tsense_legs
 vone    nam    na     0
 veight  pgm    pg     0

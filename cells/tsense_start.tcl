@@ -4,10 +4,11 @@
 
 port vdda inout
 port vssa inout
-port na   in
+port na   inout
 port pg   inout
 port vbp  inout
 port vgn  inout
+port vbn  inout
 
 # -----------------------------------------------------------------------------
 # Start-up
@@ -24,7 +25,7 @@ port vgn  inout
 set previous vdda
 for {set i 1} {$i <= 10} {incr i} {
     set next [expr {$i == 10 ? "st" : "stp_$i"}]
-    pfet mstp$i $next vssa $previous vdda W 0.42 L 20 nf 1 why "ten long devices limit the pull-up to about 0.2 uA"
+    pfet mstp$i $next vssa $previous vdda W 0.42 L 20 nf 1 why "ten long devices limit the pull-up to about 0.15 uA"
     set previous $next
 }
 pnp  qst vssa vssa est "sense unit outside the matched array"
@@ -35,11 +36,33 @@ nfet mij3 vdda st  na   vssa W 4 L 1 nf 1 why "follower lifts the pair gate, who
 nfet mij4 vdda st  vgn  vssa W 2 L 1 nf 1 why "follower lifts the sinks' gate 0.3 V above its working level at ss_cold, and a wider one starts no faster"
 
 # -----------------------------------------------------------------------------
+# Reset of a core left charged
+# -----------------------------------------------------------------------------
+
+# na and vbn keep their charge through a short drop of vdda, and na alone
+# cannot tell a charged gate from a conducting pair. mps copies the current
+# of the core legs through a cascode on vbp, so it conducts only where the
+# legs can. While st releases the injectors and the copy is below 29% of its
+# working current (tt, ss_cold and ff_hot), mpd outruns msn, dn rises, and
+# mnd and mnd2 empty na and vbn. mst then lets st rise, and the injectors
+# start the core as they do from zero. mpd is off while st is high, so the
+# reset stops once the injectors take over.
+pfet mps  sc  pg  vdda vdda W 0.5 L 10 nf 1 why "copy at a quarter of a core leg, 0.49 uA at tt, on 5 um2 of the loop gate"
+pfet mpsc sn  vbp sc   vdda W 8 L 2 nf 1 why "cascode at the density of the core's, so the copy sees the legs' headroom"
+nfet msd  sn  sn  est  vssa W 5 L 2 nf 1 why "diode of the copy"
+nfet msn  dn  sn  est  vssa W 30 L 2 nf 6 why "six times msd, which leaves margin at fast and cold, where mpd pulls hardest against the copy"
+pfet mpd  dn  st  vdda vdda W 0.42 L 20 nf 1 why "weakest single pull-up, 0.6 to 1.4 uA over the corners"
+nfet mnd  na  dn  est  vssa W 1 L 4 nf 1 why "empties the 5 pF of na within a microsecond"
+nfet mnd2 vbn dn  est  vssa W 1 L 4 nf 1 why "empties vbn, so that the pair starts with its cascodes off"
+
+# -----------------------------------------------------------------------------
 # Estimated wire loads
 # -----------------------------------------------------------------------------
 
-wire st  3f "pull-up end and sense drain to four injector gates, 30 um"
-wire est 3f "sense and injector sources to the sense pnp, 30 um"
+wire st  3f "pull-up end and sense drain to four injector gates and mpd, 30 um"
+wire est 3f "sense, copy and injector sources to the sense pnp, 30 um"
+wire sn  15f "copy cascode down past the tracks to the copy mirror, 40 um"
+wire dn  15f "mpd drain down to msn and along its track to the reset gates, 40 um"
 for {set i 1} {$i < 10} {incr i} {
     wire stp_$i 0.2f "link of the pull-up chain, 2 um"
 }

@@ -78,12 +78,13 @@ tsense_ptat     3x3 pnp with the unit at the centre inside    16,492     464 fF
                 a ring of dummies, common-centroid NMOS pair
                 with cascodes, R and R_t as interleaved unit
                 segments with dummies
-tsense_start    injectors, sense device and followers         1,477      149 fF
+tsense_start    injectors, sense device, followers and the    2,018      226 fF
+                reset of a core left charged
 tsense_legs     common-centroid NMOS diode and sinks in       35,663     1,166 fF
                 stacks of six units, cascode bias row
 ==============  ============================================  =========  =======
 
-The four leaves take 66,537 um² and pass DRC and LVS. The picture below
+The four leaves take 67,078 um² and pass DRC and LVS. The picture below
 shows them side by side (doc/tsense_core.png, made by `make plots` from the
 built GDS).
 
@@ -174,42 +175,52 @@ loads, except where the source column says otherwise. The limits of the
 first part are the specification's, and those of the second part the
 project's own.
 
-=======================================  ===========  =============  ========  ========  =========  =========
-Row                                      Limit        tt             ss_cold   ff_hot    Source     Bench
-=======================================  ===========  =============  ========  ========  =========  =========
-Error after a two-point trim             2.0 C        0.160 C        0.152 C   0.173 C   extracted  trim
-Error after a one-point trim (stretch)   3.0 C        0.152 C        0.170 C   0.267 C   extracted  trim
-Error before trim, 27 C, 3 sigma         10 C         -9.30/+7.29 C  no row    no row    extracted  untrimmed
-Core mirror ratio sigma                  0.5%         0.266%         no row    no row    extracted  mirrors
-Charge mirror ratio sigma                0.5%         0.254%         no row    no row    extracted  mirrors
-Discharge mirror ratio sigma             0.5%         0.293%         no row    no row    extracted  mirrors
-Supply sensitivity at 27 C               0.5 C        0.028 C        0.040 C   0.013 C   extracted  supply
-Analog supply current at 27 C            30 uA        24.7 uA        no row    no row    extracted  current
-Start-up after a 10 us ramp, macro       20 us        16.20 us       17.28 us  13.26 us  extracted  startup
-Start-up after a 10 us ramp, core alone  20 us        16.37 us       17.44 us  13.87 us  extracted  startup
-Core loop gain, peak                     0.8          0.555          0.551     0.559     extracted  loop
-Oscillator frequency at 27 C             200-300 kHz  244.2 kHz      no row    no row    extracted  whole
-Count against frequency times window     1 LSB        0.23 LSB       0.91 LSB  0.57 LSB  extracted  whole
-Model frequency against transistors      0.2%         0.045%         0.039%    0.081%    extracted  model
-Period spread, whole bench               0.02%        0.0014%        0.0012%   0.0017%   extracted  whole
-Period spread, trim bench                0.02%        0.0031%        0.0044%   0.0042%   extracted  trim
-Counted edges against osc crossings      0            0              0         0         extracted  whole
-Default reading's drift at 27 C          0.1 C        0.00 C         no row    no row    extracted  trim
-=======================================  ===========  =============  ========  ========  =========  =========
+=======================================  ===========  ==============  ========  ========  =========  =========
+Row                                      Limit        tt              ss_cold   ff_hot    Source     Bench
+=======================================  ===========  ==============  ========  ========  =========  =========
+Error after a two-point trim             2.0 C        0.160 C         0.151 C   0.173 C   extracted  trim
+Error after a one-point trim (stretch)   3.0 C        0.152 C         0.170 C   0.266 C   extracted  trim
+Error before trim, 27 C, 3 sigma         10 C         -10.12/+8.01 C  no row    no row    extracted  untrimmed
+Core mirror ratio sigma                  0.5%         0.266%          no row    no row    extracted  mirrors
+Charge mirror ratio sigma                0.5%         0.255%          no row    no row    extracted  mirrors
+Discharge mirror ratio sigma             0.5%         0.330%          no row    no row    extracted  mirrors
+Supply sensitivity at 27 C               0.5 C        0.027 C         0.042 C   0.012 C   extracted  supply
+Analog supply current at 27 C            30 uA        26.0 uA         no row    no row    extracted  current
+Start-up after a 10 us ramp, macro       20 us        16.33 us        17.42 us  14.06 us  extracted  startup
+Start-up after a 10 us ramp, core alone  20 us        16.57 us        17.61 us  14.55 us  extracted  startup
+Core loop gain, peak                     0.8          0.555           0.551     0.559     extracted  loop
+Oscillator frequency at 27 C             200-300 kHz  244.2 kHz       no row    no row    extracted  whole
+Count against frequency times window     1 LSB        0.23 LSB        0.91 LSB  0.57 LSB  extracted  whole
+Model frequency against transistors      0.2%         0.045%          0.039%    0.081%    extracted  model
+Period spread, whole bench               0.02%        0.0020%         0.0017%   0.0032%   extracted  whole
+Period spread, trim bench                0.02%        0.0035%         0.0036%   0.0043%   extracted  trim
+Counted edges against osc crossings      0            0               0         0         extracted  whole
+Default reading's drift at 27 C          0.1 C        0.00 C          no row    no row    extracted  trim
+Restart after vdda off for 2 to 20 us    20 us        18.06 us        16.21 us  17.97 us  extracted  restart
+Start with na charged to 1.2 to 2.0 V    20 us        9.53 us         9.87 us   9.04 us   extracted  charged
+=======================================  ===========  ==============  ========  ========  =========  =========
 
 The start-up of the core alone comes from `signoff sim
 signoff/tsense_core.toml startup --corner CORNER`, with all four leaves of
 the core extracted. The error before trim uses the default gain and offset
 in scripts/trim_default.tcl, which are the two-point coefficients of the
-transistors at tt, and its row takes 30 fixed-seed samples (mean -1.00 C and
-sigma 2.77 C, while the 300-sample record of section 6.3 gives the
-distribution). The count row compares the counter's result in the second
+transistors at tt, and its row takes 30 fixed-seed samples (mean -1.04 C and
+sigma 3.02 C, while the 300-sample record of section 6.3 gives the
+distribution). The row misses its limit at the low end and stands in
+signoff/pending, because its seeds hold the lowest of the 300 samples
+(section 6.3). The count row compares the counter's result in the second
 and third 400-cycle windows of the run with the oscillator frequency times
 that window. Any result is then within 1 LSB unless an edge is lost or
 counted twice, which the row of counted edges checks directly against the
 crossings of osc in the waveform. Every frequency is taken over whole
 periods after the core and the legs have settled, and the period spread is
 the range of those periods over their mean.
+
+The restart row lets the macro settle, drops vdda to 0 V in 1 us, holds it
+there for 2, 10 or 20 us and ramps it back in 10 us, and gives the worst of
+the three, timed from the start of the return. The charged row starts the
+macro with vdda up, pg and vbp at vdda and na at 1.2, 1.6 or 2.0 V. Both are
+the project's own rows (core notes, section 2.33).
 
 The oscillator frequency of the trim bench at the nine temperatures is
 given in the following table, in kHz (`signoff sim signoff/tsense.toml trim
@@ -270,9 +281,10 @@ leaves a small charge q on the capacitor, so the period is::
 
 with the slopes S_c = I_chg/C and S_d = I_dis/C. The model bench fits every
 coefficient at the corner that it is given. A DC sweep of the core from -40
-to 85 C, with its legs held at 1.0 V and icmp loaded by the comparator,
-gives R(T), ln(N), the leg ratios and R_t(T) with the 2 kOhm source of vrefh.
-The oscillator alone, fed by ideal copies of the fitted leg currents and
+to 85 C, with its legs held at 1.0 V, icmp loaded by the comparator and the
+start-up leaf left out (released, it adds only leakage), gives R(T),
+ln(N), the leg ratios and R_t(T) with the 2 kOhm source of vrefh. The
+oscillator alone, fed by ideal copies of the fitted leg currents and
 thresholds at five temperatures, gives C, the delays and the edge charges
 from lines fitted to its ramps. The bench then runs the model in Icarus and
 the whole macro in ngspice at -40, 27 and 85 C. No parameter is read from a
@@ -394,30 +406,34 @@ built, and CI prints it.
 its schematic, with the estimated wire loads of the schematic leaves, at the
 locked corners and at the crossings that the ranges allow. CI does not run
 it. Its verdict is SIGNOFF FAIL with every row met on the schematic, because
-the configuration keys no layout. The following table gives the last run
-(`signoff run crossings/crossings.toml`). The columns are the larger
+the configuration keys no layout. The following table gives the last runs
+of its benches. The columns are the larger
 comparator edge delay at 3.135, 3.3 and 3.465 V as a share of the period,
 the core's peak loop gain, the start-up of the core alone and of the macro,
 and the least saturation margin of the legs, of the mirror and PTAT leaves
 and of the comparator. In the case column, high and low name the passives.
+The start-up columns come from `signoff sim crossings/crossings.toml startup
+core_startup` and the loop column from the same command with the loop bench.
+The other columns come from a run made before the start-up leaf had its
+reset devices, and were not run again.
 
 ========================  ======  ======  =======  =======  =======  =======  =======
 Case                      Comp    Loop    Core     Macro    Legs     Core     Comp
                           %       gain    us       us       V        V        V
 ========================  ======  ======  =======  =======  =======  =======  =======
-tt, 27 C, 3.3 V           0.37    0.555   15.82    15.83    0.152    0.128    0.184
-ss, high, -40 C, 3.135 V  0.36    0.551   16.99    16.99    0.148    0.105    0.105
-ff, low, 85 C, 3.465 V    0.45    0.559   12.63    12.65    0.133    0.153    0.059
-ss, low, -40 C, 3.135 V   0.42    0.556   15.91    15.90    0.165    0.118    0.118
-ss, low, 85 C, 3.135 V    0.47    0.560   14.95    14.96    0.051    0.032    0.042
-ss, high, 85 C, 3.135 V   0.37    0.553   16.85    16.85    0.129    0.145    0.160
-ff, low, 85 C, 3.135 V    0.45    0.559   10.50    10.49    0.136    0.153    0.072
-ff, high, 85 C, 3.135 V   0.36    0.553   15.13    15.14    0.131    0.132    0.138
-ff, high, -40 C, 3.465 V  0.31    0.551   15.56    15.57    0.098    0.097    0.163
-sf, -40 C, 3.3 V          0.32    0.553   15.43    15.45    0.115    0.107    0.135
-sf, 85 C, 3.3 V           0.36    0.555   10.55    10.54    0.151    0.148    0.078
-fs, -40 C, 3.3 V          0.40    0.553   15.93    15.93    0.139    0.105    0.084
-fs, 85 C, 3.3 V           0.42    0.556   16.17    16.17    0.123    0.147    0.018
+tt, 27 C, 3.3 V           0.37    0.555   16.00    16.01    0.152    0.128    0.184
+ss, high, -40 C, 3.135 V  0.36    0.551   17.11    17.11    0.148    0.105    0.105
+ff, low, 85 C, 3.465 V    0.45    0.559   13.48    13.48    0.133    0.153    0.059
+ss, low, -40 C, 3.135 V   0.42    0.556   16.04    16.04    0.165    0.118    0.118
+ss, low, 85 C, 3.135 V    0.47    0.560   15.33    15.34    0.051    0.032    0.042
+ss, high, 85 C, 3.135 V   0.37    0.553   17.03    17.03    0.129    0.145    0.160
+ff, low, 85 C, 3.135 V    0.45    0.559   12.80    12.82    0.136    0.153    0.072
+ff, high, 85 C, 3.135 V   0.36    0.553   15.64    15.64    0.131    0.132    0.138
+ff, high, -40 C, 3.465 V  0.31    0.551   15.69    15.69    0.098    0.097    0.163
+sf, -40 C, 3.3 V          0.32    0.553   15.62    15.62    0.115    0.107    0.135
+sf, 85 C, 3.3 V           0.36    0.555   13.61    13.62    0.151    0.148    0.078
+fs, -40 C, 3.3 V          0.40    0.553   16.03    16.02    0.139    0.105    0.084
+fs, 85 C, 3.3 V           0.42    0.556   16.31    16.31    0.123    0.147    0.018
 ========================  ======  ======  =======  =======  =======  =======  =======
 
 Every case meets its limit. The worst comparator delay is 0.47% of the
@@ -434,12 +450,14 @@ The mirror ratio sigmas with the mirror and legs leaves extracted are given
 in the following table (`signoff sim signoff/tsense.toml mirrors --corner
 CORNER --samples N`). The specification's rows are judged at tt with 30
 samples, and the records at ss_cold hold the charge and discharge ratios to
-0.45%.
+0.45%. The rows at tt with 30 samples come from the last sign-off run. The
+other rows were run before the start-up leaf gained its reset devices, which
+move the fixed-seed draws of the legs, and were not run again.
 
 =======================  ========  ========  =========
 Corner and samples       Core      Charge    Discharge
 =======================  ========  ========  =========
-tt, 30 (the rows)        0.266%    0.254%    0.293%
+tt, 30 (the rows)        0.266%    0.255%    0.330%
 tt, 300                  0.257%    0.259%    0.286%
 ss_cold, 30              0.363%    0.347%    0.404%
 ss_cold, 300             0.351%    0.354%    0.393%
@@ -447,11 +465,15 @@ ss_cold, 300             0.351%    0.354%    0.393%
 
 The untrimmed bench with 300 fixed-seed samples at tt (`make untrimmed-300`,
 which runs `signoff sim signoff/tsense.toml untrimmed --corner tt --samples
-300`, extracted, after the PTAT links were redrawn) gives a mean of -0.62 C
-and a sigma of 2.30 C, so -7.50 and +6.27 C at three sigma against 10 C. The
-samples span -6.99 to +6.13 C. Ten disjoint sets of 30 samples from that
-run give worst three-sigma ends from 5.7 to 9.3 C, which is the sampling
-scatter of the 30-sample row. The row's own 30 samples are the first set.
+300`, extracted) gives a mean of -0.77 C and a sigma of 2.46 C, so -8.16
+and +6.61 C at three sigma against 10 C. The samples span -8.51 to +6.75 C.
+Ten disjoint sets of 30 samples from that run give worst three-sigma ends
+from 6.3 to 10.1 C, which is the sampling scatter of the 30-sample row. The
+row's own 30 samples are the first set, and they hold the lowest sample of
+the 300 (-8.51 C), which gives them the only end beyond 10 C. Any device
+added ahead of the legs moves the fixed-seed draws of every later device,
+so the row's figure moves with such a change even where the circuit's
+spread does not (core notes, section 2.33).
 
 6.4 Not run
 -----------

@@ -11,7 +11,8 @@ counter (cases 1 to 11). A reading of the whole circuit's netlists and
 waveforms gave cases 12 to 16, and the review of the partition of the core
 into drawn leaves gave cases 17 to 21. A second review of the netlists,
 benches, layouts and waveforms, with the benches run at more corners, gave
-cases 22 to 36. The table below gives each failing
+cases 22 to 36, and a restart after a short drop of vdda gave case 37. The
+table below gives each failing
 case, its severity, the fix and the run that covers it. Severity is high where
 a binding row fails, medium where a budget is used up and low where only
 margin is lost. Every run named here is a bench of signoff/tsense.toml run by
@@ -321,6 +322,13 @@ are in section 2.
      - .ci/run runs every configuration in signoff/, and the crossings
        configuration lives in crossings/, run by `make crossings`.
      - .ci/run
+   * - 37
+     - After a short vdda drop, charge on na held the injectors off (40.8 us
+       at ff_hot).
+     - high
+     - A copy of the legs' current resets na and vbn when the core carries
+       none.
+     - restart and charged (core notes, section 2.33)
 
 2 Runs
 ======

@@ -12,25 +12,46 @@ load tsense_start
 # Floor plan (um)
 # -----------------------------------------------------------------------------
 
-set column_x  4.0    ;# left edge of the pull-up diffusions
-set column_y  16.1   ;# bottom of mstp10, the lowest pull-up
-set pitch     1.6    ;# pull-up row pitch
-set pull_l    20
-set clear     1.0    ;# diffusion to its own tap ring
-set well_gap  1.0    ;# n-well to the substrate ring
-set gap       1.4    ;# between the NMOS devices
-set track_y0  7.0    ;# lowest metal2 track
-set tracks    {est st na pg vbp vdda vgn}
-set pnp_y     -0.7
-set sub_y     -1.7   ;# inner edge of the substrate ring below the row
+set column_x   4.0    ;# left edge of the pull-up diffusions
+set pitch      1.6    ;# pull-up row pitch
+set pull_l     20
+set clear      1.0    ;# diffusion to its own tap ring
+set well_gap   1.0    ;# n-well to the substrate ring and tap strip
+set gap        1.4    ;# between the NMOS devices
+set track_y0   7.0    ;# lowest metal2 track
+set tracks     {est st na pg vbp vdda vgn vbn dn}
+set pnp_y      -0.7
+set sub_y      -1.7   ;# inner edge of the substrate ring below the row
+set upper_top  21.5   ;# diffusion top of the upper NMOS row
+set tap_y      22.8   ;# p-tap strip between the upper row and the n-well
+set jog_y      23.7   ;# vbp strap from mpsc to its riser
+set mpd_shift  0.6    ;# mpd right of the column
+set mpsc_x     25.8   ;# left edge of the mpsc diffusion
+set st_riser   4.6    ;# st from the gate of mpd
+set pg_riser   5.3    ;# pg from the gate of mps
+set mps_w      0.5
+set mps_l      10
+set dn_drop    17.05  ;# gate bar of mnd and mnd2
+set vbp_riser  17.85  ;# vbp from the gate of mpsc
 
-# NMOS row left to right: name, W of a finger, L, fingers, nets of the strips
+# Lower NMOS row left to right: name, W of a finger, L, fingers, nets of the strips
 set row {
     mst   5  1  8  {est st est st est st est st est}
     mij1  2  2  1  {est pg}
     mij2  2  1  1  {est vbp}
     mij3  4  1  1  {na vdda}
     mij4  2  1  1  {vgn vdda}
+}
+
+# Upper NMOS row: name, left edge, W of a finger, L, fingers, nets of the strips.
+# Its est and na strips fall past the tops of the lower row's strips. The
+# edges put them on est strips of the lower row or at least 0.6 from the
+# strips of other nets that rise past them.
+set upper_row {
+    mnd2   6.0   1  4  1  {est vbn}
+    mnd   12.03  1  4  1  {na est}
+    msd   18.62  5  2  1  {est sn}
+    msn   22.6   5  2  6  {est dn est dn est dn est}
 }
 
 # -----------------------------------------------------------------------------
@@ -55,6 +76,11 @@ proc strip_x {l x0 k} {expr {$x0 + 0.145 + $k * ($l + 0.29)}}
 # Pull-up column, mstp1 on top and mstp10 at the bottom
 # -----------------------------------------------------------------------------
 
+# mps and mpd stand under the column in the same well, mps lowest.
+set mps_y    [expr {$tap_y + 0.3 + $well_gap + 1.0 + $clear}]
+set mpd_y    [expr {$mps_y + 2.2}]
+set column_y [expr {$mpd_y + $pitch}]
+
 # The chain runs as a serpentine, so each drain meets the next source at the
 # same end of the row. The generator puts the n-well corner 0.18 left of the
 # diffusion and 0.31 under it.
@@ -73,19 +99,73 @@ for {set i 1} {$i <= 10} {incr i} {
     }
 }
 
-# gates up to the substrate ring, source of mstp1 and drain of mstp10 down
+# gates up to the substrate ring, source of mstp1 down to the vdda track
 set top     [expr {$pull_y(1) + 0.905 + $clear}]
-set bottom  [expr {$column_y - $clear}]
 set sub_top [expr {$top + 1.0 + $well_gap}]
 set gate_x  [expr {$column_x + $pull_l / 2.0 + 0.29}]
 rect metal1 [expr {$gate_x - 0.15}] [expr {$pull_y(10) + 0.625}] [expr {$gate_x + 0.15}] [expr {$sub_top + 0.45}]
 set vdda_x [expr {$column_x - 0.45}]
 rect metal1 [expr {$vdda_x - 0.115}] $pull_y(1) [expr {$left + 0.115}] [expr {$pull_y(1) + 0.42}]
 drop vdda $vdda_x [expr {$pull_y(1) + 0.42}]
-drop st $left $pull_y(10)
+
+# -----------------------------------------------------------------------------
+# Copy, its cascode and the reset pull-up
+# -----------------------------------------------------------------------------
+
+# mpd stands 0.6 right of the column, so that its drain is over a dn strip of
+# msn.
+kit_device pfet_g5v0d10v5 mps [expr {$column_x - 0.18}] [expr {$mps_y - 0.31}] \
+    w $mps_w l $mps_l nf 1 guard 0 topc 1 botc 0
+kit_device pfet_g5v0d10v5 mpd [expr {$column_x + $mpd_shift - 0.18}] [expr {$mpd_y - 0.31}] \
+    w 0.42 l $pull_l nf 1 guard 0 topc 1 botc 0
+kit_device pfet_g5v0d10v5 mpsc [expr {$mpsc_x - 0.18}] [expr {$mps_y - 0.5}] \
+    w 8 l 2 nf 1 guard 0 topc 0 botc 1
+
+# sources on the vdda strap
+rect metal1 [expr {$vdda_x - 0.115}] $mps_y [expr {$left + 0.115}] [expr {$mps_y + $mps_w}]
+rect metal1 [expr {$vdda_x - 0.115}] $mpd_y [expr {$left + $mpd_shift + 0.115}] [expr {$mpd_y + 0.42}]
+
+# st from the drain of mstp10 to the gate of mpd, then over the gate of mps
+# on metal2 and down to its track
+set mpd_gate [expr {$mpd_y + 0.42 + 0.32}]
+rect metal1 [expr {$left - 0.115}] [expr {$mpd_gate - 0.115}] [expr {$left + 0.115}] $column_y
+rect metal1 [expr {$left - 0.115}] [expr {$mpd_gate - 0.115}] \
+    [expr {$column_x + $mpd_shift + 0.4}] [expr {$mpd_gate + 0.115}]
+set st_y [expr {$mps_y + 0.25}]
+via1 $st_riser $mpd_gate
+via1 $st_riser $st_y
+rect metal2 [expr {$st_riser - 0.16}] [expr {$st_y - 0.16}] [expr {$st_riser + 0.16}] [expr {$mpd_gate + 0.16}]
+drop st $st_riser $st_y
+
+drop pg $pg_riser [expr {$mps_y + $mps_w + 0.32}]
+
+# sc from the drain of mps to the source of mpsc
+rect metal1 [expr {[strip_x $mps_l $column_x 1] - 0.115}] $mps_y \
+    [expr {[strip_x 2 $mpsc_x 0] + 0.115}] [expr {$mps_y + $mps_w}]
+
+# dn on metal2 from the drain of mpd down to the strip of msn under it
+set dn_x [expr {$right + $mpd_shift}]
+via1 $dn_x [expr {$mpd_y + 0.21}]
+via1 $dn_x [expr {$upper_top - 0.3}]
+rect metal2 [expr {$dn_x - 0.16}] [expr {$upper_top - 0.46}] [expr {$dn_x + 0.16}] [expr {$mpd_y + 0.37}]
+
+# vbp from the gate of mpsc to its riser beside the upper row
+set vbp_top [expr {$mpsc_x + 1.2}]
+rect metal1 [expr {$vbp_top - 0.115}] [expr {$jog_y - 0.115}] [expr {$vbp_top + 0.115}] [expr {$mps_y - 0.32}]
+rect metal1 [expr {$vbp_riser - 0.115}] [expr {$jog_y - 0.115}] [expr {$vbp_top + 0.115}] [expr {$jog_y + 0.115}]
+drop vbp $vbp_riser $jog_y
+
+# sn from the drain of mpsc, stepped right of its gate contact, down to the
+# gate bar of msd and msn
+set sn_strip [strip_x 2 $mpsc_x 1]
+set sn_x     [expr {$sn_strip + 0.465}]
+rect metal1 [expr {$sn_strip - 0.115}] $mps_y [expr {$sn_x + 0.115}] [expr {$mps_y + 0.5}]
+rect metal1 [expr {$sn_x - 0.115}] [expr {$upper_top + 0.16}] [expr {$sn_x + 0.115}] [expr {$mps_y + 0.5}]
+pin sn metal1 [expr {$sn_x - 0.1}] [expr {$tap_y - 0.1}]
 
 # n-tap ring on vdda, tied where the vdda strap crosses it
-set ring_x1 [expr {$column_x + $pull_l + 0.58 + $clear}]
+set bottom  [expr {$mps_y - $clear}]
+set ring_x1 [expr {$mpsc_x + 2.58 + $clear}]
 tap_ring mvnsubdiff mvnsubdiffcont [expr {$column_x - $clear}] $bottom $ring_x1 $top 0.6
 mcon $vdda_x [expr {$bottom - 0.3}]
 set well_x0 [expr {$column_x - $clear - 1.0}]
@@ -93,7 +173,7 @@ set well_x1 [expr {$ring_x1 + 1.0}]
 rect nwell $well_x0 [expr {$bottom - 1.0}] $well_x1 [expr {$top + 1.0}]
 
 # -----------------------------------------------------------------------------
-# NMOS row, gate contacts below
+# Lower NMOS row, gate contacts below
 # -----------------------------------------------------------------------------
 
 # The generator's cell reaches 0.44 below the diffusion, and its gate pads
@@ -117,6 +197,32 @@ drop na $na_x -0.39
 drop st $st_x -0.39
 
 # -----------------------------------------------------------------------------
+# Upper NMOS row, gate contacts above
+# -----------------------------------------------------------------------------
+
+# Here the cell starts 0.13 under the diffusion, and the gate pads lie 0.16
+# to 0.39 over it. The drain of msd rises to its gate bar.
+foreach {name edge w l nf nets} $upper_row {
+    kit_device nfet_g5v0d10v5 $name $edge [expr {$upper_top - $w - 0.13}] w $w l $l nf $nf guard 0 topc 1 botc 0
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [lindex $nets $k]
+        set strip [strip_x $l $edge $k]
+        if {$net in $tracks} {
+            drop $net $strip [expr {$upper_top - $w}]
+        } else {
+            rect metal1 [expr {$strip - 0.115}] $upper_top [expr {$strip + 0.115}] [expr {$upper_top + 0.2}]
+        }
+    }
+    set pads($name) [list [expr {$edge + 0.31}] [expr {[strip_x $l $edge $nf] - 0.165}]]
+    set upper_x1 [expr {$edge + $nf * ($l + 0.29) + 0.29}]
+}
+
+set bar_y [expr {$upper_top + 0.16}]
+rect metal1 [lindex $pads(mnd2) 0] $bar_y [expr {$dn_drop + 0.15}] [expr {$bar_y + 0.23}]
+rect metal1 [lindex $pads(msd) 0] $bar_y [lindex $pads(msn) 1] [expr {$bar_y + 0.23}]
+drop dn $dn_drop [expr {$bar_y + 0.23}]
+
+# -----------------------------------------------------------------------------
 # Sense pnp, base tied to its collector ring
 # -----------------------------------------------------------------------------
 
@@ -134,17 +240,21 @@ drop est [expr {$pnp_x + 3.35}] [expr {$pnp_y + 3.35}]
 # Tracks, substrate ring on vssa, and ports
 # -----------------------------------------------------------------------------
 
-# st and est are labelled as well, so that the benches can probe them.
+# st, est and dn are labelled as well, so that the benches can probe them.
 set track_x0 [expr {$column_x - 1.0}]
+set track_x1 [expr {max($pnp_x + 3.85, $upper_x1 + 0.3)}]
 foreach net $tracks {
     set y [track_y $net]
-    rect metal2 $track_x0 [expr {$y - 0.25}] [expr {$pnp_x + 3.85}] [expr {$y + 0.25}]
+    rect metal2 $track_x0 [expr {$y - 0.25}] $track_x1 [expr {$y + 0.25}]
     pin $net metal2 $track_x0 [expr {$y - 0.1}]
-    if {$net ni {st est}} {port make}
+    if {$net ni {st est dn}} {port make}
 }
 
+# The strip between the upper row and the n-well keeps the upper row within
+# the latch-up distance of a p-tap.
 set sub_x0 [expr {$well_x0 - $well_gap}]
-set sub_x1 [expr {max($well_x1, $pnp_x1) + $well_gap}]
+set sub_x1 [expr {max($well_x1, $pnp_x1, $upper_x1) + $well_gap}]
+tap_strip mvpsubdiff mvpsubdiffcont [expr {$sub_x0 - 0.2}] [expr {$sub_x1 + 0.2}] $tap_y
 tap_ring mvpsubdiff mvpsubdiffcont $sub_x0 $sub_y $sub_x1 $sub_top 0.6
 frame viali  [expr {$sub_x0 - 0.385}] [expr {$sub_y - 0.385}] [expr {$sub_x1 + 0.385}] [expr {$sub_top + 0.385}] 0.17
 frame metal1 [expr {$sub_x0 - 0.45}] [expr {$sub_y - 0.45}] [expr {$sub_x1 + 0.45}] [expr {$sub_top + 0.45}] 0.3

@@ -63,7 +63,9 @@ proc header {title} {
 # -----------------------------------------------------------------------------
 
 # The core's leaves are placed as in tsense_core, with an ammeter in the 8x
-# branch, because the core current has no port of its own.
+# branch, because the core current has no port of its own. The start-up
+# leaf is left out. Released, it adds only leakage, and its partly-on states
+# give the sweep further solutions, which it reached at most temperatures.
 set core_deck [header "tsense model: core current, legs and tilt against temperature"]
 append core_deck "
 vdda    vdda    0       {vdd}
@@ -71,7 +73,6 @@ vdda    vdda    0       {vdd}
 xmirror vdda 0 pg vbp na vbn vgn ichg tsense_mirror
 xptat   0 na d8 vbn r8 e8 vrefh vhi tsense_ptat
 vcore   pg      d8      0
-xstart  vdda 0 na pg vbp vgn tsense_start
 xlegs   vdda 0 vgn vbn vbp idis vhi icmp tsense_legs
 
 * Legs held at mid-swing, the comparator as the load of icmp

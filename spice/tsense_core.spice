@@ -9,7 +9,7 @@
 * Leaf cells
 xmirror vdda vssa pg vbp na vbn vgn ichg tsense_mirror
 xptat   vssa na pg vbn r8 e8 vrefh vhi tsense_ptat
-xstart  vdda vssa na pg vbp vgn tsense_start
+xstart  vdda vssa na pg vbp vgn vbn tsense_start
 xlegs   vdda vssa vgn vbn vbp idis vhi icmp tsense_legs
 
 * Estimated wire loads

@@ -757,6 +757,121 @@ and 131 mV at ff_cold_phigh. The 100 mV rows are still missed at
 ss_hot_plow (51 mV on the discharge cascode, 32 mV on mpc3) and
 ff_cold_phigh (98 and 97 mV), as in section 2.27.
 
+2.33 Start-up held off by a charged pair gate
+----------------------------------------------
+
+mst read the pair gate na as its sign that the core conducts. While vdda is
+off, na has no path to discharge, because mnc1 is off with vbn low, and it
+keeps about 0.6 V. On the return of the supply it is coupled up to 1.3 to
+1.5 V before the core conducts, mst holds st low, and the injectors never
+fire. The core then creeps up on its own loop. With vdda up, pg and vbp at
+vdda and na charged to 1.6 V or more, the core did not start at all. The
+startup benches began from zero with uic, so none of them saw it.
+
+The restart and charged benches of signoff/tsense.toml now show both cases
+(doc/notes/benches.rst, section 1). Five changes of the leaf were tried in
+scratch copies of the project, with node probes added to the benches, and
+run with `signoff sim signoff/tsense.toml startup restart charged --corner
+tt,ss_cold,ff_hot` (mirror, PTAT and legs extracted, start-up leaf a
+schematic):
+
+1. A PMOS copy of the legs' current in place of na on mst, mirrored 2:1
+   against the pull-up. The injectors then held the copy at the release
+   threshold, about 4% of the working current, where the core loop gain is
+   close to one, and the first start-up took 41.2 us at tt.
+2. A cascoded copy in series with mst, so that st falls only when na is
+   high and the legs conduct. Every charged start was met, but the restart
+   at tt after 2 us off took 22.5 us. While vdda falls, pg is coupled down to
+   -0.3 V, so the legs conduct through the whole return ramp without the
+   pair, and the sense held the injectors off. After a short second firing
+   the core was left at 46% of its working current. Below its working point
+   the core settles slowly, and it took 10 us from there to come within 1%.
+3. The copy as a reset of na alone, which fires while st is low and the copy
+   is below 31% of its working value. The restart at tt after 2 us off took
+   20.8 us, because vbn was still charged, so the pair conducted as soon as
+   na was lifted again and mst released the injectors at 47% of the current.
+   A version with the copy and the reset pull-up as stacks of two devices
+   stopped at the first time point at ff_hot in the startup and restart
+   benches.
+4. The reset applied to vbn as well. Every restart and start from zero was
+   met, with 18.0 us at
+   ff_hot after 2 us off, where the core starts during the ramp on the
+   coupled pg and climbs from 57% on its own loop.
+5. The same with the reset threshold lowered to 22%. The restart at tt after
+   2 us off took 23.4 us, because the core stood at 22% at the end of the
+   ramp, just above the threshold, and crept up from there.
+6. The threshold raised to 57% (msn three times msd). Every restart at the
+   locked corners was met (17.28 us at worst), but at ff, -40 C, 3.465 V with
+   the passives high, where mpd pulls hardest against a smaller copy, the
+   reset fired at the working point and the core collapsed every 8 us
+   (startup and core_startup of crossings/crossings.toml).
+
+The leaf now resets a core left charged (design 4). mps copies the current
+of the core legs through a cascode on vbp, and msd and msn compare six times
+the copy with the pull-up mpd, which is on only while st is low. Below 29%
+of the working current at tt, ss_cold and ff_hot, dn rises and mnd and mnd2
+pull na and vbn down to est. mst then lets st rise, and
+the injectors start the core as they do from zero, with the overshoot from
+which it settles within a few microseconds. At the working point msn can
+carry 3.5 times the pull of mpd at those corners, so dn rests close to est
+and the reset devices stay off. mpd grows faster than the copy towards fast
+and cold, and at ff, -40 C and 3.465 V it pulls about 1.4 uA, which six
+times the copy still outruns. These figures come from operating points of
+the devices alone at node voltages of the startup runs. The copy and mpd
+add 1.3 uA to the supply current at tt.
+
+The next table gives the time to 1% in us before and after the change, from
+`signoff sim signoff/tsense.toml restart charged startup --corner
+tt,ss_cold,ff_hot` (start-up leaf a schematic) and for the core alone from
+`signoff sim signoff/tsense_core.toml startup --corner tt,ss_cold,ff_hot`
+(all four leaves extracted). A start that is not within 1% at the end of
+the run reads 60 us, the run's length.
+
+=============================  =======  ======  =======  =======  =======  ======
+Case                           tt       tt      ss_cold  ss_cold  ff_hot   ff_hot
+                               before   after   before   after    before   after
+=============================  =======  ======  =======  =======  =======  ======
+restart after 2 us off         23.38    18.06   13.16    12.28    17.93    17.97
+restart after 10 us off        30.99    17.50   15.35    15.74    27.38    16.46
+restart after 20 us off        38.44    15.08   15.94    16.21    40.84    9.33
+charged, na at 1.2 V           10.89    9.53    10.98    9.87     60       9.04
+charged, na at 1.6 V           60       9.35    11.79    9.71     60       8.95
+charged, na at 2.0 V           60       9.17    60       9.54     60       8.70
+start from zero, macro         16.20    16.33   17.28    17.42    13.26    14.06
+start from zero, core alone    16.37    16.57   17.44    17.61    13.87    14.55
+=============================  =======  ======  =======  =======  =======  ======
+
+The first start-up is 0.13 to 0.80 us slower, from the gate of the copy on pg
+and its cascode on vbp and from the reset, which holds na down early in the
+ramp until the injectors pull pg. The copy is W 0.5 L 10, so it puts 5 um²
+on pg. A copy of W 1 L 20 was 0.06 to 0.16 us slower in the first start-up.
+
+The seven added devices move the fixed-seed draws of every device after the
+start-up leaf, and the error before trim on the row's 30 seeds went from
+-9.30 to -10.12 C at the low three-sigma end, beyond the specification's
+10 C (`signoff run signoff/tsense.toml`). The circuit is not the cause. The
+earlier leaf with seven unconnected devices added reads -10.66 C on the same
+seeds, and with the start-up leaf placed after the legs in tsense_core,
+which keeps the draws of the mirror, PTAT and legs leaves, the new circuit
+reads -10.19 C (`signoff sim signoff/tsense.toml untrimmed --corner tt
+--samples 30` on scratch copies). In 300 samples (`make untrimmed-300`) the
+new circuit reads -8.16 to +6.61 C against -7.50 to +6.27 C before, and the
+row's first 30 samples hold the lowest of the 300 (-8.51 C, sample 7). The
+row stands in signoff/pending with these figures.
+
+Both DC benches of the core lost their working point with the new leaf. The
+model bench's temperature sweep ended with the core off at most
+temperatures, and the loop bench's closing steps reached a state at ff_hot
+with 1 nA in the core, where it read a loop gain of 0.004 and passed its row.
+The leaf gives the DC solution further states with the injectors or the
+reset partly on, and gmin stepping lands in them, while source stepping
+found wrong states with the core running. A transient started from one of
+them (tt, -40 C, every node set from the DC solution) brought the core up
+within 10 us. Both benches now leave the start-up leaf out, which adds
+only leakage when released, and the loop bench prints no loop gain unless
+the core carries at least 0.5 uA. The model agreement and the loop gain
+read as before (0.045%, 0.039% and 0.081%, and 0.555, 0.551 and 0.559).
+
 3 Drawn mirror
 ==============
 
@@ -972,52 +1087,54 @@ device generators and the primitives of layout/draw.tcl. The ten pull-up devices
 They run as a serpentine, so each drain meets the next source at the same
 end of the column and is joined to it by a short metal2 link. One metal1
 strap down the middle of the column ties all gates to the substrate ring.
-The column stands in one n-well inside an n-tap ring on vdda, and the strap
-from the source of mstp1 to the vdda track is tied to that ring where it
-crosses it.
+Under the column stand mpd and, lowest, the copy mps, with the copy's
+cascode mpsc to their right. All of them share one n-well inside an n-tap
+ring on vdda, and the source strap from mstp1, mpd and mps to the vdda track
+is tied to that ring where it crosses it.
 
-Below the column, seven metal2 tracks carry est, st, na, pg, vbp, vdda and
-vgn across the leaf. Under the tracks stands the NMOS row with its gate
+Below the n-well, a p-tap strip on vssa and the upper NMOS row follow, with
+mnd2, mnd, msd and msn (six fingers of W 5) and their gate contacts facing
+up. Nine metal2 tracks then carry est, st, na, pg, vbp, vdda, vgn, vbn and
+dn across the leaf. Under the tracks stands the lower NMOS row with its gate
 contacts facing down: mst as eight fingers of W 5, then mij1, mij2, mij3 and
 mij4. A metal1 bar joins the gates of mst (na) and a second one those of the
-four injectors (st), and each bar rises to its track beside the row. The sense
-pnp qst sits at the right end of the row, with its base tied to its
-collector ring and its emitter strapped up to est. A p-tap ring on vssa with
-metal1 on top surrounds the leaf, and the collector ring of qst is strapped
-to it, so vssa is the only net that taps the substrate. Every NMOS diffusion
-lies within 7 um of the substrate ring and every pull-up within 9 um of the
-n-tap ring, inside the 15 um of the latch-up rules. The ports are labelled
-at the left end of their tracks (vssa on the ring), and st and est are
-labelled as well, so they keep their names in the extraction.
+four injectors (st), and each bar rises to its track beside the row. The
+upper row has its own bars for msd and msn (sn, which comes down from the
+drain of mpsc on metal1) and for mnd and mnd2 (dn). The drain of mpd drops
+on metal2 straight onto a dn strip of msn. The sense pnp qst sits at the
+right end of the lower row, with its base tied to its collector ring and its
+emitter strapped up to est. A p-tap ring on vssa with metal1 on top
+surrounds the leaf, and the collector ring of qst is strapped to it, so
+vssa is the only net that taps the substrate. Every NMOS diffusion lies
+within the latch-up distance of the substrate ring or the tap strip, and
+every PMOS within that of the n-tap ring. The ports are labelled at the left
+end of their tracks (vssa on the ring), and st, est, dn and sn are labelled
+as well, so they keep their names in the extraction.
 
-The leaf covers 1,477 um² (tsense_start.area_um2). Its device list gives mst
-as W 40 with eight fingers, as drawn. It passes DRC, LVS (22 devices on each
-side in netgen's count) and extraction with 149 fF of wiring capacitance in
-`signoff run signoff/tsense_core.toml --only drc,lvs,pex`.
+The leaf covers 2,018 um² (tsense_start.area_um2). Its device list gives
+every device the fingers that the layout draws. It passes DRC, LVS (30
+devices on each side in netgen's count) and extraction with 226 fF of
+wiring capacitance in `signoff run signoff/tsense_core.toml --only
+drc,lvs,pex`. The sn and dn estimates of the device list (15 fF each) follow
+that extraction.
 
-The start-up row was run with `signoff sim signoff/tsense_core.toml startup
---corner tt,ss_cold,ff_hot -j 2` in three states of the core, with the
-charge leg of section 2.32. The first column has every leaf as a schematic
-(with --schematic, without the estimated wire loads), the second has the
-mirror, PTAT and legs leaves extracted and the start-up leaf as a schematic
-(a copy of the configuration that keeps its layout empty), and the third has
-all four drawn leaves extracted (the configuration as it stands). The table
-gives the time to 1% in us.
+The start-up row of the core alone was run with `signoff sim
+signoff/tsense_core.toml startup --corner tt,ss_cold,ff_hot`, once with every
+leaf as a schematic (--schematic, without the estimated wire loads) and
+once with all four drawn leaves extracted (the configuration as it stands).
+The table gives the time to 1% in us.
 
-=======  =========  =======================  ================
-Corner   Schematic  Start-up leaf schematic  All drawn leaves
-=======  =========  =======================  ================
-tt       15.69      16.07                    16.36
-ss_cold  16.92      17.24                    17.43
-ff_hot   11.85      12.69                    13.86
-=======  =========  =======================  ================
+=======  =========  ================
+Corner   Schematic  All drawn leaves
+=======  =========  ================
+tt       15.86      16.57
+ss_cold  17.04      17.61
+ff_hot   13.01      14.55
+=======  =========  ================
 
-The extracted start-up leaf adds 0.29 us at tt and 0.19 us at ss_cold. At
-ff_hot it adds 1.17 us, because the core there enters the 1% band on a slow
-tail (section 4), where a small change of the closing transient moves the
-crossing by far more than the final value. Before the charge leg moved onto
-pg (section 2.27), with the legs as a schematic, the same leaf took 0.76 us
-off at ff_hot.
+The extraction adds 0.57 us at ss_cold and 1.54 us at ff_hot, where the core
+enters the 1% band on a slow tail (section 4), so a small change of the
+closing transient moves the crossing by far more than the final value.
 
 6 Drawn legs
 ============
