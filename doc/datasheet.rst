@@ -126,6 +126,14 @@ vrefh       input      1.30 V   high threshold, 0.5 V above vrefl; sources
 osc         output     1.8 V    oscillator, about 149 to 388 kHz over the corners
 ==========  =========  =======  ==============================================
 
+The default gain and offset of scripts/trim_default.tcl, and with them every
+figure of the error before trim, assume a source impedance of exactly
+2 kOhm at each reference, as every bench drives them. The 1 uA tilt current
+alone drops about 2 mV across the source of vrefh, about 0.5% of the 414 mV
+gap. A stiffer source therefore widens the gap and lowers the frequency,
+and the reading before trim falls with it, by about 1.5 C at 27 C by that
+calculation. The trim removes the difference.
+
 The counter's ports are listed in the following table.
 
 ========  =========  =====  ===================================================
@@ -175,38 +183,45 @@ loads, except where the source column says otherwise. The limits of the
 first part are the specification's, and those of the second part the
 project's own.
 
-=======================================  ===========  ==============  ========  ========  =========  =========
-Row                                      Limit        tt              ss_cold   ff_hot    Source     Bench
-=======================================  ===========  ==============  ========  ========  =========  =========
-Error after a two-point trim             2.0 C        0.160 C         0.151 C   0.173 C   extracted  trim
-Error after a one-point trim (stretch)   3.0 C        0.152 C         0.170 C   0.266 C   extracted  trim
-Error before trim, 27 C, 3 sigma         10 C         -10.12/+8.01 C  no row    no row    extracted  untrimmed
-Core mirror ratio sigma                  0.5%         0.266%          no row    no row    extracted  mirrors
-Charge mirror ratio sigma                0.5%         0.255%          no row    no row    extracted  mirrors
-Discharge mirror ratio sigma             0.5%         0.330%          no row    no row    extracted  mirrors
-Supply sensitivity at 27 C               0.5 C        0.027 C         0.042 C   0.012 C   extracted  supply
-Analog supply current at 27 C            30 uA        26.0 uA         no row    no row    extracted  current
-Start-up after a 10 us ramp, macro       20 us        16.33 us        17.42 us  14.06 us  extracted  startup
-Start-up after a 10 us ramp, core alone  20 us        16.57 us        17.61 us  14.55 us  extracted  startup
-Core loop gain, peak                     0.8          0.555           0.551     0.559     extracted  loop
-Oscillator frequency at 27 C             200-300 kHz  244.2 kHz       no row    no row    extracted  whole
-Count against frequency times window     1 LSB        0.23 LSB        0.91 LSB  0.57 LSB  extracted  whole
-Model frequency against transistors      0.2%         0.045%          0.039%    0.081%    extracted  model
-Period spread, whole bench               0.02%        0.0020%         0.0017%   0.0032%   extracted  whole
-Period spread, trim bench                0.02%        0.0035%         0.0036%   0.0043%   extracted  trim
-Counted edges against osc crossings      0            0               0         0         extracted  whole
-Default reading's drift at 27 C          0.1 C        0.00 C          no row    no row    extracted  trim
-Restart after vdda off for 2 to 20 us    20 us        18.06 us        16.21 us  17.97 us  extracted  restart
-Start with na charged to 1.2 to 2.0 V    20 us        9.53 us         9.87 us   9.04 us   extracted  charged
-=======================================  ===========  ==============  ========  ========  =========  =========
+======================================================  ===========  ==============  ========  ========  =========  =========
+Row                                                     Limit        tt              ss_cold   ff_hot    Source     Bench
+======================================================  ===========  ==============  ========  ========  =========  =========
+Error after a two-point trim                            2.0 C        0.160 C         0.151 C   0.173 C   extracted  trim
+Error after a one-point gain trim at 27 C (stretch)     3.0 C        0.152 C         0.170 C   0.266 C   extracted  trim
+Error before trim, 27 C, 3 sigma                        10 C         -10.12/+8.01 C  no row    no row    extracted  untrimmed
+Core mirror ratio sigma                                 0.5%         0.266%          no row    no row    extracted  mirrors
+Charge mirror ratio sigma                               0.5%         0.255%          no row    no row    extracted  mirrors
+Discharge mirror ratio sigma                            0.5%         0.330%          no row    no row    extracted  mirrors
+Supply sensitivity at 27 C                              0.5 C        0.027 C         0.042 C   0.012 C   extracted  supply
+Analog supply current at 27 C                           30 uA        26.0 uA         no row    no row    extracted  current
+Start-up after a 10 us ramp, core current in the macro  20 us        16.33 us        17.42 us  14.06 us  extracted  startup
+Start-up after a 10 us ramp, core current, core alone   20 us        16.57 us        17.61 us  14.55 us  extracted  startup
+Core loop gain, peak                                    0.8          0.555           0.551     0.559     extracted  loop
+Oscillator frequency at 27 C                            200-300 kHz  244.2 kHz       no row    no row    extracted  whole
+Count against frequency times window                    1 LSB        0.23 LSB        0.91 LSB  0.57 LSB  extracted  whole
+Model frequency against transistors                     0.2%         0.045%          0.039%    0.081%    extracted  model
+Period spread, whole bench                              0.02%        0.0020%         0.0017%   0.0032%   extracted  whole
+Period spread, trim bench                               0.02%        0.0035%         0.0036%   0.0043%   extracted  trim
+Counted edges against osc crossings                     0            0               0         0         extracted  whole
+Default reading's drift at 27 C                         0.1 C        0.00 C          no row    no row    extracted  trim
+Restart after vdda off for 2 to 20 us, core current     20 us        18.06 us        16.21 us  17.97 us  extracted  restart
+Start with na charged to 1.2 to 2.0 V, core current     20 us        9.53 us         9.87 us   9.04 us   extracted  charged
+======================================================  ===========  ==============  ========  ========  =========  =========
+
+The start-up and restart rows give the time from the start of the ramp
+until the core current (the drop across R) stays within 1% of its final
+value. The oscillator's frequency settles later, as the tilt current
+settles after the core, and the rst_n rule of section 3 covers both. The
+one-point trim sets the gain at 27 C and keeps the default offset of
+scripts/trim_default.tcl.
 
 The start-up of the core alone comes from `signoff sim
 signoff/tsense_core.toml startup --corner CORNER`, with all four leaves of
 the core extracted. The error before trim uses the default gain and offset
 in scripts/trim_default.tcl, which are the two-point coefficients of the
-transistors at tt, and its row takes 30 fixed-seed samples (mean -1.04 C and
-sigma 3.02 C, while the 300-sample record of section 6.3 gives the
-distribution). The row misses its limit at the low end and stands in
+transistors at tt with 2 kOhm at each reference (section 3). Its row takes
+30 fixed-seed samples (mean -1.04 C and sigma 3.02 C, while the 300-sample
+record of section 6.3 gives the distribution). The row misses its limit at the low end and stands in
 signoff/pending, because its seeds hold the lowest of the 300 samples
 (section 6.3). The count row compares the counter's result in the second
 and third 400-cycle windows of the run with the oscillator frequency times

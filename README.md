@@ -32,9 +32,9 @@ The core is drawn in Magic (layout/, one script a leaf; picture in doc/tsense_co
 | Core, charge and discharge mirror ratio sigma, tt | 0.5% | 0.266%, 0.255%, 0.330% | extracted | mirrors |
 | Analog supply current at 27 C, tt | 30 uA | 26.0 uA | extracted | current |
 | Supply sensitivity at 27 C, worst corner | 0.5 C | 0.042 C (ss_cold) | extracted | supply |
-| Start-up after a 10 us supply ramp, worst corner | 20 us | 17.42 us (ss_cold) | extracted | startup |
-| Start-up of the core alone, worst corner | 20 us | 17.61 us (ss_cold) | extracted, all four core leaves | startup of tsense_core.toml |
-| Restart after vdda off for 2, 10 and 20 us, and start with the pair gate charged, worst corner (the project's rows) | 20 us | 18.06 us (tt, 2 us off), 9.87 us (ss_cold) | extracted | restart, charged |
+| Start-up after a 10 us supply ramp, core current in the macro, worst corner | 20 us | 17.42 us (ss_cold) | extracted | startup |
+| Start-up after a 10 us supply ramp, core current of the core alone, worst corner | 20 us | 17.61 us (ss_cold) | extracted, all four core leaves | startup of tsense_core.toml |
+| Restart after vdda off for 2, 10 and 20 us, and start with the pair gate charged, core current, worst corner (the project's rows) | 20 us | 18.06 us (tt, 2 us off), 9.87 us (ss_cold) | extracted | restart, charged |
 | Model frequency against the transistors at -40, 27 and 85 C, worst corner | 0.2% | 0.081% (ff_hot) | model against extracted | model |
 | Period spread of the frequency figures, worst corner (the project's row) | 0.02% | 0.0043% (trim, ff_hot) | extracted | whole, trim |
 | Error after a two-point trim every 1 C from -40 to 85 C, one 15 ms window each, worst corner | 2.0 C | 0.23 C (ss_cold) | model with the counter | `make records` |
@@ -64,7 +64,7 @@ make sim      # the whole macro with the counter at 27 C typical: prints the cou
 make check    # the tests of the measurement code
 ```
 
-`make signoff` runs `signoff run signoff/tsense.toml`. CI runs `signoff run` whole on every configuration in signoff/; the limits files there are included by the configurations and not run alone. `make sim TEMP=85 CORNER=ff_hot` runs the whole macro at another temperature and corner and prints the count and the reading with the default gain and offset, before the chip's trim (190 C at 85 C and ff_hot, whose frequency is 31% above that of tt). `make layout` builds the GDS of the drawn leaves into build/gds. `make trim-default` renews scripts/trim_default.tcl, the default gain and offset of the untrimmed reading. Renew it, and commit it with the change, whenever a change to the core, the legs, the oscillator or their layouts moves the frequency at tt: the trim bench's default_drift row fails at tt once the stored default reads more than 0.1 C off the run's own two-point line at 27 C. Four records run outside CI: `make crossings` (every block bench at the crossings of the ranges, crossings/crossings.toml, on the schematic), `make untrimmed-300` (the untrimmed bench with 300 samples at tt), `make records` (the model fitted at every corner, run with the counter every 1 C from -40 to 85 C) and `make rc` (the PTAT leaf extracted with resistance, extract/ptat_rc.toml, which prints the wiring in series with R and R_t). `make plots` runs `make records`, the trim bench at every corner and the untrimmed bench at tt, and draws the datasheet's pictures from them and from the GDS.
+`make signoff` runs `signoff run signoff/tsense.toml`. CI runs `signoff run` whole on every configuration in signoff/; the limits files there are included by the configurations and not run alone. `make sim TEMP=85 CORNER=ff_hot` runs the whole macro at another temperature and corner and prints the count and the reading with the default gain and offset, before the chip's trim (190 C at 85 C and ff_hot, whose frequency is 31% above that of tt). The default gain and offset assume a source of 2 kOhm at each reference, as every bench drives them, and a stiffer reference reads lower before trim (datasheet, section 3). `make layout` builds the GDS of the drawn leaves into build/gds. `make trim-default` renews scripts/trim_default.tcl, the default gain and offset of the untrimmed reading. Renew it, and commit it with the change, whenever a change to the core, the legs, the oscillator or their layouts moves the frequency at tt: the trim bench's default_drift row fails at tt once the stored default reads more than 0.1 C off the run's own two-point line at 27 C. Four records run outside CI: `make crossings` (every block bench at the crossings of the ranges, crossings/crossings.toml, on the schematic), `make untrimmed-300` (the untrimmed bench with 300 samples at tt), `make records` (the model fitted at every corner, run with the counter every 1 C from -40 to 85 C) and `make rc` (the PTAT leaf extracted with resistance, extract/ptat_rc.toml, which prints the wiring in series with R and R_t). `make plots` runs `make records`, the trim bench at every corner and the untrimmed bench at tt, and draws the datasheet's pictures from them and from the GDS.
 
 ## Tree
 
