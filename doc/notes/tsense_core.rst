@@ -1136,6 +1136,14 @@ The extraction adds 0.57 us at ss_cold and 1.54 us at ff_hot, where the core
 enters the 1% band on a slow tail (section 4), so a small change of the
 closing transient moves the crossing by far more than the final value.
 
+Two faults were met while the reset devices were drawn. An est strap of
+mnd fell to the est track 0.45 um beside a rising est strap of mst, and
+their via1 pads stood 0.13 um apart, which met1.2 rejects in KLayout and
+Magic although both carry est. mnd now stands so that its strap lies on that
+of mst and the two merge. The loop over the upper row first reused the
+variable that places qst after the lower row, and qst landed on mij2 to mij4
+before any check ran. The loop now has a variable of its own.
+
 6 Drawn legs
 ============
 
