@@ -222,8 +222,9 @@ in scripts/trim_default.tcl, which are the two-point coefficients of the
 transistors at tt with 2 kOhm at each reference (section 3). Its row takes
 30 fixed-seed samples (mean -1.04 C and sigma 3.02 C, while the 300-sample
 record of section 6.3 gives the distribution). The row misses its limit at the low end and stands in
-signoff/pending, because its seeds hold the lowest of the 300 samples
-(section 6.3). The count row compares the counter's result in the second
+signoff/pending. Its seeds hold the lowest of the 300 samples, in which the
+mismatch of the comparator's loads doubles both edge delays (section 6.3).
+The count row compares the counter's result in the second
 and third 400-cycle windows of the run with the oscillator frequency times
 that window. Any result is then within 1 LSB unless an edge is lost or
 counted twice, which the row of counted edges checks directly against the
@@ -490,6 +491,16 @@ added ahead of the legs moves the fixed-seed draws of every later device,
 so the row's figure moves with such a change even where the circuit's
 spread does not (core notes, section 2.33).
 
+Runs of the row's 30 seeds (extracted) with the mismatch of one group of
+devices on at a time (comparator notes, section 7.10) give sigmas of 1.57 C for the core
+mirror, 1.41 C for the pair, 1.01 C for R and R_t, 0.99 C for the
+comparator and 0.57 C for the pnp array, and less for the rest. Only the
+comparator's share is one-sided: in the lowest sample the mismatch of its
+cross-coupled loads doubles both edge delays and gives -5.31 C of the
+-8.51 C. Cross-coupled loads at a lower ratio shrink that tail, but gave
+the oscillator extra edges at ss_cold, and the comparator keeps its ratio
+of 0.9.
+
 6.4 Not run
 -----------
 
@@ -499,7 +510,8 @@ come from `signoff sim`. The ramp, the comparator and the level shifter
 are not drawn, so their inner loads are estimates. The sign-off extracts
 capacitance only, and the wiring in series with R and R_t comes from `make
 rc`, outside CI. The comparator's offset and mismatch runs (comparator
-notes, section 6) were made on an earlier cell and not repeated. Antenna
-and density rules were not run on the analog leaves. The flow's own KLayout
+notes, section 6) were made on an earlier cell and not repeated; its share
+of the error before trim was run at tt only (comparator notes, section
+7.10). Antenna and density rules were not run on the analog leaves. The flow's own KLayout
 DRC and LVS of the counter were not run. The full transfer of section 5.3
 comes from the model, not from transistors.

@@ -19,8 +19,10 @@ output nodes xp and xn. Each load is a diode-connected NMOS in parallel with
 a cross-coupled one of the same width (0.42 um) and a longer channel (0.9 um
 against 0.8 um), which carries about 0.9 of the diode current. Because the
 ratio is set by length alone, it does not move with the narrow-width effect
-between the sf and fs corners. Because the diodes limit the swing, xp and xn
-recover from the large overdrive that follows every threshold step.
+between the sf and fs corners. The threshold mismatch of these small devices
+can double both edge delays, which the error before trim sees (section
+7.10). Because the diodes limit the swing, xp and xn recover from the
+large overdrive that follows every threshold step.
 
 The second stage is a push-pull stage that integrates on the node int. The
 pull-down leg (m6) and the pull-up leg (m5, mirrored by m7 and m8) copy the
@@ -648,6 +650,82 @@ fs, -40 C, 3.3 V                   0.390  0.396  11.61  20.29  15.64
 fs, 85 C, 3.3 V                    0.420  0.423  18.50  14.21  12.09
 ================================== ====== ====== ====== ====== ======
 
+7.10 Load mismatch that doubles both edge delays
+------------------------------------------------
+
+The error before trim on the untrimmed row's 30 fixed seeds at tt reads
+-10.12 C at its low three-sigma end against 10 C, with one sample at
+-8.51 C. The untrimmed deck that `signoff sim signoff/tsense.toml untrimmed
+--corner tt` wrote (mirror, PTAT and legs extracted) was run again in
+ngspice, with the same HSPICE compatibility mode, on a copy of the kit's
+device models in which each device's mismatch term takes a factor per group
+of devices. With one group on at a time over the same 30 seeds, the groups'
+errors added up to the full runs within 0.01 C. Their sigmas were 1.57 C for
+the core mirror (mp1 and mp2), 1.41 C for the pair, 1.01 C for R and R_t,
+0.99 C for this comparator, 0.57 C for the pnp array, 0.38 C for mp4,
+0.22 C for the charge leg, at most 0.16 C for each other group, and 0 for
+the start-up leaf.
+
+Only the comparator's share is one-sided. Its 30 samples have a mean of
+-0.59 C, against -0.13 C without mismatch, and reach -5.31 C in the sample
+at -8.51 C. In that sample the four load devices alone give -5.12 C, and the
+pair, input cascodes, second stage, buffer and bias each less than 0.2 C.
+Both edges are about twice as slow as with the comparator's mismatch off
+(31.2 ns rising and 36.8 ns falling, against 16.0 and 14.6 ns, from the
+crossing of the threshold by vcap to the edge of osc), so vcap overshoots
+both thresholds and the period grows by 1.8%. An offset moves both trips
+alike and drops out, but this moves them apart. The loads are 0.34 um²
+each, about 14 mV of threshold sigma by the kit's card, and at a ratio of
+0.9 the cross-coupled device stands 10% from the diode. Over 90 seeds the
+comparator's share has a sigma of 1.12 C and reaches -6.90 C.
+
+The trials below ran the same deck with only the comparator's mismatch on,
+each against its own run without mismatch, over the row's 30 seeds (90 where
+a second figure is given):
+
+=========================================  ===========  ============  ==========
+Loads                                      Sigma        Worst         No mismatch
+                                           C            C             C
+=========================================  ===========  ============  ==========
+mx L 0.9 (ratio 0.9, the cell)             0.99, 1.12   -5.31, -6.90  -0.13
+mx L 0.92 (0.87)                           0.68         -3.70         -0.15
+mx L 0.95 (0.84)                           0.39, 0.52   -1.75, -3.57  -0.07
+mx L 1.0 (0.8)                             0.32, 0.33   -1.12, -1.24  -0.09
+mx L 1.1 (0.73)                            0.40         -1.31         -0.15
+mx L 1.2 (0.67)                            0.45         -1.46         -0.21
+loads W 0.84, L 1.6 and 1.8 (0.89)         1.39         -8.13         -3.61
+loads W 0.84, L 1.6 and 2.0 (0.8)          0.41         -3.01         -1.35
+=========================================  ===========  ============  ==========
+
+In the two trials with larger loads, m5, m6 and m9 were scaled with them,
+and both edges slowed. None of the trials was taken:
+
+- mx L 1.0 put the row at -8.70 C (`signoff sim signoff/tsense.toml
+  untrimmed --corner tt -j 8`, with the default gain and offset renewed) and
+  met the comp bench at every crossing (0.470% at worst). But `signoff run
+  signoff/tsense.toml` failed at ss_cold. The supply row read 0.92 C against
+  0.5 C, because the frequency stepped by 0.3% between 3.3 and 3.38 V, and
+  the model bench's ramp runs at 53.75 and 85 C gave sel a second and third
+  edge within 8 ns of a turnaround. There vcap sits within 1 mV of the
+  threshold while sel moves, the threshold switches kick vth by about 4 mV,
+  and the first stage, with less gain, turns back.
+- mx L 0.95 gave the same extra edges at ss_cold in every ramp run of the
+  model bench, and 0.19 C on the supply row there. mx L 0.92 gave them in
+  the runs at -40, -8.75 and 22.5 C, and 0.07 C on the supply row.
+- mx L 1.0 with the keeper mkp at L 2.5 still gave extra edges. At L 1.5
+  the model bench read 0.044% at ss_cold, but the supply row read 0.77 C,
+  because the keeper's pull grows with vdda and slows the rising edge.
+- mx L 1.2 put the comp bench at 0.51% at ss_cold and 0.50% at ff_hot.
+- Trial T8 of section 7.7 had the ratio of 0.8 on the cell before the keeper
+  and mk1 of section 7.9.
+
+The supply and model figures come from `signoff sim signoff/tsense.toml
+supply model --corner ss_cold` on scratch copies of the project with the
+sizes edited. The cell keeps the ratio of 0.9. A cell that holds both its
+gain through the threshold step and its loads' mismatch needs more than a
+size change, and the row of the error before trim stands in signoff/pending
+until it exists.
+
 8 Open points
 =============
 
@@ -665,7 +743,10 @@ sized on the comp bench, and the static offset was read at three corners
 only (section 7.6).
 
 The offset and mismatch figures of section 6 were taken on the earlier
-cell and have not been repeated. No layout, no extracted netlist and no
+cell and have not been repeated. Section 7.10 gives this cell's share of
+the error before trim at tt: the mismatch of the loads can double both edge
+delays, and no size change tried keeps the cell free of extra edges at
+ss_cold. No layout, no extracted netlist and no
 noise run of this cell exist, so its inner loads are estimates from a
 compact layout at about 0.1 fF per um of route. The margins bench reads
 device probes and runs on the schematic only. `signoff sim` judged the

@@ -849,15 +849,14 @@ on pg. A copy of W 1 L 20 was 0.06 to 0.16 us slower in the first start-up.
 The seven added devices move the fixed-seed draws of every device after the
 start-up leaf, and the error before trim on the row's 30 seeds went from
 -9.30 to -10.12 C at the low three-sigma end, beyond the specification's
-10 C (`signoff run signoff/tsense.toml`). The circuit is not the cause. The
-earlier leaf with seven unconnected devices added reads -10.66 C on the same
-seeds, and with the start-up leaf placed after the legs in tsense_core,
-which keeps the draws of the mirror, PTAT and legs leaves, the new circuit
-reads -10.19 C (`signoff sim signoff/tsense.toml untrimmed --corner tt
---samples 30` on scratch copies). In 300 samples (`make untrimmed-300`) the
-new circuit reads -8.16 to +6.61 C against -7.50 to +6.27 C before, and the
-row's first 30 samples hold the lowest of the 300 (-8.51 C, sample 7). The
-row stands in signoff/pending with these figures.
+10 C (`signoff run signoff/tsense.toml`). The leaf adds nothing to that
+error: with only its own mismatch on, each of the 30 seeds reads within
+0.01 C of the run without mismatch. The row's lowest sample (-8.51 C) drew comparator loads whose
+mismatch doubles both edge delays, and the comparator alone gives -5.31 C
+of it (comparator notes, section 7.10). In 300 samples (`make
+untrimmed-300`) the circuit reads -8.16 to +6.61 C against -7.50 to
++6.27 C before, and the row's first 30 samples hold the lowest of the 300.
+The row stands in signoff/pending with these figures.
 
 Both DC benches of the core lost their working point with the new leaf. The
 model bench's temperature sweep ended with the core off at most

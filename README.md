@@ -44,7 +44,7 @@ The core is drawn in Magic (layout/, one script a leaf; picture in doc/tsense_co
 | Failed checks of the counter bench, unknown outputs after reset | 0, 0 | 0, 0 | RTL and model | logic |
 | Counter through the stock OpenROAD flow: violations, least setup and hold slack | 0, 0 ns | 0, 3.67 ns, 0.18 ns | routed layout | flow |
 
-The model rows come from the real-number model of the core and oscillator (rtl/tsense_model.sv), fitted by the model bench at each corner from block runs. Rows that are not met yet, and every part not built yet, are listed in signoff/pending, which CI prints. It holds the oscillator's layout and the macro's top layout, which are not built yet, and the error before trim, whose row's 30 fixed seeds hold the lowest of 300 samples (datasheet, section 6.3). The crossings of the ranges are met on the schematic (datasheet, section 6.2).
+The model rows come from the real-number model of the core and oscillator (rtl/tsense_model.sv), fitted by the model bench at each corner from block runs. Rows that are not met yet, and every part not built yet, are listed in signoff/pending, which CI prints. It holds the oscillator's layout and the macro's top layout, which are not built yet, and the error before trim, whose row's 30 fixed seeds hold the lowest of 300 samples, where the mismatch of the comparator's loads doubles both edge delays (datasheet, section 6.3). The crossings of the ranges are met on the schematic (datasheet, section 6.2).
 
 ## Tools
 
