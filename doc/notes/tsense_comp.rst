@@ -669,7 +669,7 @@ the start-up leaf.
 Only the comparator's share is one-sided. Its 30 samples have a mean of
 -0.59 C, against -0.13 C without mismatch, and reach -5.31 C in the sample
 at -8.51 C. In that sample the four load devices alone give -5.12 C, and the
-pair, input cascodes, second stage, buffer and bias each less than 0.2 C.
+pair, input cascodes, second stage, buffer and bias each 0.23 C or less.
 Both edges are about twice as slow as with the comparator's mismatch off
 (31.2 ns rising and 36.8 ns falling, against 16.0 and 14.6 ns, from the
 crossing of the threshold by vcap to the edge of osc), so vcap overshoots
