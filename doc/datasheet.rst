@@ -78,13 +78,13 @@ tsense_ptat     3x3 pnp with the unit at the centre inside    16,492     464 fF
                 a ring of dummies, common-centroid NMOS pair
                 with cascodes, R and R_t as interleaved unit
                 segments with dummies
-tsense_start    injectors, sense device, followers and the    2,018      226 fF
-                reset of a core left charged
+tsense_start    injectors, sense device, followers and the    2,171      341 fF
+                reset latch that every supply return sets
 tsense_legs     common-centroid NMOS diode and sinks in       35,663     1,166 fF
                 stacks of six units, cascode bias row
 ==============  ============================================  =========  =======
 
-The four leaves take 67,078 um² and pass DRC and LVS. The picture below
+The four leaves take 67,231 um² and pass DRC and LVS. The picture below
 shows them side by side (doc/tsense_core.png, made by `make plots` from the
 built GDS).
 
@@ -186,26 +186,26 @@ project's own.
 ======================================================  ===========  ==============  ========  ========  =========  =========
 Row                                                     Limit        tt              ss_cold   ff_hot    Source     Bench
 ======================================================  ===========  ==============  ========  ========  =========  =========
-Error after a two-point trim                            2.0 C        0.160 C         0.151 C   0.173 C   extracted  trim
-Error after a one-point gain trim at 27 C (stretch)     3.0 C        0.152 C         0.170 C   0.266 C   extracted  trim
+Error after a two-point trim                            2.0 C        0.160 C         0.152 C   0.173 C   extracted  trim
+Error after a one-point gain trim at 27 C (stretch)     3.0 C        0.151 C         0.169 C   0.266 C   extracted  trim
 Error before trim, 27 C, 3 sigma                        10 C         -10.12/+8.01 C  no row    no row    extracted  untrimmed
 Core mirror ratio sigma                                 0.5%         0.266%          no row    no row    extracted  mirrors
-Charge mirror ratio sigma                               0.5%         0.255%          no row    no row    extracted  mirrors
-Discharge mirror ratio sigma                            0.5%         0.330%          no row    no row    extracted  mirrors
+Charge mirror ratio sigma                               0.5%         0.256%          no row    no row    extracted  mirrors
+Discharge mirror ratio sigma                            0.5%         0.259%          no row    no row    extracted  mirrors
 Supply sensitivity at 27 C                              0.5 C        0.027 C         0.042 C   0.012 C   extracted  supply
 Analog supply current at 27 C                           30 uA        26.0 uA         no row    no row    extracted  current
-Start-up after a 10 us ramp, core current in the macro  20 us        16.33 us        17.42 us  14.06 us  extracted  startup
-Start-up after a 10 us ramp, core current, core alone   20 us        16.57 us        17.61 us  14.55 us  extracted  startup
+Start-up after a 10 us ramp, core current in the macro  20 us        16.53 us        17.50 us  14.24 us  extracted  startup
+Start-up after a 10 us ramp, core current, core alone   20 us        16.75 us        17.75 us  14.87 us  extracted  startup
 Core loop gain, peak                                    0.8          0.555           0.551     0.559     extracted  loop
 Oscillator frequency at 27 C                            200-300 kHz  244.2 kHz       no row    no row    extracted  whole
-Count against frequency times window                    1 LSB        0.23 LSB        0.91 LSB  0.57 LSB  extracted  whole
+Count against frequency times window                    1 LSB        0.23 LSB        0.91 LSB  0.43 LSB  extracted  whole
 Model frequency against transistors                     0.2%         0.045%          0.039%    0.081%    extracted  model
-Period spread, whole bench                              0.02%        0.0020%         0.0017%   0.0032%   extracted  whole
-Period spread, trim bench                               0.02%        0.0035%         0.0036%   0.0043%   extracted  trim
+Period spread, whole bench                              0.02%        0.0031%         0.0013%   0.0014%   extracted  whole
+Period spread, trim bench                               0.02%        0.0041%         0.0028%   0.0037%   extracted  trim
 Counted edges against osc crossings                     0            0               0         0         extracted  whole
 Default reading's drift at 27 C                         0.1 C        0.00 C          no row    no row    extracted  trim
-Restart after vdda off for 2 to 20 us, core current     20 us        18.06 us        16.21 us  17.97 us  extracted  restart
-Start with na charged to 1.2 to 2.0 V, core current     20 us        9.53 us         9.87 us   9.04 us   extracted  charged
+Restart, vdda off 2, 3, 4, 4.5, 5, 6, 10 or 20 us       20 us        16.28 us        17.12 us  14.95 us  extracted  restart
+Start with na charged to 1.2 to 2.0 V, core current     20 us        9.60 us         9.72 us   9.15 us   extracted  charged
 ======================================================  ===========  ==============  ========  ========  =========  =========
 
 The start-up and restart rows give the time from the start of the ramp
@@ -233,10 +233,12 @@ periods after the core and the legs have settled, and the period spread is
 the range of those periods over their mean.
 
 The restart row lets the macro settle, drops vdda to 0 V in 1 us, holds it
-there for 2, 10 or 20 us and ramps it back in 10 us, and gives the worst of
-the three, timed from the start of the return. The charged row starts the
-macro with vdda up, pg and vbp at vdda and na at 1.2, 1.6 or 2.0 V. Both are
-the project's own rows (core notes, section 2.33).
+there for 2, 3, 4, 4.5, 5, 6, 10 or 20 us and ramps it back in 10 us, and
+gives the worst of the eight, timed from the start of the return. Every
+return sets the start-up leaf's reset latch, so the core restarts from zero
+and the eight times at a corner lie within 0.1 us of each other. The charged
+row starts the macro with vdda up, pg and vbp at vdda and na at 1.2, 1.6 or
+2.0 V. Both are the project's own rows (core notes, sections 2.33 and 2.34).
 
 The oscillator frequency of the trim bench at the nine temperatures is
 given in the following table, in kHz (`signoff sim signoff/tsense.toml trim
@@ -437,19 +439,19 @@ reset devices, and were not run again.
 Case                      Comp    Loop    Core     Macro    Legs     Core     Comp
                           %       gain    us       us       V        V        V
 ========================  ======  ======  =======  =======  =======  =======  =======
-tt, 27 C, 3.3 V           0.37    0.555   16.00    16.01    0.152    0.128    0.184
-ss, high, -40 C, 3.135 V  0.36    0.551   17.11    17.11    0.148    0.105    0.105
-ff, low, 85 C, 3.465 V    0.45    0.559   13.48    13.48    0.133    0.153    0.059
-ss, low, -40 C, 3.135 V   0.42    0.556   16.04    16.04    0.165    0.118    0.118
-ss, low, 85 C, 3.135 V    0.47    0.560   15.33    15.34    0.051    0.032    0.042
-ss, high, 85 C, 3.135 V   0.37    0.553   17.03    17.03    0.129    0.145    0.160
-ff, low, 85 C, 3.135 V    0.45    0.559   12.80    12.82    0.136    0.153    0.072
-ff, high, 85 C, 3.135 V   0.36    0.553   15.64    15.64    0.131    0.132    0.138
-ff, high, -40 C, 3.465 V  0.31    0.551   15.69    15.69    0.098    0.097    0.163
-sf, -40 C, 3.3 V          0.32    0.553   15.62    15.62    0.115    0.107    0.135
-sf, 85 C, 3.3 V           0.36    0.555   13.61    13.62    0.151    0.148    0.078
-fs, -40 C, 3.3 V          0.40    0.553   16.03    16.02    0.139    0.105    0.084
-fs, 85 C, 3.3 V           0.42    0.556   16.31    16.31    0.123    0.147    0.018
+tt, 27 C, 3.3 V           0.37    0.555   16.18    16.18    0.152    0.128    0.184
+ss, high, -40 C, 3.135 V  0.36    0.551   17.20    17.23    0.148    0.105    0.105
+ff, low, 85 C, 3.465 V    0.45    0.559   14.06    14.07    0.133    0.153    0.059
+ss, low, -40 C, 3.135 V   0.42    0.556   16.12    16.12    0.165    0.118    0.118
+ss, low, 85 C, 3.135 V    0.47    0.560   15.65    15.67    0.051    0.032    0.042
+ss, high, 85 C, 3.135 V   0.37    0.553   17.30    17.30    0.129    0.145    0.160
+ff, low, 85 C, 3.135 V    0.45    0.559   13.97    13.98    0.136    0.153    0.072
+ff, high, 85 C, 3.135 V   0.36    0.553   16.12    16.13    0.131    0.132    0.138
+ff, high, -40 C, 3.465 V  0.31    0.551   15.77    15.79    0.098    0.097    0.163
+sf, -40 C, 3.3 V          0.32    0.553   15.69    15.69    0.115    0.107    0.135
+sf, 85 C, 3.3 V           0.36    0.555   14.20    14.21    0.151    0.148    0.078
+fs, -40 C, 3.3 V          0.40    0.553   16.13    16.13    0.139    0.105    0.084
+fs, 85 C, 3.3 V           0.42    0.556   16.64    16.64    0.123    0.147    0.018
 ========================  ======  ======  =======  =======  =======  =======  =======
 
 Every case meets its limit. The worst comparator delay is 0.47% of the
@@ -473,7 +475,7 @@ move the fixed-seed draws of the legs, and were not run again.
 =======================  ========  ========  =========
 Corner and samples       Core      Charge    Discharge
 =======================  ========  ========  =========
-tt, 30 (the rows)        0.266%    0.255%    0.330%
+tt, 30 (the rows)        0.266%    0.256%    0.259%
 tt, 300                  0.257%    0.259%    0.286%
 ss_cold, 30              0.363%    0.347%    0.404%
 ss_cold, 300             0.351%    0.354%    0.393%

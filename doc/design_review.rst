@@ -11,12 +11,12 @@ counter (cases 1 to 11). A reading of the whole circuit's netlists and
 waveforms gave cases 12 to 16, and the review of the partition of the core
 into drawn leaves gave cases 17 to 21. A second review of the netlists,
 benches, layouts and waveforms, with the benches run at more corners, gave
-cases 22 to 36, and a restart after a short drop of vdda gave case 37. The
-table below gives each failing
-case, its severity, the fix and the run that covers it. Severity is high where
-a binding row fails, medium where a budget is used up and low where only
-margin is lost. Every run named here is a bench of signoff/tsense.toml run by
-`signoff sim`, unless it says otherwise. Cases 1 to 11 were run on the
+cases 22 to 36, and restarts after short drops of vdda gave cases 37 and
+38. The table below gives each failing case, its severity, the fix and the
+run that covers it. Severity is high where a binding row fails, medium
+where a budget is used up and low where only margin is lost. Every run
+named here is a bench of signoff/tsense.toml run by `signoff sim`, unless it
+says otherwise. Cases 1 to 11 were run on the
 schematic, and cases 12 to 21 with the drawn mirror, PTAT and legs leaves
 extracted where the configuration keys their layouts. The figures of each run
 are in section 2.
@@ -329,6 +329,11 @@ are in section 2.
      - A copy of the legs' current resets na and vbn when the core carries
        none.
      - restart and charged (core notes, section 2.33)
+   * - 38
+     - After 4 or 4.5 us off at ff_hot the reset fired only in part (20.88 us).
+     - high
+     - Every return sets a reset latch, and the core restarts from zero.
+     - restart at eight off times (core notes, section 2.34)
 
 2 Runs
 ======

@@ -33,6 +33,12 @@ set mps_w      0.5
 set mps_l      10
 set dn_drop    17.05  ;# gate bar of mnd and mnd2
 set vbp_riser  17.85  ;# vbp from the gate of mpsc
+set latch_x    33.74  ;# left edge of the latch diffusions
+set latch_gap  1.2    ;# diffusion to diffusion in the latch column
+set latch_drop 37.3   ;# dn from the gate of mni
+set cap_size   20     ;# side of the MIM cap, 16 to 24
+set cap_x      5.3    ;# left edge of its bottom plate
+set landing_x  3.5    ;# top plate down to the dn track
 
 # Lower NMOS row left to right: name, W of a finger, L, fingers, nets of the strips
 set row {
@@ -41,6 +47,7 @@ set row {
     mij2  2  1  1  {est vbp}
     mij3  4  1  1  {na vdda}
     mij4  2  1  1  {vgn vdda}
+    mdc   2  1  1  {dn est}
 }
 
 # Upper NMOS row: name, left edge, W of a finger, L, fingers, nets of the strips.
@@ -52,6 +59,15 @@ set upper_row {
     mnd   12.03  1  4  1  {na est}
     msd   18.62  5  2  1  {est sn}
     msn   22.6   5  2  6  {est dn est dn est dn est}
+    mni   38.03  1  1  1  {arm est}
+}
+
+# Latch column right of mpsc, bottom to top: name, W, L. Its left edge puts
+# the drain of mpi over the drain of mni.
+set latch {
+    mpg  2     1
+    mpl  1     2
+    mpi  0.42  4
 }
 
 # -----------------------------------------------------------------------------
@@ -163,11 +179,54 @@ rect metal1 [expr {$sn_strip - 0.115}] $mps_y [expr {$sn_x + 0.115}] [expr {$mps
 rect metal1 [expr {$sn_x - 0.115}] [expr {$upper_top + 0.16}] [expr {$sn_x + 0.115}] [expr {$mps_y + 0.5}]
 pin sn metal1 [expr {$sn_x - 0.1}] [expr {$tap_y - 0.1}]
 
-# n-tap ring on vdda, tied where the vdda strap crosses it
+# -----------------------------------------------------------------------------
+# Latch and loop gate pull-up
+# -----------------------------------------------------------------------------
+
+# sources on a strap down to the ring
+set latch_vdda [expr {$latch_x - 0.45}]
+set y $mps_y
+foreach {name w l} $latch {
+    kit_device pfet_g5v0d10v5 $name [expr {$latch_x - 0.18}] [expr {$y - 0.31}] \
+        w $w l $l nf 1 guard 0 topc 1 botc 0
+    rect metal1 [expr {$latch_vdda - 0.115}] $y [expr {$latch_x + 0.26}] [expr {$y + $w}]
+    set latch_y($name) $y
+    set gate_y($name)  [expr {$y + $w + 0.32}]
+    set y [expr {$y + $w + $latch_gap}]
+}
+
+# arm from the drain of mpi down to the gates of mpl and mpg
+set arm_x [strip_x 4 $latch_x 1]
+foreach name {mpg mpl} {
+    rect metal1 [expr {$latch_x + 0.31}] [expr {$gate_y($name) - 0.115}] \
+        [expr {$arm_x + 0.115}] [expr {$gate_y($name) + 0.115}]
+}
+rect metal1 [expr {$arm_x - 0.115}] [expr {$gate_y(mpg) - 0.115}] [expr {$arm_x + 0.115}] [expr {$latch_y(mpi) + 0.42}]
+pin arm metal1 [expr {$arm_x - 0.1}] [expr {$gate_y(mpl) + 0.4}]
+
+# dn from the drain of mpl up to the gate of mpi and over to the riser of mpd
+set dn_link [strip_x 2 $latch_x 1]
+via1 $dn_link [expr {$latch_y(mpl) + 0.5}]
+via1 $dn_link $gate_y(mpi)
+rect metal2 [expr {$dn_link - 0.16}] [expr {$mpd_y + 0.05}] [expr {$dn_link + 0.16}] [expr {$gate_y(mpi) + 0.16}]
+rect metal2 [expr {$dn_x - 0.16}] [expr {$mpd_y + 0.05}] [expr {$dn_link + 0.16}] [expr {$mpd_y + 0.37}]
+
+# pg from the drain of mpg down past the upper row, onto metal1 above the tracks
+set pg_x   [strip_x 1 $latch_x 1]
+set pg_top [expr {$latch_y(mpg) + 1.0}]
+set turn_y [expr {[track_y dn] + 0.75}]
+via1 $pg_x $pg_top
+via1 $pg_x $turn_y
+rect metal2 [expr {$pg_x - 0.16}] [expr {$turn_y - 0.16}] [expr {$pg_x + 0.16}] [expr {$pg_top + 0.16}]
+drop pg $pg_x [expr {$turn_y + 0.16}]
+
+# n-tap ring on vdda, tied where the vdda straps cross it
 set bottom  [expr {$mps_y - $clear}]
-set ring_x1 [expr {$mpsc_x + 2.58 + $clear}]
+set ring_x1 [expr {$latch_x + 4.58 + $clear}]
 tap_ring mvnsubdiff mvnsubdiffcont [expr {$column_x - $clear}] $bottom $ring_x1 $top 0.6
 mcon $vdda_x [expr {$bottom - 0.3}]
+mcon $latch_vdda [expr {$bottom - 0.3}]
+rect metal1 [expr {$latch_vdda - 0.115}] [expr {$bottom - 0.45}] [expr {$latch_vdda + 0.115}] [expr {$latch_y(mpi) + 0.42}]
 set well_x0 [expr {$column_x - $clear - 1.0}]
 set well_x1 [expr {$ring_x1 + 1.0}]
 rect nwell $well_x0 [expr {$bottom - 1.0}] $well_x1 [expr {$top + 1.0}]
@@ -192,7 +251,7 @@ foreach {name w l nf nets} $row {
 set na_x [expr {[lindex $pads(mst) 0] - 1.06}]
 set st_x [expr {[lindex $pads(mst) 1] + 1.04}]
 rect metal1 [expr {$na_x - 0.15}] -0.39 [lindex $pads(mst) 1] -0.16
-rect metal1 [expr {$st_x - 0.15}] -0.39 [lindex $pads(mij4) 1] -0.16
+rect metal1 [expr {$st_x - 0.15}] -0.39 [lindex $pads(mdc) 1] -0.16
 drop na $na_x -0.39
 drop st $st_x -0.39
 
@@ -201,7 +260,8 @@ drop st $st_x -0.39
 # -----------------------------------------------------------------------------
 
 # Here the cell starts 0.13 under the diffusion, and the gate pads lie 0.16
-# to 0.39 over it. The drain of msd rises to its gate bar.
+# to 0.39 over it. The drain of msd rises to its gate bar, and that of mni
+# leaves on metal2 clear of its gate pad.
 foreach {name edge w l nf nets} $upper_row {
     kit_device nfet_g5v0d10v5 $name $edge [expr {$upper_top - $w - 0.13}] w $w l $l nf $nf guard 0 topc 1 botc 0
     for {set k 0} {$k <= $nf} {incr k} {
@@ -209,7 +269,7 @@ foreach {name edge w l nf nets} $upper_row {
         set strip [strip_x $l $edge $k]
         if {$net in $tracks} {
             drop $net $strip [expr {$upper_top - $w}]
-        } else {
+        } elseif {$net eq "sn"} {
             rect metal1 [expr {$strip - 0.115}] $upper_top [expr {$strip + 0.115}] [expr {$upper_top + 0.2}]
         }
     }
@@ -221,6 +281,13 @@ set bar_y [expr {$upper_top + 0.16}]
 rect metal1 [lindex $pads(mnd2) 0] $bar_y [expr {$dn_drop + 0.15}] [expr {$bar_y + 0.23}]
 rect metal1 [lindex $pads(msd) 0] $bar_y [lindex $pads(msn) 1] [expr {$bar_y + 0.23}]
 drop dn $dn_drop [expr {$bar_y + 0.23}]
+
+# mni, gate down to the dn track, drain up to the arm spine
+rect metal1 [expr {$latch_drop - 0.15}] $bar_y [lindex $pads(mni) 1] [expr {$bar_y + 0.23}]
+drop dn $latch_drop [expr {$bar_y + 0.23}]
+via1 $arm_x [expr {$upper_top - 0.5}]
+via1 $arm_x $gate_y(mpg)
+rect metal2 [expr {$arm_x - 0.16}] [expr {$upper_top - 0.66}] [expr {$arm_x + 0.16}] [expr {$gate_y(mpg) + 0.16}]
 
 # -----------------------------------------------------------------------------
 # Sense pnp, base tied to its collector ring
@@ -235,6 +302,24 @@ rect viali  [expr {$pnp_x + 0.5}]  [expr {$pnp_y + 0.24}] [expr {$pnp_x1 - 0.5}]
 rect metal1 [expr {$pnp_x + 0.4}]  [expr {$pnp_y + 0.18}] [expr {$pnp_x1 - 0.4}]  [expr {$pnp_y + 0.59}]
 rect metal1 [expr {$pnp_x + 1.0}]  [expr {$sub_y - 0.45}] [expr {$pnp_x + 1.6}]  [expr {$pnp_y + 0.59}]
 drop est [expr {$pnp_x + 3.35}] [expr {$pnp_y + 3.35}]
+
+# -----------------------------------------------------------------------------
+# Coupling cap on dn, centred on the vdda track
+# -----------------------------------------------------------------------------
+
+# Via2 may not stand under the cap (capm.8), so the bottom plate takes its
+# via2 in the margin right of the top plate. The metal3 under the top
+# plate's landing must stand 1.34 from the cap (capm.11), so the landing is
+# left of the bottom plate on the dn track.
+set cap_y [expr {[track_y vdda] - ($cap_size + 0.4) / 2.0}]
+kit_device cap_mim_m3_1 cdn $cap_x $cap_y w $cap_size l $cap_size
+via2 [expr {$cap_x + $cap_size + 0.8}] [track_y vdda]
+
+set dn_y [track_y dn]
+via2 $landing_x $dn_y
+square via3 $landing_x $dn_y 0.4
+square metal3 $landing_x $dn_y 0.6
+rect metal4 [expr {$landing_x - 0.3}] [expr {$dn_y - 0.3}] [expr {$cap_x + 1.0}] [expr {$dn_y + 0.3}]
 
 # -----------------------------------------------------------------------------
 # Tracks, substrate ring on vssa, and ports

@@ -149,3 +149,37 @@ C {lab_pin.sym} 1420 720 0 0 {name=l89 lab=dn}
 C {lab_pin.sym} 1460 750 0 1 {name=l90 lab=est}
 C {lab_pin.sym} 1460 720 0 1 {name=l91 lab=vssa}
 T {empties vbn, so that the pair starts with its cascodes off} 1500 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 720 0 0 {name=mpi L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 750 0 1 {name=l92 lab=arm}
+C {lab_pin.sym} 1780 720 0 0 {name=l93 lab=dn}
+C {lab_pin.sym} 1820 690 0 1 {name=l94 lab=vdda}
+C {lab_pin.sym} 1820 720 0 1 {name=l95 lab=vdda}
+T {holds arm at vdda while dn rests near est, weak, so mni pulls it down} 1860 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 960 0 0 {name=mni L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l96 lab=arm}
+C {lab_pin.sym} -20 960 0 0 {name=l97 lab=dn}
+C {lab_pin.sym} 20 990 0 1 {name=l98 lab=est}
+C {lab_pin.sym} 20 960 0 1 {name=l99 lab=vssa}
+T {pulls arm down once dn stands a threshold above est} 60 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 960 0 0 {name=mpl L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 380 990 0 1 {name=l100 lab=dn}
+C {lab_pin.sym} 340 960 0 0 {name=l101 lab=arm}
+C {lab_pin.sym} 380 930 0 1 {name=l102 lab=vdda}
+C {lab_pin.sym} 380 960 0 1 {name=l103 lab=vdda}
+T {lifts dn to vdda once arm falls, so the reset goes fully on} 420 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 960 0 0 {name=mdc L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 740 930 0 1 {name=l104 lab=dn}
+C {lab_pin.sym} 700 960 0 0 {name=l105 lab=st}
+C {lab_pin.sym} 740 990 0 1 {name=l106 lab=est}
+C {lab_pin.sym} 740 960 0 1 {name=l107 lab=vssa}
+T {empties dn once st rises, and outruns mpl} 780 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 960 0 0 {name=mpg L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1100 990 0 1 {name=l108 lab=pg}
+C {lab_pin.sym} 1060 960 0 0 {name=l109 lab=arm}
+C {lab_pin.sym} 1100 930 0 1 {name=l110 lab=vdda}
+C {lab_pin.sym} 1100 960 0 1 {name=l111 lab=vdda}
+T {lifts pg to vdda while the reset is on, so the legs and the copy are off} 1140 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 960 0 0 {name=cdn W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1440 930 0 1 {name=l112 lab=dn}
+C {lab_pin.sym} 1440 990 0 1 {name=l113 lab=vdda}
+T {0.8 pF against about 0.1 pF on dn, so dn follows a returning supply ahead of the copy} 1500 1000 0 0 0.15 0.15 {}

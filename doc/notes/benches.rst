@@ -47,7 +47,7 @@ VT·ln8 has not started, and the run length is printed as a lower bound.
 
 Two benches start the macro from states that a first power-up does not
 reach. The restart bench lets the macro settle for 40 us after a first ramp,
-drops vdda to 0 V in 1 us, holds it there for toff (2, 10 and 20 us, the
+drops vdda to 0 V in 1 us, holds it there for toff (2, 3, 4, 4.5, 5, 6, 10 and 20 us, the
 row's at key) and ramps it back in 10 us. Its start is where vdda last rises
 through a thousandth of its highest value, and the flat tail and the band
 are taken over the 60 us after that start. The charged bench holds vdda up

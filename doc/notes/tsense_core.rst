@@ -806,7 +806,8 @@ schematic):
    reset fired at the working point and the core collapsed every 8 us
    (startup and core_startup of crossings/crossings.toml).
 
-The leaf now resets a core left charged (design 4). mps copies the current
+The leaf was given design 4, whose reset section 2.34 later made a latch.
+mps copies the current
 of the core legs through a cascode on vbp, and msd and msn compare six times
 the copy with the pull-up mpd, which is on only while st is low. Below 29%
 of the working current at tt, ss_cold and ff_hot, dn rises and mnd and mnd2
@@ -870,6 +871,101 @@ within 10 us. Both benches now leave the start-up leaf out, which adds
 only leakage when released, and the loop bench prints no loop gain unless
 the core carries at least 0.5 uA. The model agreement and the loop gain
 read as before (0.045%, 0.039% and 0.081%, and 0.555, 0.551 and 0.559).
+
+2.34 Reset left half on after a 4 to 5 us interruption
+------------------------------------------------------
+
+With the reset of section 2.33, an interruption of 4 or 4.5 us at ff_hot
+left the core to climb on its own loop, and the restart took 20.30 and
+20.88 us against 20 us. The restart row had run only 2, 10 and 20 us off,
+which lie on both sides of that window, and it now runs 2, 3, 4, 4.5, 5, 6,
+10 and 20 us.
+
+While vdda is off, pg is coupled to about -0.27 V. On the return the mirror
+therefore conducts through the whole ramp, and the copy carries 0.12 to
+0.20 uA (18% to 31% of its working 0.65 uA at ff_hot) while the drop across R
+is still 1% to 30% of its final value. mpd, whose gate rests near est, pulls
+0.18 uA at 2.1 V and 1.12 uA once the ramp ends, so the reset could act only
+at the end of the ramp, and there it compared six times the copy with mpd
+in proportion. After 4.5 us off the two came within 1% of each other (1.13
+against 1.12 uA), dn rose to 0.89 V and fell back, and the core climbed from
+32% of its current at the end of the ramp. After 5 us off six times the copy
+was 1.03 uA, the reset fired fully at the end of the ramp, and the restart
+took 17.97 us. These currents were read with 0 V sources added at the
+sources of mps and mpd in copies of the ff_hot decks of `signoff sim
+signoff/tsense.toml restart`, rerun in ngspice from their run folders.
+
+The reset is now a latch that every return sets. cdn couples dn up with the
+returning supply ahead of the copy, mni pulls arm to est once dn stands a
+threshold above it, and mpl holds dn at vdda. While arm is low, mpg holds pg
+at vdda, so the legs and the copy stay off, and mnd and mnd2 empty na and
+vbn as before. mst then lets st rise, mdc empties dn, which clears the latch,
+and the injectors start the core as they do from zero. With vdda up the copy
+and mpd compare as before, but a dn that rises past the threshold of mni
+sets the same latch, so the reset is never left partly on. At the working
+point at ff_hot dn rests 19 mV above est and arm stands at vdda, so the
+latch draws no current.
+
+The size of cdn was found on scratch copies with `signoff sim
+signoff/tsense.toml restart --corner ss_cold,ff_hot` at 2, 4.5 and 20 us off
+(start-up leaf a schematic). With 16 um square (0.5 pF) every return set the
+latch. With 10 um (0.2 pF) the latch stayed unset at ff_hot after 2 us off
+and the restart read 17.89 us, the figure of a core left to its own loop.
+There the gates of mpl and mpg coupled arm up to 0.69 V while the copy held
+dn at 0.52 V. With 7 um (0.1 pF) it stayed unset after 4.5 us off as well
+(20.84 us). cdn is 20 um square (0.81 pF), 1.6 times the smallest that set
+at every case, and the drawn leaf grew from 2,018 to 2,171 um² (section 5).
+
+The next table gives the time to 1% in us before and after the change. The
+restart, charged and macro start-up figures come from `signoff run
+signoff/tsense.toml` (start-up leaf a schematic), the figures before the
+change at 3 to 6 us off from `signoff sim signoff/tsense.toml restart
+--corner tt,ss_cold,ff_hot` on the leaf of section 2.33, and the core alone
+from `signoff run signoff/tsense_core.toml` (all four leaves extracted).
+
+=============================  =======  ======  =======  =======  =======  ======
+Case                           tt       tt      ss_cold  ss_cold  ff_hot   ff_hot
+                               before   after   before   after    before   after
+=============================  =======  ======  =======  =======  =======  ======
+restart after 2 us off         18.06    16.21   12.28    17.08    17.97    14.90
+restart after 3 us off         17.73    16.28   14.06    17.08    19.14    14.90
+restart after 4 us off         17.69    16.23   14.66    17.08    20.30    14.90
+restart after 4.5 us off       17.70    16.23   14.85    17.09    20.88    14.90
+restart after 5 us off         17.70    16.23   15.06    17.09    17.97    14.90
+restart after 6 us off         17.70    16.23   15.23    17.09    17.19    14.90
+restart after 10 us off        17.50    16.24   15.74    17.10    16.46    14.95
+restart after 20 us off        15.08    16.24   16.21    17.12    9.33     14.87
+charged, na at 1.2 V           9.53     9.59    9.87     9.72     9.04     9.10
+charged, na at 1.6 V           9.35     9.58    9.71     9.72     8.95     9.13
+charged, na at 2.0 V           9.17     9.60    9.54     9.65     8.70     9.15
+start from zero, macro         16.33    16.53   17.42    17.50    14.06    14.24
+start from zero, core alone    16.57    16.75   17.61    17.75    14.55    14.87
+=============================  =======  ======  =======  =======  =======  ======
+
+Every return now takes about as long as the first start-up, so the restart
+after 2 us off at ss_cold and after 20 us off at ff_hot, where the core of
+section 2.33 came up during the ramp, are slower than before, by up to
+5.5 us. The first start-up is 0.08 to 0.32 us slower, because the latch
+also sets on the first ramp and holds na and vbn down until st rises. The
+extracted core at ss_cold keeps 2.25 us of the 20 us limit.
+
+At the thirteen cases of crossings/crossings.toml (schematic, reltol 1e-4),
+a copy of that configuration with the restart bench and a restart row
+added gave 14.17 to 17.33 us after 2, 4.5 and 20 us off, within 0.15 us of
+each other at every case, and `signoff sim crossings/crossings.toml startup
+core_startup` gave 13.97 to 17.30 us, worst at ss, passives high, 85 C and
+3.135 V. At ff, -40 C, 3.465 V with the passives high, where mpd pulls
+hardest against the copy, the restart took 15.40 to 15.46 us and the start
+from zero 15.79 us, with the core steady to the end of the run.
+
+The other rows of `signoff run signoff/tsense.toml` hold. The supply current
+is 26.0 uA at tt, the loop gain 0.555, 0.551 and 0.559, and the mirror ratio
+sigmas 0.266%, 0.256% and 0.259% (core, charge and discharge, 30 samples at
+tt). The five new transistors and cdn move the fixed-seed draws of every device
+after the leaf, and the error before trim on the row's 100 samples reads
+-8.07 to +6.48 C (mean -0.79 C, sigma 2.43 C), against -8.85 to +6.78 C
+with the leaf of section 2.33 (`signoff sim signoff/tsense.toml untrimmed
+--corner tt`).
 
 3 Drawn mirror
 ==============
@@ -1089,14 +1185,28 @@ strap down the middle of the column ties all gates to the substrate ring.
 Under the column stand mpd and, lowest, the copy mps, with the copy's
 cascode mpsc to their right. All of them share one n-well inside an n-tap
 ring on vdda, and the source strap from mstp1, mpd and mps to the vdda track
-is tied to that ring where it crosses it.
+is tied to that ring where it crosses it. The latch devices mpg, mpl and mpi
+stand in the same well right of mpsc, mpg lowest, and their sources share a
+metal1 strap tied to the bottom of the ring. The drain of mpi runs down as a
+metal1 spine to the gates of mpl and mpg, and arm is labelled on it.
 
 Below the n-well, a p-tap strip on vssa and the upper NMOS row follow, with
-mnd2, mnd, msd and msn (six fingers of W 5) and their gate contacts facing
-up. Nine metal2 tracks then carry est, st, na, pg, vbp, vdda, vgn, vbn and
-dn across the leaf. Under the tracks stands the lower NMOS row with its gate
-contacts facing down: mst as eight fingers of W 5, then mij1, mij2, mij3 and
-mij4. A metal1 bar joins the gates of mst (na) and a second one those of the
+mnd2, mnd, msd, msn (six fingers of W 5) and mni and their gate contacts
+facing up. Nine metal2 tracks then carry est, st, na, pg, vbp, vdda, vgn, vbn
+and dn across the leaf. Under the tracks stands the lower NMOS row with its
+gate contacts facing down: mst as eight fingers of W 5, then mij1, mij2,
+mij3, mij4 and mdc, whose gate lies on the injectors' st bar. The drain of mni
+rises on metal2 to the arm spine. The drain of mpl and the gate of mpi are
+joined on metal2 over mpsc to the dn riser of mpd, and the drain of mpg
+reaches the pg track on metal2 past the upper row.
+
+The MIM cap cdn (20 um square) is placed over the lower row and the tracks,
+centred on the vdda track, with its bottom plate on vdda. Via2 may not stand
+under the cap (capm.8), so the bottom plate takes its via2 to the vdda track
+in the margin right of the top plate. A metal4 tab takes the top plate to a
+via3 and via2 stack on the dn track left of the bottom plate, more than
+1.34 um from the cap, which is the spacing that Magic requires between the
+cap and unrelated metal3 (capm.11). A metal1 bar joins the gates of mst (na) and a second one those of the
 four injectors (st), and each bar rises to its track beside the row. The
 upper row has its own bars for msd and msn (sn, which comes down from the
 drain of mpsc on metal1) and for mnd and mnd2 (dn). The drain of mpd drops
@@ -1110,12 +1220,13 @@ every PMOS within that of the n-tap ring. The ports are labelled at the left
 end of their tracks (vssa on the ring), and st, est, dn and sn are labelled
 as well, so they keep their names in the extraction.
 
-The leaf covers 2,018 um² (tsense_start.area_um2). Its device list gives
-every device the fingers that the layout draws. It passes DRC, LVS (30
-devices on each side in netgen's count) and extraction with 226 fF of
-wiring capacitance in `signoff run signoff/tsense_core.toml --only
-drc,lvs,pex`. The sn and dn estimates of the device list (15 fF each) follow
-that extraction.
+The leaf covers 2,171 um² (tsense_start.area_um2). Its device list gives
+every device the fingers that the layout draws. It passes DRC, LVS (36
+devices on each side in netgen's count) and extraction with 341 fF of
+wiring capacitance in `signoff run signoff/tsense_core.toml`. Of the 64 fF
+on dn, 36 fF lie between the plates of cdn at its edge, beside the 0.81 pF
+of the kit's model, and 28 fF on the wiring. The sn and dn estimates of the
+device list (15 and 28 fF) follow that wiring.
 
 The start-up row of the core alone was run with `signoff sim
 signoff/tsense_core.toml startup --corner tt,ss_cold,ff_hot`, once with every
@@ -1126,12 +1237,12 @@ The table gives the time to 1% in us.
 =======  =========  ================
 Corner   Schematic  All drawn leaves
 =======  =========  ================
-tt       15.86      16.57
-ss_cold  17.04      17.61
-ff_hot   13.01      14.55
+tt       16.07      16.75
+ss_cold  17.13      17.75
+ff_hot   13.78      14.87
 =======  =========  ================
 
-The extraction adds 0.57 us at ss_cold and 1.54 us at ff_hot, where the core
+The extraction adds 0.62 us at ss_cold and 1.09 us at ff_hot, where the core
 enters the 1% band on a slow tail (section 4), so a small change of the
 closing transient moves the crossing by far more than the final value.
 

@@ -29,14 +29,14 @@ The core is drawn in Magic (layout/, one script a leaf; picture in doc/tsense_co
 | Counter result against frequency times window | 1 LSB | 0.91 LSB at worst (ss_cold), no edge lost or added | extracted | whole |
 | Error after a two-point trim, worst corner | 2.0 C | 0.173 C (ff_hot) | extracted | trim |
 | Error before trim at 27 C, mean and three sigma, tt | 10 C | -10.12 to +8.01 C (30 samples, missed, listed in signoff/pending), -8.16 to +6.61 C (300 samples, `make untrimmed-300`) | extracted | untrimmed |
-| Core, charge and discharge mirror ratio sigma, tt | 0.5% | 0.266%, 0.255%, 0.330% | extracted | mirrors |
+| Core, charge and discharge mirror ratio sigma, tt | 0.5% | 0.266%, 0.256%, 0.259% | extracted | mirrors |
 | Analog supply current at 27 C, tt | 30 uA | 26.0 uA | extracted | current |
 | Supply sensitivity at 27 C, worst corner | 0.5 C | 0.042 C (ss_cold) | extracted | supply |
-| Start-up after a 10 us supply ramp, core current in the macro, worst corner | 20 us | 17.42 us (ss_cold) | extracted | startup |
-| Start-up after a 10 us supply ramp, core current of the core alone, worst corner | 20 us | 17.61 us (ss_cold) | extracted, all four core leaves | startup of tsense_core.toml |
-| Restart after vdda off for 2, 10 and 20 us, and start with the pair gate charged, core current, worst corner (the project's rows) | 20 us | 18.06 us (tt, 2 us off), 9.87 us (ss_cold) | extracted | restart, charged |
+| Start-up after a 10 us supply ramp, core current in the macro, worst corner | 20 us | 17.50 us (ss_cold) | extracted | startup |
+| Start-up after a 10 us supply ramp, core current of the core alone, worst corner | 20 us | 17.75 us (ss_cold) | extracted, all four core leaves | startup of tsense_core.toml |
+| Restart after vdda off for 2, 3, 4, 4.5, 5, 6, 10 and 20 us, and start with the pair gate charged, core current, worst corner (the project's rows) | 20 us | 17.12 us (ss_cold, 20 us off), 9.72 us (ss_cold) | extracted | restart, charged |
 | Model frequency against the transistors at -40, 27 and 85 C, worst corner | 0.2% | 0.081% (ff_hot) | model against extracted | model |
-| Period spread of the frequency figures, worst corner (the project's row) | 0.02% | 0.0043% (trim, ff_hot) | extracted | whole, trim |
+| Period spread of the frequency figures, worst corner (the project's row) | 0.02% | 0.0041% (trim, tt) | extracted | whole, trim |
 | Error after a two-point trim every 1 C from -40 to 85 C, one 15 ms window each, worst corner | 2.0 C | 0.23 C (ss_cold) | model with the counter | `make records` |
 | Step of one count, worst corner | | 0.098 C (ss_cold) | model | `make records` |
 | Wiring in series with R and R_t (the project's aim) | 0.05% | about 0.03% and 0.01% | extracted with resistance | `make rc` |
