@@ -188,7 +188,7 @@ Row                                                     Limit        tt         
 ======================================================  ===========  ==============  ========  ========  =========  =========
 Error after a two-point trim                            2.0 C        0.160 C         0.152 C   0.173 C   extracted  trim
 Error after a one-point gain trim at 27 C (stretch)     3.0 C        0.151 C         0.169 C   0.266 C   extracted  trim
-Error before trim, 27 C, 3 sigma                        10 C         -10.12/+8.01 C  no row    no row    extracted  untrimmed
+Error before trim, 27 C, 3 sigma                        10 C         -8.07/+6.48 C   no row    no row    extracted  untrimmed
 Core mirror ratio sigma                                 0.5%         0.266%          no row    no row    extracted  mirrors
 Charge mirror ratio sigma                               0.5%         0.256%          no row    no row    extracted  mirrors
 Discharge mirror ratio sigma                            0.5%         0.259%          no row    no row    extracted  mirrors
@@ -220,10 +220,8 @@ signoff/tsense_core.toml startup --corner CORNER`, with all four leaves of
 the core extracted. The error before trim uses the default gain and offset
 in scripts/trim_default.tcl, which are the two-point coefficients of the
 transistors at tt with 2 kOhm at each reference (section 3). Its row takes
-30 fixed-seed samples (mean -1.04 C and sigma 3.02 C, while the 300-sample
-record of section 6.3 gives the distribution). The row misses its limit at the low end and stands in
-signoff/pending. Its seeds hold the lowest of the 300 samples, in which the
-mismatch of the comparator's loads doubles both edge delays (section 6.3).
+100 fixed-seed samples (mean -0.79 C and sigma 2.43 C), and the 300-sample
+record of section 6.3 gives the distribution.
 The count row compares the counter's result in the second
 and third 400-cycle windows of the run with the oscillator frequency times
 that window. Any result is then within 1 LSB unless an edge is lost or
@@ -337,17 +335,18 @@ failed the specification's 2.0 C.
 =========  =============  ===========  ===============  ============
 Corner     Worst error    Where        Largest step     Counts
 =========  =============  ===========  ===============  ============
-tt         -0.231 C       -6 C         0.078 C a count  2795 - 4420
-ss_cold    -0.232 C       3 C          0.098 C a count  2216 - 3502
+tt         -0.231 C       -7 C         0.078 C a count  2795 - 4420
+ss_cold    -0.217 C       -1 C         0.098 C a count  2216 - 3502
 ff_hot     -0.183 C       -12 C        0.059 C a count  3656 - 5786
 =========  =============  ===========  ===============  ============
 
-The plots below come from `make plots`. The first gives the error after a
-two-point trim, as lines from the model's frequency (without the count's
-step) and as points from the transistors of the trim bench at the nine
-temperatures. The second gives the frequency, and the third the spread of
-the error before trim over the 30 fixed-seed samples of the untrimmed bench
-at tt (extracted).
+The plots below were drawn by scripts/plots.tcl, as `make plots` draws
+them, from `make records` and from the trim and untrimmed runs of the last
+sign-off run. The first gives the error after a two-point trim, as lines
+from the model's frequency (without the count's step) and as points from
+the transistors of the trim bench at the nine temperatures. The second
+gives the frequency, and the third the spread of the error before trim over
+the 100 fixed-seed samples of the untrimmed row at tt (extracted).
 
 .. image:: trim_error.png
    :width: 80%
@@ -481,20 +480,22 @@ ss_cold, 30              0.363%    0.347%    0.404%
 ss_cold, 300             0.351%    0.354%    0.393%
 =======================  ========  ========  =========
 
-The untrimmed bench with 300 fixed-seed samples at tt (`make untrimmed-300`,
-which runs `signoff sim signoff/tsense.toml untrimmed --corner tt --samples
-300`, extracted) gives a mean of -0.77 C and a sigma of 2.46 C, so -8.16
-and +6.61 C at three sigma against 10 C. The samples span -8.51 to +6.75 C.
-Ten disjoint sets of 30 samples from that run give worst three-sigma ends
-from 6.3 to 10.1 C, which is the sampling scatter of the 30-sample row. The
-row's own 30 samples are the first set, and they hold the lowest sample of
-the 300 (-8.51 C), which gives them the only end beyond 10 C. Any device
-added ahead of the legs moves the fixed-seed draws of every later device,
-so the row's figure moves with such a change even where the circuit's
-spread does not (core notes, section 2.33).
+The row of the error before trim takes 100 fixed-seed samples at tt, and
+the last sign-off run gives a mean of -0.79 C and a sigma of 2.43 C, so
+-8.07 and +6.48 C at three sigma against 10 C, with samples from -7.16 to
++6.04 C (extracted). The untrimmed bench with 300 fixed-seed samples at tt
+(`make untrimmed-300`, which runs `signoff sim signoff/tsense.toml untrimmed
+--corner tt --samples 300`, extracted) gave a mean of -0.77 C and a sigma of
+2.46 C, so -8.16 and +6.61 C at three sigma, with samples from -8.51 to
++6.75 C. It was run before the start-up leaf gained its reset latch (core
+notes, section 2.34) and not run again. Any device added ahead of the legs
+moves the fixed-seed draws of every later device, so the row's figure moves
+with such a change even where the circuit's spread does not. At this sigma
+the three-sigma end of 100 samples has a standard error of about 0.6 C.
 
-Runs of the row's 30 seeds (extracted) with the mismatch of one group of
-devices on at a time (comparator notes, section 7.10) give sigmas of 1.57 C for the core
+Runs of 30 fixed seeds on the start-up leaf before its reset latch
+(extracted), with the mismatch of one group of devices on at a time
+(comparator notes, section 7.10), gave sigmas of 1.57 C for the core
 mirror, 1.41 C for the pair, 1.01 C for R and R_t, 0.99 C for the
 comparator and 0.57 C for the pnp array, and less for the rest. Only the
 comparator's share is one-sided: in the lowest sample the mismatch of its

@@ -653,9 +653,9 @@ fs, 85 C, 3.3 V                    0.420  0.423  18.50  14.21  12.09
 7.10 Load mismatch that doubles both edge delays
 ------------------------------------------------
 
-The error before trim on the untrimmed row's 30 fixed seeds at tt reads
--10.12 C at its low three-sigma end against 10 C, with one sample at
--8.51 C. The untrimmed deck that `signoff sim signoff/tsense.toml untrimmed
+The error before trim on the 30 fixed seeds that the untrimmed row took at
+tt, on the start-up leaf before its reset latch, read -10.12 C at its low
+three-sigma end against 10 C, with one sample at -8.51 C. The untrimmed deck that `signoff sim signoff/tsense.toml untrimmed
 --corner tt` wrote (mirror, PTAT and legs extracted) was run again in
 ngspice, with the same HSPICE compatibility mode, on a copy of the kit's
 device models in which each device's mismatch term takes a factor per group
@@ -723,8 +723,7 @@ The supply and model figures come from `signoff sim signoff/tsense.toml
 supply model --corner ss_cold` on scratch copies of the project with the
 sizes edited. The cell keeps the ratio of 0.9. A cell that holds both its
 gain through the threshold step and its loads' mismatch needs more than a
-size change, and the row of the error before trim stands in signoff/pending
-until it exists.
+size change.
 
 8 Open points
 =============

@@ -857,7 +857,7 @@ mismatch doubles both edge delays, and the comparator alone gives -5.31 C
 of it (comparator notes, section 7.10). In 300 samples (`make
 untrimmed-300`) the circuit reads -8.16 to +6.61 C against -7.50 to
 +6.27 C before, and the row's first 30 samples hold the lowest of the 300.
-The row stands in signoff/pending with these figures.
+The row then stood in signoff/pending with these figures.
 
 Both DC benches of the core lost their working point with the new leaf. The
 model bench's temperature sweep ended with the core off at most

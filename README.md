@@ -28,7 +28,7 @@ The core is drawn in Magic (layout/, one script a leaf; picture in doc/tsense_co
 | Oscillator frequency at 27 C, tt | 200 to 300 kHz | 244.2 kHz | extracted | whole |
 | Counter result against frequency times window | 1 LSB | 0.91 LSB at worst (ss_cold), no edge lost or added | extracted | whole |
 | Error after a two-point trim, worst corner | 2.0 C | 0.173 C (ff_hot) | extracted | trim |
-| Error before trim at 27 C, mean and three sigma, tt | 10 C | -10.12 to +8.01 C (30 samples, missed, listed in signoff/pending), -8.16 to +6.61 C (300 samples, `make untrimmed-300`) | extracted | untrimmed |
+| Error before trim at 27 C, mean and three sigma, tt | 10 C | -8.07 to +6.48 C (100 samples), -8.16 to +6.61 C (300 samples, `make untrimmed-300`, before the start-up leaf's reset latch) | extracted | untrimmed |
 | Core, charge and discharge mirror ratio sigma, tt | 0.5% | 0.266%, 0.256%, 0.259% | extracted | mirrors |
 | Analog supply current at 27 C, tt | 30 uA | 26.0 uA | extracted | current |
 | Supply sensitivity at 27 C, worst corner | 0.5 C | 0.042 C (ss_cold) | extracted | supply |
@@ -37,14 +37,14 @@ The core is drawn in Magic (layout/, one script a leaf; picture in doc/tsense_co
 | Restart after vdda off for 2, 3, 4, 4.5, 5, 6, 10 and 20 us, and start with the pair gate charged, core current, worst corner (the project's rows) | 20 us | 17.12 us (ss_cold, 20 us off), 9.72 us (ss_cold) | extracted | restart, charged |
 | Model frequency against the transistors at -40, 27 and 85 C, worst corner | 0.2% | 0.081% (ff_hot) | model against extracted | model |
 | Period spread of the frequency figures, worst corner (the project's row) | 0.02% | 0.0041% (trim, tt) | extracted | whole, trim |
-| Error after a two-point trim every 1 C from -40 to 85 C, one 15 ms window each, worst corner | 2.0 C | 0.23 C (ss_cold) | model with the counter | `make records` |
+| Error after a two-point trim every 1 C from -40 to 85 C, one 15 ms window each, worst corner | 2.0 C | 0.23 C (tt) | model with the counter | `make records` |
 | Step of one count, worst corner | | 0.098 C (ss_cold) | model | `make records` |
 | Wiring in series with R and R_t (the project's aim) | 0.05% | about 0.03% and 0.01% | extracted with resistance | `make rc` |
 | Noise of one reading, estimate from .noise | | 0.053 to 0.058 C rms | extracted | noise (ss_cold with the trim bench's slope) |
 | Failed checks of the counter bench, unknown outputs after reset | 0, 0 | 0, 0 | RTL and model | logic |
 | Counter through the stock OpenROAD flow: violations, least setup and hold slack | 0, 0 ns | 0, 3.67 ns, 0.18 ns | routed layout | flow |
 
-The model rows come from the real-number model of the core and oscillator (rtl/tsense_model.sv), fitted by the model bench at each corner from block runs. Rows that are not met yet, and every part not built yet, are listed in signoff/pending, which CI prints. It holds the oscillator's layout and the macro's top layout, which are not built yet, and the error before trim, whose row's 30 fixed seeds hold the lowest of 300 samples, where the mismatch of the comparator's loads doubles both edge delays (datasheet, section 6.3). The crossings of the ranges are met on the schematic (datasheet, section 6.2).
+The model rows come from the real-number model of the core and oscillator (rtl/tsense_model.sv), fitted by the model bench at each corner from block runs. Rows that are not met yet, and every part not built yet, are listed in signoff/pending, which CI prints. It holds the oscillator's layout and the macro's top layout, which are not built yet. The crossings of the ranges are met on the schematic (datasheet, section 6.2).
 
 ## Tools
 
