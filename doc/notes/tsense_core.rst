@@ -1197,8 +1197,8 @@ and dn across the leaf. Under the tracks stands the lower NMOS row with its
 gate contacts facing down: mst as eight fingers of W 5, then mij1, mij2,
 mij3, mij4 and mdc, whose gate lies on the injectors' st bar. The drain of mni
 rises on metal2 to the arm spine. The drain of mpl and the gate of mpi are
-joined on metal2 over mpsc to the dn riser of mpd, and the drain of mpg
-reaches the pg track on metal2 past the upper row.
+joined on metal2 over mpsc to the dn riser of mpd. The drain of mpg falls
+on metal2 past the upper row and reaches the pg track on metal1.
 
 The MIM cap cdn (20 um square) is placed over the lower row and the tracks,
 centred on the vdda track, with its bottom plate on vdda. Via2 may not stand
