@@ -517,4 +517,5 @@ notes, section 6) were made on an earlier cell and not repeated; its share
 of the error before trim was run at tt only (comparator notes, section
 7.10). Antenna and density rules were not run on the analog leaves. The flow's own KLayout
 DRC and LVS of the counter were not run. The full transfer of section 5.3
-comes from the model, not from transistors.
+comes from the model, not from transistors. The restart row returns vdda in 10 us only, and
+no slower return ramp was run against the start-up leaf's reset latch.

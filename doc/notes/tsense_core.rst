@@ -914,7 +914,11 @@ and the restart read 17.89 us, the figure of a core left to its own loop.
 There the gates of mpl and mpg coupled arm up to 0.69 V while the copy held
 dn at 0.52 V. With 7 um (0.1 pF) it stayed unset after 4.5 us off as well
 (20.84 us). cdn is 20 um square (0.81 pF), 1.6 times the smallest that set
-at every case, and the drawn leaf grew from 2,018 to 2,171 um² (section 5).
+at every case, and the drawn leaf grew from 2,018 to 2,171 um² (section 5). Only
+the 10 us return ramp of the row was run. A slower ramp gives the copy longer
+to hold dn down against cdn, and no run shows the slowest ramp that still
+sets the latch. A return that leaves it unset falls back on the copy and
+mpd, as in section 2.33, now with the latch behind them.
 
 The next table gives the time to 1% in us before and after the change. The
 restart, charged and macro start-up figures come from `signoff run
