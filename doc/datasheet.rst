@@ -515,7 +515,8 @@ capacitance only, and the wiring in series with R and R_t comes from `make
 rc`, outside CI. The comparator's offset and mismatch runs (comparator
 notes, section 6) were made on an earlier cell and not repeated; its share
 of the error before trim was run at tt only (comparator notes, section
-7.10). Antenna and density rules were not run on the analog leaves. The flow's own KLayout
-DRC and LVS of the counter were not run. The full transfer of section 5.3
-comes from the model, not from transistors. The restart row returns vdda in 10 us only, and
-no slower return ramp was run against the start-up leaf's reset latch.
+7.10). Antenna and density rules were not run on the analog leaves. The
+flow's own KLayout DRC and LVS of the counter were not run. The full
+transfer of section 5.3 comes from the model, not from transistors. The
+restart row returns vdda in 10 us only, and no slower return ramp was run
+against the start-up leaf's reset latch.

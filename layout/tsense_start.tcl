@@ -36,7 +36,7 @@ set vbp_riser  17.85  ;# vbp from the gate of mpsc
 set latch_x    33.74  ;# left edge of the latch diffusions
 set latch_gap  1.2    ;# diffusion to diffusion in the latch column
 set latch_drop 37.3   ;# dn from the gate of mni
-set cap_size   20     ;# side of the MIM cap, 16 to 24
+set cap_size   20     ;# side of the MIM cap, as in the device list
 set cap_x      5.3    ;# left edge of its bottom plate
 set landing_x  3.5    ;# top plate down to the dn track
 
